@@ -1,0 +1,271 @@
+from dataclasses import dataclass, field
+
+from georelax.symbolic import GROUND, POWER, ROWS, CellError, connection_columns
+
+
+@dataclass
+class Shape:
+    name: str
+    layer: str
+    net: str
+    y0: int
+    y1: int
+    anchor: str          # node the shape is tied to
+    left: int            # offsets from the anchor in nm
+    right: int
+    first: int           # column span, for ordering
+    last: int
+    role: str
+    rule: str = ""       # the row that sets the offsets
+    segment: int = -1
+    count: int = 1       # cuts stacked in y
+    pitch: int = 0
+    end_anchor: str = ""  # a shape spanning columns ends on another node
+    tags: set = field(default_factory=set)
+
+
+@dataclass
+class Geometry:
+    shapes: list
+    rails: dict          # net -> (y0, y1) on li1
+    met1_rails: dict
+    extensions: list     # (segment shape, gate shape, rule) pairs for poly.7
+
+
+class Rules:
+    """The drawing's view of a rule table, in nm."""
+
+    def __init__(self, table):
+        self.table = table
+        get = table.nm
+        self.gate_length = get("poly.1a")
+        self.licon = get("licon.1")
+        self.mcon = get("ct.1")
+        self.diff_x = get("licon.5a")
+        self.diff_y = get("licon.5c")
+        self.pad_x = get("licon.8")
+        self.pad_y = get("licon.8a")
+        self.li_enclosure = get("li.5")
+        self.li_space = get("li.3")
+        self.li_width = get("li.1")
+        self.licon_space = get("licon.2")
+        self.licon_npc = get("licon.4")
+        self.endcap = get("poly.8")
+        self.m1_y = get("m1.4")
+        self.m1_x = get("m1.5")
+        self.m1_width = get("m1.1")
+        self.m1_space = get("m1.2")
+        table.rule("poly.7")
+        table.rule("licon.count")
+        table.rule("ct.count")
+
+
+def _band(template, layer):
+    for band in template.bands:
+        if band.layer == layer:
+            return band
+    raise CellError(f"template {template.name} has no {layer} band")
+
+
+def contact_stack(template, rules, row, width, net):
+    """y of the first cut, the cut count and the li1 span for a diffusion contact."""
+    npc = _band(template, "npc")
+    half_rail = template.rail_li1 // 2
+    gate_li_bottom = template.gate_bottom - rules.li_enclosure
+    gate_li_top = template.gate_top + rules.li_enclosure
+    if row == "n":
+        bottom, top = template.n_bottom, template.n_bottom + width
+        low = bottom + rules.diff_y
+        if net != GROUND:
+            low = max(low, half_rail + rules.li_space + rules.li_enclosure)
+        high = min(top - rules.diff_y, npc.bottom - rules.licon_npc,
+                   gate_li_bottom - rules.li_space - rules.li_enclosure)
+    else:
+        bottom, top = template.p_top - width, template.p_top
+        high = top - rules.diff_y
+        if net != POWER:
+            high = min(high, template.row_height - half_rail - rules.li_space - rules.li_enclosure)
+        low = max(bottom + rules.diff_y, npc.top + rules.licon_npc,
+                  gate_li_top + rules.li_space + rules.li_enclosure)
+    room = high - low
+    if room < rules.licon:
+        raise CellError(f"a {width / 1000:.3f} um {row} diffusion leaves no room for a contact "
+                        f"in template {template.name}")
+    pitch = rules.licon + rules.licon_space
+    count = (room - rules.licon) // pitch + 1
+    height = count * rules.licon + (count - 1) * rules.licon_space
+    start = low + ((room - height) // 2) // 5 * 5
+    return start, count, pitch, (start - rules.li_enclosure, start + height + rules.li_enclosure)
+
+
+def _segment_width(cell, row, column):
+    token = cell.rows[row][column]
+    return cell.segments[token.segment].width
+
+
+def _reach(template, rules, cell, net, span, row=None):
+    """Grow an li1 span so that it meets the net's track or rail."""
+    low, high = span
+    if net in cell.wires:
+        wire = cell.wires[net]
+        y = template.track(wire.track, cell.name)
+        half = (rules.mcon if wire.layer == "met1" else rules.li_width) // 2
+        low, high = min(low, y - half), max(high, y + half)
+    if net == GROUND:
+        low = 0
+    if net == POWER:
+        high = template.row_height
+    return low, high
+
+
+def build(cell, template):
+    rules = Rules(template.rules)
+    shapes = []
+    extensions = []
+    half_licon = rules.licon // 2
+    half_mcon = rules.mcon // 2
+    stripes = cell.gate_columns()
+    wire_points = {}
+
+    def add(**values):
+        shape = Shape(**values)
+        shapes.append(shape)
+        return shape
+
+    # diffusion and its contacts
+    for index, segment in enumerate(cell.segments):
+        if segment.row == "n":
+            y0, y1 = template.n_bottom, template.n_bottom + segment.width
+        else:
+            y0, y1 = template.p_top - segment.width, template.p_top
+        reach = half_licon + rules.diff_x
+        diff = add(name=f"diff{index}", layer="diff", net=f"{segment.row}diff{index}", y0=y0, y1=y1,
+                   anchor=f"c{segment.first}", left=-reach, right=reach, first=segment.first,
+                   last=segment.last, role="diff", rule="licon.5a", segment=index,
+                   end_anchor=f"c{segment.last}")
+        for column in range(segment.first, segment.last + 1):
+            token = cell.rows[segment.row][column]
+            if token.kind == "gate":
+                extensions.append((diff, column))
+            if token.kind != "diff" or not token.contacted:
+                continue
+            start, count, pitch, li_span = contact_stack(template, rules, segment.row,
+                                                         segment.width, token.net)
+            add(name=f"licon.{segment.row}{column}", layer="licon", net=token.net, y0=start,
+                y1=start + count * rules.licon + (count - 1) * rules.licon_space,
+                anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
+                role="contact", rule="licon.1", segment=index, count=count, pitch=pitch)
+            low, high = _reach(template, rules, cell, token.net, li_span)
+            add(name=f"li.{segment.row}{column}", layer="li1", net=token.net, y0=low, y1=high,
+                anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
+                role="contact_li", rule="li.5")
+            wire_points.setdefault(token.net, []).append((column, f"c{column}"))
+
+    # gates
+    pad_bottom = template.gate_bottom - rules.pad_y
+    pad_top = template.gate_top + rules.pad_y
+    pad_half = half_licon + rules.pad_x
+    stripe_half = rules.gate_length // 2
+    for column, (net, side, rows) in stripes.items():
+        low = template.n_bottom - rules.endcap if "n" in rows else pad_bottom
+        high = template.p_top + rules.endcap if "p" in rows else pad_top
+        add(name=f"poly{column}", layer="poly", net=net, y0=low, y1=high, anchor=f"c{column}",
+            left=-stripe_half, right=stripe_half, first=column, last=column, role="gate",
+            rule="poly.1a", tags=set(rows))
+        shift = side * (pad_half - stripe_half)
+        anchor = f"c{column}"
+        add(name=f"pad{column}", layer="poly", net=net, y0=pad_bottom, y1=pad_top, anchor=anchor,
+            left=shift - pad_half, right=shift + pad_half, first=column, last=column, role="pad",
+            rule="licon.8")
+        add(name=f"licon.g{column}", layer="licon", net=net, y0=template.gate_bottom,
+            y1=template.gate_top, anchor=anchor, left=shift - half_licon, right=shift + half_licon,
+            first=column, last=column, role="gate_contact", rule="licon.1")
+        li_span = (template.gate_bottom - rules.li_enclosure, template.gate_top + rules.li_enclosure)
+        low, high = _reach(template, rules, cell, net, li_span)
+        add(name=f"li.g{column}", layer="li1", net=net, y0=low, y1=high, anchor=anchor,
+            left=shift - half_licon, right=shift + half_licon, first=column, last=column,
+            role="gate_li", rule="li.5")
+        wire_points.setdefault(net, []).append((column, anchor, shift))
+
+    # wires
+    for net, wire in cell.wires.items():
+        points = sorted(wire_points.get(net, []))
+        if not points:
+            continue
+        y = template.track(wire.track, cell.name)
+        first, last = points[0][0], points[-1][0]
+        pads = []
+        for point in points:
+            column, anchor = point[0], point[1]
+            shift = point[2] if len(point) > 2 else 0
+            if wire.layer == "met1":
+                add(name=f"mcon.{net}.{column}", layer="mcon", net=net, y0=y - half_mcon,
+                    y1=y + half_mcon, anchor=anchor, left=shift - half_mcon, right=shift + half_mcon,
+                    first=column, last=column, role="mcon", rule="ct.1")
+                pads.append(add(name=f"m1pad.{net}.{column}", layer="met1", net=net,
+                                y0=y - half_mcon - rules.m1_y, y1=y + half_mcon + rules.m1_y,
+                                anchor=anchor, left=shift - half_mcon - rules.m1_x,
+                                right=shift + half_mcon + rules.m1_x, first=column, last=column,
+                                role="m1pad", rule="m1.5"))
+            else:
+                pads.append(None)
+        if wire.layer == "met1":
+            half = rules.m1_width // 2
+            add(name=f"m1.{net}", layer="met1", net=net, y0=y - half, y1=y + half,
+                anchor=pads[0].anchor, left=pads[0].left, right=0, first=first, last=last,
+                role="wire", rule="m1.1", end_anchor=pads[-1].anchor, tags={("end", pads[-1].right)})
+        else:
+            half = rules.li_width // 2
+            start_shift = points[0][2] if len(points[0]) > 2 else 0
+            end_shift = points[-1][2] if len(points[-1]) > 2 else 0
+            add(name=f"liw.{net}", layer="li1", net=net, y0=y - half, y1=y + half,
+                anchor=points[0][1], left=start_shift - half_licon, right=0, first=first, last=last,
+                role="wire", rule="li.1", end_anchor=points[-1][1],
+                tags={("end", end_shift + half_licon)})
+
+    half_rail = template.rail_li1 // 2
+    height = template.row_height
+    rails = {GROUND: (-half_rail, half_rail), POWER: (height - half_rail, height + half_rail)}
+    half_m1 = template.rail_met1 // 2
+    met1_rails = {GROUND: (-half_m1, half_m1), POWER: (height - half_m1, height + half_m1)}
+    return Geometry(shapes, rails, met1_rails, extensions)
+
+
+def end_offset(shape):
+    for tag in shape.tags:
+        if isinstance(tag, tuple) and tag[0] == "end":
+            return tag[1]
+    return shape.right
+
+
+def check_crossings(cell, template):
+    """Refuse li1 or met1 of two nets that meet in one column."""
+    geometry = build(cell, template)
+    rules = Rules(template.rules)
+    spacing = {"li1": rules.li_space, "met1": rules.m1_space}
+    for column in range(cell.columns):
+        items = {"li1": [], "met1": []}
+        for shape in geometry.shapes:
+            if shape.layer in items and shape.first <= column <= shape.last:
+                items[shape.layer].append(shape)
+        for net, (y0, y1) in geometry.rails.items():
+            items["li1"].append(Shape(f"rail.{net}", "li1", net, y0, y1, "", 0, 0, column, column, "rail"))
+        for net, (y0, y1) in geometry.met1_rails.items():
+            items["met1"].append(Shape(f"m1rail.{net}", "met1", net, y0, y1, "", 0, 0, column, column,
+                                       "rail"))
+        for layer, found in items.items():
+            for i, first in enumerate(found):
+                for second in found[i + 1:]:
+                    if first.net == second.net:
+                        continue
+                    gap = max(first.y0, second.y0) - min(first.y1, second.y1)
+                    if gap < spacing[layer]:
+                        line = cell.lines.get(("row", "n"))
+                        for net in (first.net, second.net):
+                            if net in cell.wires:
+                                line = cell.wires[net].line
+                        raise CellError(
+                            f"{cell.path}:{line}: in column {column} the {layer} of net {first.net} "
+                            f"({first.y0 / 1000:.3f} to {first.y1 / 1000:.3f} um) runs into net "
+                            f"{second.net} ({second.y0 / 1000:.3f} to {second.y1 / 1000:.3f} um)")
+    return geometry
