@@ -7,7 +7,7 @@
 
 * pull-up leakage control
 XP1 VP SLP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
-XN1 VPWR SLPB VP VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1 VPWR SLPB VP VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
 
 * logic
 XP2 Y A VP VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15

@@ -156,6 +156,13 @@ def build(cell, template):
                 anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
                 role="contact", rule="licon.1", segment=index, count=count, pitch=pitch)
             low, high = _reach(template, rules, cell, token.net, li_span)
+            other = cell.rows["n" if segment.row == "p" else "p"][column]
+            if other.kind == "diff" and other.contacted and other.net == token.net:
+                # same net in both rows of a column: one li1 run joins the two contacts
+                other_width = cell.segments[other.segment].width
+                other_span = contact_stack(template, rules, "n" if segment.row == "p" else "p",
+                                           other_width, other.net)[3]
+                low, high = min(low, other_span[0]), max(high, other_span[1])
             add(name=f"li.{segment.row}{column}", layer="li1", net=token.net, y0=low, y1=high,
                 anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
                 role="contact_li", rule="li.5")
@@ -167,6 +174,9 @@ def build(cell, template):
     pad_half = half_licon + rules.pad_x
     stripe_half = rules.gate_length // 2
     for column, (net, side, rows) in stripes.items():
+        if len(rows) == 2 and cell.rows["p"][column].net != cell.rows["n"][column].net:
+            raise CellError(f"{cell.path}: column {column} stacks two gate contacts, which the "
+                            "drawing code does not place yet")
         low = template.n_bottom - rules.endcap if "n" in rows else pad_bottom
         high = template.p_top + rules.endcap if "p" in rows else pad_top
         add(name=f"poly{column}", layer="poly", net=net, y0=low, y1=high, anchor=f"c{column}",

@@ -270,7 +270,7 @@ def _structure(cell, breaks):
     for net, layer in cell.pin_layers.items():
         if net not in cell.pins:
             _fail(path, cell.lines[("pinlayer", net)], f"pin layer for {net}, which is not a pin")
-    for net in nets - set(cell.supplies):
+    for net in sorted(nets - set(cell.supplies)):
         places = connection_columns(cell, net)
         if len(places) > 1 and net not in cell.wires:
             raise CellError(f"{path}: net {net} joins columns {places} and has no wire")
@@ -286,8 +286,7 @@ def connection_columns(cell, net):
     return sorted(places)
 
 
-def validate(cell, template):
-    """Refuse what this template cannot draw."""
+def check_widths(cell, template):
     rules = template.rules
     least = {"n": rules.nm("difftap.2_sc"), "p": rules.nm("difftap.2")}
     room = {"n": template.n_top - template.n_bottom, "p": template.p_top - template.p_bottom}
@@ -301,24 +300,38 @@ def validate(cell, template):
         if segment.width > room[segment.row]:
             _fail(cell.path, line, f"{device} width {segment.width / 1000:.3f} um does not fit the "
                   f"{room[segment.row] / 1000:.3f} um row of template {template.name}")
+
+
+def check_columns(cell, template):
     for column in range(cell.columns):
         top, bottom = cell.rows["p"][column], cell.rows["n"][column]
         if top.kind == "gate" and bottom.kind == "gate" and top.net != bottom.net \
                 and not template.stacked_gates:
             _fail(cell.path, cell.lines[("row", "n")], f"column {column} stacks gates {top.net} and "
                   f"{bottom.net}, and template {template.name} has no room for two gate contacts")
+
+
+def check_layers(cell, template):
     for wire in cell.wires.values():
         try:
             template.track(wire.track, cell.name)
         except Exception as error:
             _fail(cell.path, wire.line, str(error))
-    for layer in cell.pin_layers.values():
+    for net, layer in cell.pin_layers.items():
         if layer not in template.pin_layers:
-            raise CellError(f"{cell.path}: pin layer {layer} is not allowed in template {template.name}")
+            _fail(cell.path, cell.lines[("pinlayer", net)], f"pin layer {layer} is not allowed in "
+                  f"template {template.name}")
+
+
+def validate(cell, template):
+    """Refuse what this template cannot draw."""
+    check_widths(cell, template)
+    check_columns(cell, template)
+    check_layers(cell, template)
+    _check_tracks(cell, template)
 
     from georelax import columns
     columns.check_crossings(cell, template)
-    _check_tracks(cell, template)
 
 
 def _check_tracks(cell, template):

@@ -1,0 +1,30 @@
+PYTHON ?= python3
+BUILD := build
+CELLS_A := cells/lpsr_nand2.cell
+NAMES_A := $(patsubst cells/%.cell,georelax_a__%_1,$(CELLS_A))
+SOURCES := $(wildcard georelax/*.py) rules/sky130_min.toml rules/sky130_yield.toml templates/a.toml
+
+.PHONY: all library lef-commit test signoff check clean
+
+all: library
+
+library: $(BUILD)/a.stamp
+
+$(BUILD)/a.stamp: $(CELLS_A) $(CELLS_A:.cell=.spice) $(CELLS_A:.cell=.v) $(SOURCES)
+	$(PYTHON) -m georelax.build --template templates/a.toml --out $(BUILD) $(CELLS_A)
+	touch $@
+
+# refresh the committed LEF from a build
+lef-commit: library
+	cp $(foreach n,$(NAMES_A),$(BUILD)/lef/$(n).lef) lef/
+
+test: library
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: library
+	signoff run signoff/georelax_a.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)
