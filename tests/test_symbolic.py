@@ -107,3 +107,11 @@ def test_gate_beside_diffusion_of_other_row_fails(tmp_path, template_a):
                     "p VPWR A/1.00 Y\nn VGND Y .\n")
     with pytest.raises(CellError):
         symbolic.load(path, template_a)
+
+
+def test_mixed_widths_in_one_diffusion_fail(tmp_path, template_a):
+    path = tmp_path / "mixed_width.cell"
+    path.write_text("cell nand_1\npins A B Y\nsupplies VPWR VGND VPB VNB\nwire Y met1 middle\n"
+                    "p Y A/1.00 VPWR B/0.42 Y\nn Y A/0.65 n1 B/0.65 VGND\n")
+    with pytest.raises(CellError, match="differ in width"):
+        symbolic.load(path, template_a)

@@ -1,0 +1,149 @@
+Design review
+=============
+
+Each row is a fault that was shown on the plan with a concrete case, the fix that is now in the
+design, and the test or run that covers it. Rows 1 to 12 come from the first review of the plan.
+Rows R1 to R4 come from a second review, which was made by reading the plan and the
+specification and simulated nothing. Rows D1 to D3 record changes made to the architecture while
+the retargeter was built. "Not built yet" means that the part does not exist and the
+row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Deep sleep stated as ``three_state``: Liberty gives z where Verilog gives x, and the
+       liberty check asks for enable and disable arcs from SLP and SLPB.
+     - high
+     - Liberty states deep sleep with ``x_function : "SLP & !SLPB"``, Verilog keeps x, and an own
+       bench judges deep sleep.
+     - Verilog half: signoff logic, which leaves the x steps of ``lpsr_nand2_1`` uncompared.
+       Liberty half: not built yet.
+   * - 2
+     - Active-mode arcs only: in retention 1 a rising A gives a falling Y that no arc covers.
+     - high
+     - A and B arcs with ``when`` for active, retention 1 and retention 0.
+     - Not built yet.
+   * - 3
+     - Two different gates in one column need about 1.08 um between the diffusions, and template A
+       leaves 0.60 um.
+     - high
+     - Every gate net has its own column in template A, and the parser refuses a stacked pair in a
+       template without room.
+     - ``test_stacked_pair_fails_in_template_a`` and
+       ``test_stacked_pair_passes_where_the_template_has_room``; signoff drc of
+       ``georelax_a__lpsr_nand2_1``. Drawing a stacked pair is not built yet.
+   * - 4
+     - A vertical li1 run from VP crosses the VPWR contact in its column and shorts the nets.
+     - high
+     - The parser refuses li1 or met1 of two nets that meet in one column.
+     - ``test_crossing_run_fails`` on ``tests/cases/crossing.cell``; signoff lvs.
+   * - 5
+     - A KAPWR tap in the always-on buffer joins KAPWR to VPWR through the row's nwell.
+     - high
+     - KAPWR feeds only the pfet sources and the cell has no tap.
+     - Not built yet.
+   * - 6
+     - A half-rule keep-out on wells, implants, hvtp and npc leaves gaps under hvtp.2, nwell.2a and
+       npc.2 beside the kit's cells.
+     - high
+     - Wells, implants, hvtp, npc and ``areaid.standardc`` are full-width bands at the kit's
+       heights. The half rule applies to diffusion, poly, cuts and metals only.
+     - ``tests/test_edges.py`` against nand2_1, dfxtp_1 and fill_1 read from the kit's GDS;
+       signoff abutment.
+   * - 7
+     - An nfet of W = 0.36 um under ``areaid.standardc`` extracts as
+       ``sky130_fd_pr__special_nfet_01v8``, and ``nfet_01v8`` has no model bin under 0.42 um.
+     - high
+     - Schematics and the layout netlist name such a device ``special_nfet_01v8``.
+     - The pull-up sleep nfet of ``lpsr_nand2_1`` is 0.36 um wide and passes signoff lvs;
+       ``test_device_model_by_width``; ``test_least_width`` just under 0.36 um. An LVS case of an
+       nfet at exactly 0.42 um is not built yet.
+   * - 8
+     - Widening an exact row (``licon.1``, gate length) in the yield table breaks DRC or LVS.
+     - high
+     - Row kind ``exact``, whose yield value must equal the kit value.
+     - ``test_exact_row_must_keep_the_kit_value``.
+   * - 9
+     - ngspice's default gmin of 1e-12 S adds about gmin x V to every junction, which is more than
+       most leakage states.
+     - high
+     - gmin = 1e-15 in characterisation and in signoff ``[spice] options``, and each state again
+       at a gmin ten times smaller.
+     - ``[spice] options`` of ``signoff/georelax_a.toml``. The two-gmin test is not built yet.
+   * - 10
+     - About 90 minutes of CI on 2 cores.
+     - high
+     - A budget in core-minutes, one session per cell and corner.
+     - The timed CI runs in the README.
+   * - 11
+     - Comparing widths after the round-up to sites hides a compaction loss inside one site.
+     - medium
+     - Widths are compared in nm before the round-up, with site counts beside them.
+     - Not built yet.
+   * - 12
+     - An npc band kept 0.135 um from the edge leaves a 0.27 um npc.2 gap beside nand2_1.
+     - medium
+     - npc is a full-width band at the kit's height (with row 6).
+     - ``test_bands_match_kit_nand2[npc]``; signoff abutment.
+   * - R1
+     - ``aobuf_1`` in a row whose VPWR is switched off: the only tap cells tie the nwell to VPWR,
+       so the pfet sources on KAPWR forward-bias into a dead nwell and X is lost.
+     - high
+     - A tap cell per template that ties the nwell to a KAPWR met2 strap, used only in switched
+       rows, and an ``aobuf_1`` bench with VPWR at 0 V and the nwell biased through that tap.
+     - Not built yet.
+   * - R2
+     - Retention levels taken at the operating point are reached only after microseconds, while
+       the models promise nanosecond arcs.
+     - high
+     - Retention levels are to be measured in a transient from the opposite state, at a stated
+       settling time and load, and used in signoff, the arcs and the study.
+     - Shown on the extracted ``lpsr_nand2_1`` by signoff logic and by the bench
+       ``benches/lpsr_nand2_retention.sp``. With the pull-down sleep pfet at 0.42 um, Y in
+       retention 1 was still at 1.52 V 5 ns after A rose, and at 0.57 vdd after 50 ns at ss. The
+       pfet is now 1.00 um wide, and the bench's two spec rows hold both retention edges past half
+       the supply 50 ns after the input edge, at tt and ss. Still open: the levels after settling
+       are not yet stated as signoff levels or used by the arcs and the study.
+   * - R3
+     - The double-contact rule looks only at the overlap of li1 already drawn for one contact, so
+       a 1.00 um pfet with one contact passes.
+     - medium
+     - Choose the cut count before li1 and pads are drawn, extend them where the yield spacing
+       leaves room, and make the checker ask whether such an extension is free.
+     - Not built yet. Note that the drawing already fills every diffusion contact column with as
+       many cuts as the stack range holds before li1 is drawn.
+   * - R4
+     - Retention slews timed between the cell's own levels read about 22% small against OpenSTA's
+       20 to 80% of VDD.
+     - medium
+     - Measure over a span that the edge crosses and scale to 20 to 80% of VDD, and let the own
+       bench judge the same value.
+     - Not built yet.
+   * - D1
+     - Gates of different widths in one diffusion leave a jog beside the narrower gate's end cap,
+       which breaks poly.4 unless the wider part is set back from the stripe.
+     - medium
+     - The parser refuses gates of different widths in one diffusion; a source sizes them apart
+       with a break or an empty column.
+     - ``test_mixed_widths_in_one_diffusion_fail``.
+   * - D2
+     - Gate contact pads centred on their stripes: the li1 run of Y between the A and B pads of a
+       NAND2 needs 340 nm from each gate, against 215 nm for the contact alone.
+     - low
+     - A gate token may put its contact left or right of the stripe (``A/1.00<``, ``B/1.00>``).
+       Pads stay tied to their columns, so the graph of template A has no disjunction.
+     - ``test_left_pad_moves_the_run_by_the_pad_shift``; signoff drc.
+   * - D3
+     - A diffusion contact stack that reaches the gate band comes within li.3 of the gate pads in
+       the next column and pushes every contact 125 nm away from its gate.
+     - low
+     - Contact stacks keep li.3 in y from the gate pads' li1. A 0.65 um nfet then holds one
+       contact, where the kit's nand2_1 has two.
+     - signoff drc and lvs of ``georelax_a__lpsr_nand2_1``.
