@@ -115,3 +115,11 @@ def test_mixed_widths_in_one_diffusion_fail(tmp_path, template_a):
                     "p Y A/1.00 VPWR B/0.42 Y\nn Y A/0.65 n1 B/0.65 VGND\n")
     with pytest.raises(CellError, match="differ in width"):
         symbolic.load(path, template_a)
+
+
+def test_two_nets_on_one_track_fail(tmp_path, template_a):
+    path = tmp_path / "track.cell"
+    path.write_text((CASES.parent.parent / "cells" / "lpsr_nand2.cell").read_text().replace(
+        "wire SLP  met1 bottom", "wire SLP  met1 middle"))
+    with pytest.raises(CellError, match="net SLP on track middle overlaps net"):
+        symbolic.load(path, template_a)

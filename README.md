@@ -53,3 +53,9 @@ them equal to a fresh build.
 
 | date | commit | cores | `.ci/run` wall time |
 |---|---|---|---|
+| 2026-12-19 | bc44fa0 | 8 | 21 s |
+| 2026-12-19 | bc44fa0 | 2 (`taskset -c 0,1`) | 25 s |
+
+Both runs were made from a clean clone with an empty HOME. Most of the time is signoff (DRC,
+abutment, LVS, logic and the retention bench at tt and ss); the library build and the tests take
+about 2 s.
