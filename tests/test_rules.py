@@ -70,27 +70,25 @@ def test_garbled_and_missing_tables_fail(tmp_path):
         rules.load(write(tmp_path, "title = 'empty'\n"))
 
 
-@pytest.mark.parametrize("yield_value, passes", [("0.17", True), ("0.175", False)])
-def test_exact_row_must_keep_the_kit_value(tmp_path, yield_value, passes):
-    text = YIELD.read_text().replace('name = "licon.1"\nkind = "exact"\nlayers = ["licon"]\nvalue = 0.17',
-                                     f'name = "licon.1"\nkind = "exact"\nlayers = ["licon"]\n'
-                                     f"value = {yield_value}")
-    relaxed = rules.load(write(tmp_path, text))
+def yield_with(tmp_path, name, value):
+    """The yield table with one row's value replaced."""
+    text = YIELD.read_text()
+    start = text.index(f'name = "{name}"')
+    at = text.index("value = ", start)
+    end = text.index("\n", at)
+    return rules.load(write(tmp_path, text[:at] + f"value = {value}" + text[end:]))
+
+
+@pytest.mark.parametrize("name, value, passes, message", [
+    ("licon.1", "0.17", True, ""),
+    ("licon.1", "0.175", False, "licon.1 is exact and must stay 0.17"),
+    ("m1.2", "0.14", True, ""),
+    ("m1.2", "0.135", False, "below the kit value"),
+])
+def test_yield_row_against_kit(tmp_path, name, value, passes, message):
+    relaxed = yield_with(tmp_path, name, value)
     if passes:
         rules.compare(rules.load(KIT), relaxed)
     else:
-        with pytest.raises(RuleError, match="licon.1 is exact and must stay 0.17"):
-            rules.compare(rules.load(KIT), relaxed)
-
-
-@pytest.mark.parametrize("yield_value, passes", [("0.14", True), ("0.135", False)])
-def test_yield_value_below_kit_fails(tmp_path, yield_value, passes):
-    text = YIELD.read_text().replace('name = "m1.2"\nkind = "space"\nlayers = ["met1", "met1"]\nvalue = 0.17',
-                                     f'name = "m1.2"\nkind = "space"\nlayers = ["met1", "met1"]\n'
-                                     f"value = {yield_value}")
-    relaxed = rules.load(write(tmp_path, text))
-    if passes:
-        rules.compare(rules.load(KIT), relaxed)
-    else:
-        with pytest.raises(RuleError, match="below the kit value"):
+        with pytest.raises(RuleError, match=message):
             rules.compare(rules.load(KIT), relaxed)
