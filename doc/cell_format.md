@@ -1,0 +1,63 @@
+# Symbolic cell format
+
+A cell source (`cells/NAME.cell`) is line-oriented text shared by every template. A line holds a
+keyword and its words, and `#` starts a comment. No line holds a coordinate.
+
+```
+cell inverter_1
+pins A Y
+supplies VPWR VGND VPB VNB
+
+p  VPWR A/1.00 Y
+n  VGND A/0.65 Y
+```
+
+| keyword | words | meaning |
+|---|---|---|
+| `cell` | name | the cell name with its drive, as in `lpsr_nand2_1`; the build prefixes the library |
+| `pins` | nets | signal pins; a pin that is a gate is an input, any other an output |
+| `supplies` | nets | must name `VPWR` (top rail) and `VGND` (bottom rail), and usually `VPB` and `VNB` |
+| `p`, `n` | tokens | the pfet row and the nfet row, one token a column |
+| `wire` | net, layer, track | the net's horizontal connection: `met1` or `li1` on a track of the template |
+| `pin` | net, layer | the layer that carries the pin, which the template must allow |
+
+## Rows
+
+The two rows share one column grid, and each token takes one column.
+
+| token | column holds |
+|---|---|
+| `NET` | diffusion of that net, contacted unless it is an inner node of a series stack |
+| `NET/W` | a gate of that net, W in um; `NET/W<` or `NET/W>` puts its contact left or right of the stripe |
+| `.` | nothing in this row |
+| `|` | takes no column: it splits two neighbouring diffusion tokens into separate diffusions |
+
+A gate must have diffusion on both sides. Two diffusion tokens side by side need a gate or a `|`
+between them. All gates in one diffusion have the same width. A column that holds a gate in one
+row holds the same gate or `.` in the other, and gates of the same net in one column share one
+poly stripe and one gate contact. A template that has no room for two gate contacts in a column
+refuses two different gate nets there. An nfet narrower than 0.42 um is a
+`sky130_fd_pr__special_nfet_01v8` in the layout netlist, as in the kit's own cells.
+
+## Connections
+
+Each contacted diffusion and each gate contact meets li1 in its column. A net that meets li1 in
+more than one column needs a `wire`, and the li1 of each of its columns runs vertically to the
+wire's track, with an mcon where the wire is on met1. Contacts of `VPWR` and `VGND` run to their
+rails. Contacts of one net in the same column of both rows are joined by one run. The parser
+refuses li1 or met1 of two nets that come within spacing in one column, and two nets on one track
+whose spans overlap.
+
+## Template A tracks
+
+| track | y (um) |
+|---|---|
+| `1`, `bottom` | 0.51 |
+| `2` | 0.85 |
+| `3`, `middle` | 1.19 |
+| `4` | 1.53 |
+| `5` | 1.87 |
+| `6`, `top` | 2.21 |
+
+A met1 wire is 0.14 um wide with a 0.29 by 0.23 um pad at each mcon, so pads on neighbouring
+tracks are kept apart in x by the compactor.
