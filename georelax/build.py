@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from georelax import compact, constraints, draw, lef, netlist, symbolic, template as template_module
+from georelax.rules import RuleError
 
 GENERATOR = "python -m georelax.build"
 
@@ -14,8 +15,9 @@ def full_name(template, cell):
 
 def layout(source, template):
     """Parse, constrain, compact and place one cell."""
-    cell = symbolic.load(source, template)
-    graph, geometry = constraints.build(cell, template)
+    cell = symbolic.parse(source)
+    geometry = symbolic.validate(cell, template)
+    graph, geometry = constraints.build(cell, template, geometry)
     stripes = [f"c{column}" for column in cell.gate_columns()]
     x, width, minimum = compact.solve(graph, template.site_width, template.poly_grid, stripes)
     rects = draw.place(geometry, x, width, template, cell)
@@ -60,12 +62,8 @@ def main(argv=None):
             name, width, minimum = build_cell(source, template, args.out)
             print(f"{name}: {width / 1000:.3f} um ({width // template.site_width} sites), "
                   f"compacted {minimum / 1000:.3f} um")
-    except (symbolic.CellError, compact.CompactError, draw.DrawError,
-            template_module.TemplateError, Exception) as error:
-        if not isinstance(error, (symbolic.CellError, compact.CompactError, draw.DrawError,
-                                  template_module.TemplateError)) and \
-                type(error).__name__ != "RuleError":
-            raise
+    except (symbolic.CellError, compact.CompactError, draw.DrawError, RuleError,
+            template_module.TemplateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

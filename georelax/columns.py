@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from georelax.symbolic import GROUND, POWER, ROWS, CellError, connection_columns
 
@@ -11,8 +11,8 @@ class Shape:
     y0: int
     y1: int
     anchor: str          # node the shape is tied to
-    left: int            # offsets from the anchor in nm
-    right: int
+    left: int            # offset from the anchor in nm
+    right: int           # offset from end_anchor where there is one, else from the anchor
     first: int           # column span, for ordering
     last: int
     role: str
@@ -21,7 +21,6 @@ class Shape:
     count: int = 1       # cuts stacked in y
     pitch: int = 0
     end_anchor: str = ""  # a shape spanning columns ends on another node
-    tags: set = field(default_factory=set)
 
 
 @dataclass
@@ -166,7 +165,7 @@ def build(cell, template):
             add(name=f"li.{segment.row}{column}", layer="li1", net=token.net, y0=low, y1=high,
                 anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
                 role="contact_li", rule="li.5")
-            wire_points.setdefault(token.net, []).append((column, f"c{column}"))
+            wire_points.setdefault(token.net, []).append((column, f"c{column}", 0))
 
     # gates
     pad_bottom = template.gate_bottom - rules.pad_y
@@ -181,7 +180,7 @@ def build(cell, template):
         high = template.p_top + rules.endcap if "p" in rows else pad_top
         add(name=f"poly{column}", layer="poly", net=net, y0=low, y1=high, anchor=f"c{column}",
             left=-stripe_half, right=stripe_half, first=column, last=column, role="gate",
-            rule="poly.1a", tags=set(rows))
+            rule="poly.1a")
         shift = side * (pad_half - stripe_half)
         anchor = f"c{column}"
         add(name=f"pad{column}", layer="poly", net=net, y0=pad_bottom, y1=pad_top, anchor=anchor,
@@ -205,9 +204,7 @@ def build(cell, template):
         y = template.track(wire.track, cell.name)
         first, last = points[0][0], points[-1][0]
         pads = []
-        for point in points:
-            column, anchor = point[0], point[1]
-            shift = point[2] if len(point) > 2 else 0
+        for column, anchor, shift in points:
             if wire.layer == "met1":
                 add(name=f"mcon.{net}.{column}", layer="mcon", net=net, y0=y - half_mcon,
                     y1=y + half_mcon, anchor=anchor, left=shift - half_mcon, right=shift + half_mcon,
@@ -222,16 +219,14 @@ def build(cell, template):
         if wire.layer == "met1":
             half = rules.m1_width // 2
             add(name=f"m1.{net}", layer="met1", net=net, y0=y - half, y1=y + half,
-                anchor=pads[0].anchor, left=pads[0].left, right=0, first=first, last=last,
-                role="wire", rule="m1.1", end_anchor=pads[-1].anchor, tags={("end", pads[-1].right)})
+                anchor=pads[0].anchor, left=pads[0].left, right=pads[-1].right, first=first,
+                last=last, role="wire", rule="m1.1", end_anchor=pads[-1].anchor)
         else:
             half = rules.li_width // 2
-            start_shift = points[0][2] if len(points[0]) > 2 else 0
-            end_shift = points[-1][2] if len(points[-1]) > 2 else 0
             add(name=f"liw.{net}", layer="li1", net=net, y0=y - half, y1=y + half,
-                anchor=points[0][1], left=start_shift - half_licon, right=0, first=first, last=last,
-                role="wire", rule="li.1", end_anchor=points[-1][1],
-                tags={("end", end_shift + half_licon)})
+                anchor=points[0][1], left=points[0][2] - half_licon,
+                right=points[-1][2] + half_licon, first=first, last=last, role="wire",
+                rule="li.1", end_anchor=points[-1][1])
 
     half_rail = template.rail_li1 // 2
     height = template.row_height
@@ -239,13 +234,6 @@ def build(cell, template):
     half_m1 = template.rail_met1 // 2
     met1_rails = {GROUND: (-half_m1, half_m1), POWER: (height - half_m1, height + half_m1)}
     return Geometry(shapes, rails, met1_rails, extensions)
-
-
-def end_offset(shape):
-    for tag in shape.tags:
-        if isinstance(tag, tuple) and tag[0] == "end":
-            return tag[1]
-    return shape.right
 
 
 def check_crossings(cell, template):

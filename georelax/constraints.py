@@ -52,8 +52,8 @@ def _own_gate(diff, shape, cell):
     return token.kind == "gate"
 
 
-def build(cell, template):
-    geometry = columns.build(cell, template)
+def build(cell, template, geometry=None):
+    geometry = geometry or columns.build(cell, template)
     rules = template.rules
     graph = Graph()
     shapes = geometry.shapes
@@ -61,10 +61,7 @@ def build(cell, template):
     # shapes tied to their columns
     for shape in shapes:
         graph.exact(shape.anchor, f"{shape.name}.l", shape.left, shape.rule)
-        if shape.end_anchor:
-            graph.exact(shape.end_anchor, f"{shape.name}.r", columns.end_offset(shape), shape.rule)
-        else:
-            graph.exact(shape.anchor, f"{shape.name}.r", shape.right, shape.rule)
+        graph.exact(shape.end_anchor or shape.anchor, f"{shape.name}.r", shape.right, shape.rule)
         clearance = template.edge.get(shape.layer)
         if clearance is not None:
             graph.add("L", f"{shape.name}.l", clearance, f"edge.{shape.layer}")

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import gdstk
 
-from georelax import columns
 from georelax.symbolic import GROUND, POWER
 
 LYP = "libs.tech/klayout/tech/sky130A.lyp"
@@ -64,8 +63,7 @@ def place(geometry, x, width, template, cell):
     rects = []
     for shape in geometry.shapes:
         x0 = x[shape.anchor] + shape.left
-        end = shape.end_anchor or shape.anchor
-        x1 = x[end] + (columns.end_offset(shape) if shape.end_anchor else shape.right)
+        x1 = x[shape.end_anchor or shape.anchor] + shape.right
         if x1 <= x0:
             raise DrawError(f"{cell.name}: {shape.name} has no width after compaction")
         if shape.count > 1:

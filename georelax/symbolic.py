@@ -324,14 +324,14 @@ def check_layers(cell, template):
 
 
 def validate(cell, template):
-    """Refuse what this template cannot draw."""
+    """Refuse what this template cannot draw; gives the shapes it would draw."""
     check_widths(cell, template)
     check_columns(cell, template)
     check_layers(cell, template)
     _check_tracks(cell, template)
 
     from georelax import columns
-    columns.check_crossings(cell, template)
+    return columns.check_crossings(cell, template)
 
 
 def _check_tracks(cell, template):

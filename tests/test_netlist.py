@@ -22,3 +22,10 @@ def test_ports_and_directions(template_a):
 def test_layout_size_is_whole_sites(template_a):
     cell, rects, width, minimum, _ = build.layout(ROOT / "cells" / "lpsr_nand2.cell", template_a)
     assert width % template_a.site_width == 0 and minimum <= width < minimum + template_a.site_width
+
+
+def test_build_command_fails_on_a_bad_source(tmp_path, capsys):
+    template = str(ROOT / "templates" / "a.toml")
+    assert build.main(["--template", template, "--out", str(tmp_path), str(ROOT / "tests/cases/garbled.cell")]) == 1
+    assert "cannot read row token" in capsys.readouterr().err
+    assert build.main(["--template", template, "--out", str(tmp_path), str(tmp_path / "absent.cell")]) == 1

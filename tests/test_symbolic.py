@@ -9,6 +9,12 @@ def load(name, template):
     return symbolic.load(CASES / name, template)
 
 
+def written(tmp_path, text, name="edited.cell"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
 def test_inverter_parses(template_a):
     cell = load("inverter.cell", template_a)
     assert cell.columns == 3
@@ -70,8 +76,7 @@ def test_runs_of_one_net_may_meet(template_a):
 def test_least_width(tmp_path, template_a, row, width, passes):
     text = (CASES / "inverter.cell").read_text()
     old = "A/0.65" if row == "n" else "A/1.00"
-    path = tmp_path / "sized.cell"
-    path.write_text(text.replace(old, f"A/{width}"))
+    path = written(tmp_path, text.replace(old, f"A/{width}"))
     if passes:
         symbolic.load(path, template_a)
     else:
@@ -80,46 +85,40 @@ def test_least_width(tmp_path, template_a, row, width, passes):
 
 
 def test_unused_pin_fails(tmp_path, template_a):
-    path = tmp_path / "pin.cell"
-    path.write_text((CASES / "inverter.cell").read_text().replace("pins A Y", "pins A Y Z"))
+    path = written(tmp_path, (CASES / "inverter.cell").read_text().replace("pins A Y", "pins A Y Z"))
     with pytest.raises(CellError, match="pin Z is used by no row"):
         symbolic.load(path, template_a)
 
 
 def test_net_without_wire_fails(tmp_path, template_a):
-    path = tmp_path / "open.cell"
-    path.write_text("cell open_1\npins A B Y\nsupplies VPWR VGND VPB VNB\n"
+    path = written(tmp_path, "cell open_1\npins A B Y\nsupplies VPWR VGND VPB VNB\n"
                     "p VP A/1.00 Y B/1.00 VP\nn Y A/0.65 n1 B/0.65 VGND\n")
     with pytest.raises(CellError, match=r"net VP joins columns \[0, 4\] and has no wire"):
         symbolic.parse(path)
 
 
 def test_missing_track_names_cell_track_and_template(tmp_path, template_a):
-    path = tmp_path / "track.cell"
-    path.write_text((CASES / "crossing_fixed.cell").read_text() + "\nwire SLP met1 nine\n")
+    path = written(tmp_path, (CASES / "crossing_fixed.cell").read_text() + "\nwire SLP met1 nine\n")
     with pytest.raises(CellError, match="cell crossing_1 asks for track 'nine', which template a lacks"):
         symbolic.load(path, template_a)
 
 
 def test_gate_beside_diffusion_of_other_row_fails(tmp_path, template_a):
-    path = tmp_path / "mixed.cell"
-    path.write_text("cell mixed_1\npins A\nsupplies VPWR VGND VPB VNB\n"
+    path = written(tmp_path, "cell mixed_1\npins A\nsupplies VPWR VGND VPB VNB\n"
                     "p VPWR A/1.00 Y\nn VGND Y .\n")
     with pytest.raises(CellError):
         symbolic.load(path, template_a)
 
 
 def test_mixed_widths_in_one_diffusion_fail(tmp_path, template_a):
-    path = tmp_path / "mixed_width.cell"
-    path.write_text("cell nand_1\npins A B Y\nsupplies VPWR VGND VPB VNB\nwire Y met1 middle\n"
+    path = written(tmp_path, "cell nand_1\npins A B Y\nsupplies VPWR VGND VPB VNB\nwire Y met1 middle\n"
                     "p Y A/1.00 VPWR B/0.42 Y\nn Y A/0.65 n1 B/0.65 VGND\n")
     with pytest.raises(CellError, match="differ in width"):
         symbolic.load(path, template_a)
 
 
 def test_two_nets_on_one_track_fail(tmp_path, template_a):
-    path = tmp_path / "track.cell"
-    path.write_text((CASES.parent.parent / "cells" / "lpsr_nand2.cell").read_text().replace(
+    path = written(tmp_path, (CASES.parent.parent / "cells" / "lpsr_nand2.cell").read_text().replace(
         "wire SLP  met1 bottom", "wire SLP  met1 middle"))
     with pytest.raises(CellError, match="net SLP on track middle overlaps net"):
         symbolic.load(path, template_a)
