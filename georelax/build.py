@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from georelax import compact, constraints, draw, lef, netlist, symbolic, template as template_module
+from georelax import columns, compact, constraints, draw, lef, netlist, symbolic, template as template_module
 from georelax.rules import RuleError
 
 GENERATOR = "python -m georelax.build"
@@ -16,7 +16,7 @@ def full_name(template, cell):
 def layout(source, template):
     """Parse, constrain, compact and place one cell."""
     cell = symbolic.parse(source)
-    geometry = symbolic.validate(cell, template)
+    geometry = columns.validate(cell, template)
     graph, geometry = constraints.build(cell, template, geometry)
     stripes = [f"c{column}" for column in cell.gate_columns()]
     x, width, minimum = compact.solve(graph, template.site_width, template.poly_grid, stripes)
@@ -29,24 +29,36 @@ def rename(text, old, new, keyword):
     pattern = re.compile(rf"(^\s*{keyword}\s+){re.escape(old)}\b", re.MULTILINE | re.IGNORECASE)
     result, count = pattern.subn(rf"\g<1>{new}", text)
     if count != 1:
-        raise SystemExit(f"expected one {keyword} {old}, found {count}")
+        raise symbolic.CellError(f"expected one {keyword} {old}, found {count}")
     return result
+
+
+def companion(source, cell, suffix, kind):
+    path = Path(source).with_suffix(suffix)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise symbolic.CellError(f"{source}: cell {cell.name} has no {kind} ({path})")
 
 
 def build_cell(source, template, out):
     cell, rects, width, minimum, _ = layout(source, template)
     name = full_name(template, cell)
+
+    # read and rename everything before a file is written
+    schematic = companion(source, cell, ".spice", "schematic")
+    model = companion(source, cell, ".v", "Verilog model")
+    schematic = rename(schematic, cell.name, name, ".subckt")
+    model = rename(model, cell.name, name, "module")
+
     out = Path(out)
     for folder in ("gds", "lef", "netlist", "schematic", "verilog"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     draw.write_gds(out / "gds" / f"{name}.gds", name, rects, cell, template, width)
     lef.write(out / "lef" / f"{name}.lef", name, rects, cell, template, width, GENERATOR)
     netlist.write(out / "netlist" / f"{name}.spice", name, cell, template, GENERATOR)
-    stem = Path(source).with_suffix("")
-    schematic = Path(f"{stem}.spice").read_text()
-    (out / "schematic" / f"{name}.spice").write_text(rename(schematic, cell.name, name, ".subckt"))
-    model = Path(f"{stem}.v").read_text()
-    (out / "verilog" / f"{name}.v").write_text(rename(model, cell.name, name, "module"))
+    (out / "schematic" / f"{name}.spice").write_text(schematic)
+    (out / "verilog" / f"{name}.v").write_text(model)
     return name, width, minimum
 
 

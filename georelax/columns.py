@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from georelax.symbolic import GROUND, POWER, ROWS, CellError, connection_columns
+from georelax import symbolic
+from georelax.symbolic import GROUND, POWER, CellError, connection_columns
 
 
 @dataclass
@@ -267,3 +268,18 @@ def check_crossings(cell, template):
                             f"({first.y0 / 1000:.3f} to {first.y1 / 1000:.3f} um) runs into net "
                             f"{second.net} ({second.y0 / 1000:.3f} to {second.y1 / 1000:.3f} um)")
     return geometry
+
+
+def validate(cell, template):
+    """Refuse what this template cannot draw; gives the shapes it would draw."""
+    symbolic.check_widths(cell, template)
+    symbolic.check_columns(cell, template)
+    symbolic.check_layers(cell, template)
+    symbolic.check_tracks(cell, template)
+    return check_crossings(cell, template)
+
+
+def load(path, template):
+    cell = symbolic.parse(path)
+    validate(cell, template)
+    return cell

@@ -173,9 +173,9 @@ def parse_text(text, path="<cell>"):
             raise CellError(f"{path}: cell {name} has no {row} row")
     if POWER not in supplies or GROUND not in supplies:
         raise CellError(f"{path}: supplies must name {POWER} and {GROUND}")
-    width = max(len(r) for r in rows.values())
-    for row in ROWS:
-        rows[row] += [Token("empty") for _ in range(width - len(rows[row]))]
+    if len(rows["p"]) != len(rows["n"]):
+        raise CellError(f"{path}:{lines[('row', 'p')]}: cell {name} has {len(rows['p'])} places in "
+                        f"its p row and {len(rows['n'])} in its n row; pad the shorter row with '.'")
     cell = Cell(name, path, pins, supplies, rows, wires, pin_layers, lines)
     _structure(cell, breaks)
     return cell
@@ -323,18 +323,7 @@ def check_layers(cell, template):
                   f"template {template.name}")
 
 
-def validate(cell, template):
-    """Refuse what this template cannot draw; gives the shapes it would draw."""
-    check_widths(cell, template)
-    check_columns(cell, template)
-    check_layers(cell, template)
-    _check_tracks(cell, template)
-
-    from georelax import columns
-    return columns.check_crossings(cell, template)
-
-
-def _check_tracks(cell, template):
+def check_tracks(cell, template):
     spans = {}
     for wire in cell.wires.values():
         places = connection_columns(cell, wire.net)
@@ -346,9 +335,3 @@ def _check_tracks(cell, template):
                 _fail(cell.path, wire.line, f"net {wire.net} on track {wire.track} overlaps net "
                       f"{other}, which holds that track in columns {first} to {last}")
         spans.setdefault(key, {})[wire.net] = (places[0], places[-1])
-
-
-def load(path, template):
-    cell = parse(path)
-    validate(cell, template)
-    return cell

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ROOT
-from georelax import build, lef, netlist, symbolic
+from georelax import build, columns, lef, netlist
 
 
 @pytest.mark.parametrize("row, width, expected", [
@@ -14,7 +14,7 @@ def test_device_model_by_width(row, width, expected):
 
 
 def test_ports_and_directions(template_a):
-    cell = symbolic.load(ROOT / "cells" / "lpsr_nand2.cell", template_a)
+    cell = columns.load(ROOT / "cells" / "lpsr_nand2.cell", template_a)
     assert netlist.ports(cell) == ["A", "B", "SLP", "SLPB", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert lef.direction(cell, "Y") == "OUTPUT" and lef.direction(cell, "SLPB") == "INPUT"
 

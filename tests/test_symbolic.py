@@ -1,12 +1,12 @@
 import pytest
 
 from conftest import CASES, edited_tree
-from georelax import symbolic
+from georelax import columns, symbolic
 from georelax.symbolic import CellError
 
 
 def load(name, template):
-    return symbolic.load(CASES / name, template)
+    return columns.load(CASES / name, template)
 
 
 def written(tmp_path, text, name="edited.cell"):
@@ -30,7 +30,7 @@ def test_binary_garbage_fails(tmp_path, template_a):
     path = tmp_path / "noise.cell"
     path.write_bytes(b"\x00\x01cell \xff\n")
     with pytest.raises((CellError, UnicodeDecodeError)):
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
 
 
 def test_missing_file_fails(template_a):
@@ -78,16 +78,16 @@ def test_least_width(tmp_path, template_a, row, width, passes):
     old = "A/0.65" if row == "n" else "A/1.00"
     path = written(tmp_path, text.replace(old, f"A/{width}"))
     if passes:
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
     else:
         with pytest.raises(CellError, match="under the least width"):
-            symbolic.load(path, template_a)
+            columns.load(path, template_a)
 
 
 def test_unused_pin_fails(tmp_path, template_a):
     path = written(tmp_path, (CASES / "inverter.cell").read_text().replace("pins A Y", "pins A Y Z"))
     with pytest.raises(CellError, match="pin Z is used by no row"):
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
 
 
 def test_net_without_wire_fails(tmp_path, template_a):
@@ -100,25 +100,33 @@ def test_net_without_wire_fails(tmp_path, template_a):
 def test_missing_track_names_cell_track_and_template(tmp_path, template_a):
     path = written(tmp_path, (CASES / "crossing_fixed.cell").read_text() + "\nwire SLP met1 nine\n")
     with pytest.raises(CellError, match="cell crossing_1 asks for track 'nine', which template a lacks"):
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
 
 
 def test_gate_beside_diffusion_of_other_row_fails(tmp_path, template_a):
     path = written(tmp_path, "cell mixed_1\npins A\nsupplies VPWR VGND VPB VNB\n"
                     "p VPWR A/1.00 Y\nn VGND Y .\n")
     with pytest.raises(CellError):
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
 
 
 def test_mixed_widths_in_one_diffusion_fail(tmp_path, template_a):
     path = written(tmp_path, "cell nand_1\npins A B Y\nsupplies VPWR VGND VPB VNB\nwire Y met1 middle\n"
                     "p Y A/1.00 VPWR B/0.42 Y\nn Y A/0.65 n1 B/0.65 VGND\n")
     with pytest.raises(CellError, match="differ in width"):
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
 
 
 def test_two_nets_on_one_track_fail(tmp_path, template_a):
     path = written(tmp_path, (CASES.parent.parent / "cells" / "lpsr_nand2.cell").read_text().replace(
         "wire SLP  met1 bottom", "wire SLP  met1 middle"))
     with pytest.raises(CellError, match="net SLP on track middle overlaps net"):
-        symbolic.load(path, template_a)
+        columns.load(path, template_a)
+
+
+def test_short_p_row_names_both_lengths(tmp_path):
+    path = written(tmp_path, "cell short_1\npins A Y\nsupplies VPWR VGND VPB VNB\n"
+                    "p VPWR A/1.00 Y\nn VGND A/0.65 Y . .\n")
+    with pytest.raises(CellError, match=r"edited.cell:4: cell short_1 has 3 places in its p row "
+                                        r"and 5 in its n row"):
+        symbolic.parse(path)
