@@ -24,9 +24,14 @@ make          # build the library under build/ (GDS, LEF, layout netlists, renam
 make check    # the tests, then signoff run on the library just built
 ```
 
-`.ci/run` installs the Python packages (`pip install -e .`), runs both commands and prints the
-open items. The machine must provide `signoff`, Magic, Netgen, ngspice and KLayout, and the kit
-under `$PDK_ROOT` (sky130A).
+The first `make` creates a virtual environment in `.venv` from `pyproject.toml` and installs
+gdstk, numpy, networkx, OR-Tools, klayout and pytest into it from PyPI. Every Python step of the
+build, the tests and the benches runs in that environment, which sees no package from outside it.
+`make clean` removes `build/` and keeps the environment, and `make distclean` removes both.
+
+The machine must provide the rest: `python3` (3.11 or newer, with `venv`), GNU make, `signoff`,
+Magic, Netgen, ngspice, KLayout, and the kit under `$PDK_ROOT` (sky130A). `.ci/run` checks these
+tools, runs the two commands above and prints the open items.
 
 ## Sign-off
 
@@ -51,11 +56,13 @@ them equal to a fresh build.
 
 ## CI time
 
-| date | commit | cores | `.ci/run` wall time |
-|---|---|---|---|
-| 2026-12-19 | bc44fa0 | 8 | 21 s |
-| 2026-12-19 | bc44fa0 | 2 (`taskset -c 0,1`) | 25 s |
+| date | commit | cores | step | wall time |
+|---|---|---|---|---|
+| 2026-12-19 | bc44fa0 | 8 | `.ci/run` | 21 s |
+| 2026-12-19 | bc44fa0 | 2 (`taskset -c 0,1`) | `.ci/run` | 25 s |
+| 2026-12-19 | cfcd01e | 8 | `make`, with the environment | 26 s |
+| 2026-12-19 | cfcd01e | 8 | `make check` | 10 s |
 
-Both runs were made from a clean clone with an empty HOME. Most of the time is signoff (DRC,
-abutment, LVS, logic and the retention bench at tt and ss); the library build and the tests take
-about 2 s.
+Each run was made from a clean clone with an empty HOME, the last two with a `python3` that had
+none of the project's packages. Most of `make` is the installation of the environment, and most
+of `make check` is signoff (DRC, abutment, LVS, logic and the retention bench at tt and ss).
