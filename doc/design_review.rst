@@ -4,7 +4,8 @@ Design review
 Each row is a fault that was shown on the plan with a concrete case, the fix that is now in the
 design, and the test or run that covers it. Rows 1 to 12 come from the first review of the plan.
 Rows R1 to R4 come from a second review, which was made by reading the plan and the
-specification and simulated nothing. Rows D1 to D3 record changes made to the architecture while
+specification and simulated nothing. Rows 17 to 20 come from the pin-access findings of the
+architecture review, which were made on the first LPSR NAND2 (commit 388b86f). Rows D1 to D3 record changes made to the architecture while
 the retargeter was built. "Not built yet" means that the part does not exist and the
 row stands in ``signoff/pending``.
 
@@ -147,3 +148,40 @@ row stands in ``signoff/pending``.
      - Contact stacks keep li.3 in y from the gate pads' li1. A 0.65 um nfet then holds one
        contact, where the kit's nand2_1 has two.
      - signoff drc and lvs of ``georelax_a__lpsr_nand2_1``.
+   * - 17
+     - ``georelax_a__lpsr_nand2_1`` of commit 388b86f passes every drawn check of signoff, but
+       OpenROAD's pin access beside kit cells stops with DRT-0073 (no access point for A), because
+       the Y and VG met1 wires run on the middle track over the gate-contact band.
+     - high
+     - Every signal pin without a met1 wire of its own gets a reserved access pad on a router
+       track over its li1, before any met1 is drawn. Y moved to li1 on the bottom track and SLP to
+       met1 on track 2, which leaves the middle track to the pads of A and B. Pins that have a met1
+       wire are reached on it, and the LEF puts that met1 in the pin.
+     - ``tests/test_pin_access.py``: the redrawn cell passes in R0, MX, MY and R180 between
+       nand2_1 cells, and ``tests/cases/georelax_a__lpsr_nand2_1.388b86f.lef`` fails with DRT-0073
+       on A; signoff drc, lvs, lef and abutment of the redrawn cell.
+   * - 18
+     - An access pad found after compaction may not exist: VG's pad on the middle track ends 0.05
+       um from A's.
+     - high
+     - Pads and exits are shapes of the constraint graph with their own x nodes, so the compactor
+       moves columns apart for them (A's pad now stands 140 nm from VG's, 490 nm between the
+       columns). A pad that meets another net in its own column stops the build naming the pin.
+     - ``test_pad_moves_a_neighbouring_pad_by_the_met1_spacing``,
+       ``test_wire_over_the_only_pad_fails_naming_the_pin``,
+       ``test_access_exit_on_the_same_track_equals_hand_calculation``.
+   * - 19
+     - A legal pad that the router cannot leave is refused (DRT-0073 with 0.18 um of free met1 on
+       both sides along the track).
+     - high
+     - Every pad reserves an exit: a 0.14 um stub along its track (``<``, ``>``), or its column up
+       to the neighbouring track (``^``, ``v``). Other met1 keeps m1.2 from the exit too.
+     - ``test_pad_without_an_exit_fails`` on ``tests/cases/access_no_exit.cell`` and
+       ``test_same_pad_with_an_exit_along_the_track_builds``; the pin-access tests.
+   * - 20
+     - Pads reserved one pin at a time collide (DRT-0087, then DRT-0085).
+     - high
+     - All pads are reserved in one geometry, each an obstacle for the others, and each keeps half
+       the met1 spacing from the cell edge.
+     - ``test_pads_of_two_pins_collide`` on ``tests/cases/access_pads_collide.cell``; the
+       pin-access tests in four orientations.

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from georelax import symbolic
-from georelax.symbolic import GROUND, POWER, CellError, connection_columns
+from georelax.symbolic import GROUND, POWER, Access, CellError, connection_columns
 
 
 @dataclass
@@ -229,12 +229,68 @@ def build(cell, template):
                 right=points[-1][2] + half_licon, first=first, last=last, role="wire",
                 rule="li.1", end_anchor=points[-1][1])
 
+    _reserve_access(cell, template, rules, shapes)
+
     half_rail = template.rail_li1 // 2
     height = template.row_height
     rails = {GROUND: (-half_rail, half_rail), POWER: (height - half_rail, height + half_rail)}
     half_m1 = template.rail_met1 // 2
     met1_rails = {GROUND: (-half_m1, half_m1), POWER: (height - half_m1, height + half_m1)}
     return Geometry(shapes, rails, met1_rails, extensions)
+
+
+def access_points(cell):
+    """The access of every pin that is not reached on a met1 wire of its own."""
+    found = []
+    for pin in cell.pins:
+        wire = cell.wires.get(pin)
+        if wire is not None and wire.layer == "met1":
+            continue
+        found.append(cell.access.get(pin) or Access(pin, "middle", "<", cell.lines.get(("pin", pin), 0)))
+    return found
+
+
+def _reserve_access(cell, template, rules, shapes):
+    """Reserve the router's via pad and its exit over each pin's li1; nothing here is drawn."""
+    half_mcon = rules.mcon // 2
+    half_licon = rules.licon // 2
+    for access in access_points(cell):
+        pin = access.pin
+        y = template.track(access.track, cell.name)
+        own = [s for s in shapes if s.layer == "li1" and s.net == pin
+               and s.role in ("gate_li", "contact_li")]
+        if not own:
+            raise CellError(f"{cell.where(('pin', pin))}: pin {pin} has no li1 for an access pad")
+        li = min(own, key=lambda s: (max(s.y0 - y, y - s.y1, 0), s.first))
+        li.y0, li.y1 = min(li.y0, y - half_mcon), max(li.y1, y + half_mcon)
+        centre = li.left + half_licon
+        pad_left = centre - half_mcon - rules.m1_x
+        pad_right = centre + half_mcon + rules.m1_x
+        pad_low, pad_high = y - half_mcon - rules.m1_y, y + half_mcon + rules.m1_y
+        exit_left, exit_right = pad_left, pad_right
+        exit_low, exit_high = y - rules.m1_width // 2, y + rules.m1_width // 2
+        if access.side == "<":
+            exit_left, exit_right = pad_left - rules.m1_width, pad_left
+        elif access.side == ">":
+            exit_left, exit_right = pad_right, pad_right + rules.m1_width
+        elif access.side == "^":
+            exit_low, exit_high = pad_high, pad_high + template.router_pitch
+        else:
+            exit_low, exit_high = pad_low - template.router_pitch, pad_low
+        common = dict(net=pin, anchor=li.anchor, first=li.first, last=li.last, role="access")
+        shapes.append(Shape(name=f"access.mcon.{pin}", layer="mcon", y0=y - half_mcon,
+                            y1=y + half_mcon, left=centre - half_mcon, right=centre + half_mcon,
+                            rule="ct.1", **common))
+        shapes.append(Shape(name=f"access.pad.{pin}", layer="met1", y0=pad_low, y1=pad_high,
+                            left=pad_left, right=pad_right, rule="m1.5", **common))
+        shapes.append(Shape(name=f"access.exit.{pin}", layer="met1", y0=exit_low, y1=exit_high,
+                            left=exit_left, right=exit_right, rule="m1.1", **common))
+
+
+def describe(shape):
+    if shape.role == "access":
+        return f"the access {shape.name.split('.')[1]} of pin {shape.net}"
+    return f"net {shape.net}"
 
 
 def check_crossings(cell, template):
@@ -263,10 +319,13 @@ def check_crossings(cell, template):
                         for net in (first.net, second.net):
                             if net in cell.wires:
                                 line = cell.wires[net].line
+                        for shape in (first, second):
+                            if shape.role == "access" and shape.net in cell.access:
+                                line = cell.access[shape.net].line
                         raise CellError(
-                            f"{cell.path}:{line}: in column {column} the {layer} of net {first.net} "
-                            f"({first.y0 / 1000:.3f} to {first.y1 / 1000:.3f} um) runs into net "
-                            f"{second.net} ({second.y0 / 1000:.3f} to {second.y1 / 1000:.3f} um)")
+                            f"{cell.path}:{line}: in column {column} the {layer} of {describe(first)} "
+                            f"({first.y0 / 1000:.3f} to {first.y1 / 1000:.3f} um) runs into "
+                            f"{describe(second)} ({second.y0 / 1000:.3f} to {second.y1 / 1000:.3f} um)")
     return geometry
 
 

@@ -90,7 +90,7 @@ def build(cell, template, geometry=None):
                 graph.add(f"{second.name}.r", f"{first.name}.l", space, name)
                 continue
             if first.net == second.net and first.layer == second.layer:
-                if gap > 0:
+                if gap > 0 and "access" not in (first.role, second.role):
                     raise CellError(f"{cell.path}: net {first.net} leaves a {gap} nm notch on "
                                     f"{first.layer} in column {first.first}")
                 continue
@@ -98,7 +98,8 @@ def build(cell, template, geometry=None):
                 continue
             if second.role == "diff" and _own_gate(second, first, cell):
                 continue
-            raise CellError(f"{cell.path}: {first.layer} of net {first.net} and {second.layer} of net "
-                            f"{second.net} share columns {max(first.first, second.first)} to "
-                            f"{min(first.last, second.last)} and break {name}")
+            raise CellError(f"{cell.path}: {first.layer} of {columns.describe(first)} and "
+                            f"{second.layer} of {columns.describe(second)} share columns "
+                            f"{max(first.first, second.first)} to {min(first.last, second.last)} "
+                            f"and break {name}")
     return graph, geometry

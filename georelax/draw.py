@@ -62,6 +62,8 @@ def place(geometry, x, width, template, cell):
     """Every drawn rectangle, in nm, with its net."""
     rects = []
     for shape in geometry.shapes:
+        if shape.role == "access":
+            continue
         x0 = x[shape.anchor] + shape.left
         x1 = x[shape.end_anchor or shape.anchor] + shape.right
         if x1 <= x0:

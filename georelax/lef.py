@@ -51,15 +51,17 @@ def write(path, name, rects, cell, template, width, generator):
                           f"        RECT 0.000 0.000 {_um(width)} {_um(band.bottom)} ;"]
             lines += ["    END", f"  END {pin}"]
             continue
-        lines += [f"    DIRECTION {direction(cell, pin)} ;", "    USE SIGNAL ;", "    PORT",
-                  "      LAYER li1 ;"]
-        lines += [_rect(r) for r in rects if r.layer == "li1" and r.net == pin]
+        lines += [f"    DIRECTION {direction(cell, pin)} ;", "    USE SIGNAL ;", "    PORT"]
+        for layer in ("li1", "met1"):
+            own = [r for r in rects if r.layer == layer and r.net == pin]
+            if own:
+                lines += [f"      LAYER {layer} ;"] + [_rect(r) for r in own]
         lines += ["    END", f"  END {pin}"]
     obstruction = {"li1": [], "met1": []}
     for rect in rects:
         if rect.layer == "li1" and rect.net not in cell.pins:
             obstruction["li1"].append(rect)
-        if rect.layer == "met1" and rect.role != "rail":
+        if rect.layer == "met1" and rect.role != "rail" and rect.net not in cell.pins:
             obstruction["met1"].append(rect)
     lines.append("  OBS")
     for layer, found in obstruction.items():

@@ -6,6 +6,7 @@ POWER = "VPWR"
 GROUND = "VGND"
 ROWS = ("p", "n")
 WIRE_LAYERS = ("li1", "met1")
+EXITS = ("<", ">", "^", "v")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 GATE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)/([0-9]*\.?[0-9]+)([<>]?)$")
 
@@ -41,6 +42,14 @@ class Wire:
 
 
 @dataclass
+class Access:
+    pin: str
+    track: str
+    side: str            # exit: < or > along the track, ^ or v to the neighbouring track
+    line: int
+
+
+@dataclass
 class Cell:
     name: str
     path: str
@@ -50,6 +59,7 @@ class Cell:
     wires: dict
     pin_layers: dict
     lines: dict = field(default_factory=dict)
+    access: dict = field(default_factory=dict)
     segments: list = field(default_factory=list)
 
     @property
@@ -124,7 +134,7 @@ def parse(path):
 
 def parse_text(text, path="<cell>"):
     name, pins, supplies = None, [], []
-    rows, breaks, wires, pin_layers, lines = {}, {}, {}, {}, {}
+    rows, breaks, wires, pin_layers, lines, access = {}, {}, {}, {}, {}, {}
     for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -164,6 +174,13 @@ def parse_text(text, path="<cell>"):
                 _fail(path, number, "pin needs a net and a layer")
             pin_layers[rest[0]] = rest[1]
             lines[("pinlayer", rest[0])] = number
+        elif keyword == "access":
+            if len(rest) not in (2, 3) or (len(rest) == 3 and rest[2] not in EXITS):
+                _fail(path, number, "access needs a pin, a track and an optional exit, one of "
+                      + " ".join(EXITS))
+            if rest[0] in access:
+                _fail(path, number, f"a second access for pin {rest[0]}")
+            access[rest[0]] = Access(rest[0], rest[1], rest[2] if len(rest) == 3 else "<", number)
         else:
             _fail(path, number, f"unknown keyword {keyword!r}")
     if name is None:
@@ -176,7 +193,7 @@ def parse_text(text, path="<cell>"):
     if len(rows["p"]) != len(rows["n"]):
         raise CellError(f"{path}:{lines[('row', 'p')]}: cell {name} has {len(rows['p'])} places in "
                         f"its p row and {len(rows['n'])} in its n row; pad the shorter row with '.'")
-    cell = Cell(name, path, pins, supplies, rows, wires, pin_layers, lines)
+    cell = Cell(name, path, pins, supplies, rows, wires, pin_layers, lines, access)
     _structure(cell, breaks)
     return cell
 
@@ -270,6 +287,12 @@ def _structure(cell, breaks):
     for net, layer in cell.pin_layers.items():
         if net not in cell.pins:
             _fail(path, cell.lines[("pinlayer", net)], f"pin layer for {net}, which is not a pin")
+    for pin, access in cell.access.items():
+        if pin not in cell.pins:
+            _fail(path, access.line, f"access for {pin}, which is not a pin")
+        wire = cell.wires.get(pin)
+        if wire is not None and wire.layer == "met1":
+            _fail(path, access.line, f"pin {pin} is reached on its met1 wire and takes no access line")
     for net in sorted(nets - set(cell.supplies)):
         places = connection_columns(cell, net)
         if len(places) > 1 and net not in cell.wires:
@@ -314,9 +337,20 @@ def check_columns(cell, template):
 def check_layers(cell, template):
     for wire in cell.wires.values():
         try:
-            template.track(wire.track, cell.name)
+            y = template.track(wire.track, cell.name)
         except Exception as error:
             _fail(cell.path, wire.line, str(error))
+        if wire.net in cell.pins and wire.layer == "met1" and not template.router_track(y):
+            _fail(cell.path, wire.line, f"pin {wire.net} is reached on its met1 wire, and track "
+                  f"{wire.track} is not a met1 track of the router in template {template.name}")
+    for access in cell.access.values():
+        try:
+            y = template.track(access.track, cell.name)
+        except Exception as error:
+            _fail(cell.path, access.line, str(error))
+        if not template.router_track(y):
+            _fail(cell.path, access.line, f"access track {access.track} of pin {access.pin} is not "
+                  f"a met1 track of the router in template {template.name}")
     for net, layer in cell.pin_layers.items():
         if layer not in template.pin_layers:
             _fail(cell.path, cell.lines[("pinlayer", net)], f"pin layer {layer} is not allowed in "

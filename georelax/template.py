@@ -47,6 +47,11 @@ class Template:
     edge: dict
     bands: list = field(default_factory=list)
     poly_grid: int = 0
+    router_pitch: int = 0
+    router_offset: int = 0
+
+    def router_track(self, y):
+        return (y - self.router_offset) % self.router_pitch == 0
 
     def track(self, name, cell="?"):
         if name not in self.tracks:
@@ -55,7 +60,8 @@ class Template:
 
 
 REQUIRED = ("name", "library", "rules", "site", "site_width", "row_height", "stacked_gates",
-            "pin_layers", "tap", "rails", "diffusion", "gate_contact", "tracks", "edge", "band")
+            "pin_layers", "tap", "rails", "diffusion", "gate_contact", "tracks", "edge", "band",
+            "router")
 
 
 def load(path, root=None):
@@ -88,9 +94,13 @@ def load(path, root=None):
             bands=[Band(b["layer"], nm(b["bottom"]), nm(b["top"]), nm(b.get("overhang", 0)))
                    for b in data["band"]],
             poly_grid=nm(data.get("poly_grid", 0)),
+            router_pitch=nm(data["router"]["met1_pitch"]),
+            router_offset=nm(data["router"]["met1_offset"]),
         )
     except KeyError as error:
         raise TemplateError(f"{path}: lacks {error.args[0]}")
+    if template.router_pitch <= 0:
+        raise TemplateError(f"{path}: [router] met1_pitch must be positive")
     for layer in ("diff", "poly", "licon", "li1", "mcon", "met1"):
         if layer not in template.edge:
             raise TemplateError(f"{path}: [edge] lacks {layer}")

@@ -19,6 +19,14 @@ def test_inverter_width_equals_hand_calculation(template_a):
     assert minimum_width(template_a) == column2 + 85 + 40 + 135 == 1075
 
 
+def test_access_exit_on_the_same_track_equals_hand_calculation(tmp_path, template_a):
+    # Y's pad on the middle track with its exit to the left, then m1.2 to A's pad:
+    # c2 - c1 grows from 340 to 145 + 140 + 140 + 145
+    path = tmp_path / "inverter_middle.cell"
+    path.write_text((CASES / "inverter.cell").read_text().replace("access Y bottom", "access Y middle"))
+    assert build.layout(path, template_a)[3] == 1075 + (145 + 140 + 140 + 145) - 340 == 1305
+
+
 def test_left_pad_moves_the_run_by_the_pad_shift(template_a):
     assert minimum_width(template_a, "inverter_left_pad.cell") == 1075 - 60
 

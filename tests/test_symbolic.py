@@ -119,7 +119,7 @@ def test_mixed_widths_in_one_diffusion_fail(tmp_path, template_a):
 
 def test_two_nets_on_one_track_fail(tmp_path, template_a):
     path = written(tmp_path, (CASES.parent.parent / "cells" / "lpsr_nand2.cell").read_text().replace(
-        "wire SLP  met1 bottom", "wire SLP  met1 middle"))
+        "wire SLP  met1 2", "wire SLP  met1 middle"))
     with pytest.raises(CellError, match="net SLP on track middle overlaps net"):
         columns.load(path, template_a)
 

@@ -20,6 +20,7 @@ n  VGND A/0.65 Y
 | `p`, `n` | tokens | the pfet row and the nfet row, one token a column |
 | `wire` | net, layer, track | the net's horizontal connection: `met1` or `li1` on a track of the template |
 | `pin` | net, layer | the layer that carries the pin, which the template must allow |
+| `access` | pin, track, exit | where the router lands on a pin, and which way it leaves (see Pin access) |
 
 ## Rows
 
@@ -61,3 +62,23 @@ whose spans overlap.
 
 A met1 wire is 0.14 um wide with a 0.29 by 0.23 um pad at each mcon, so pads on neighbouring
 tracks are kept apart in x by the compactor.
+
+## Pin access
+
+The router reaches a li1 pin through an mcon with a 0.29 by 0.23 um met1 pad on one of its
+horizontal met1 tracks (template `[router]`, 0.34 um pitch and 0.17 um offset in template A). For
+every signal pin that has no met1 wire of its own, the retargeter reserves such a pad over the
+pin's li1, stretching the li1 to the track where needed, together with an exit for the router's
+wire. The pad and the exit are shapes of the constraint graph with their own x nodes, so other
+nets' met1 and mcon keep their spacing from them and the compactor moves columns apart where a pad
+needs room. They keep half the met1 spacing from the cell edge and are not drawn.
+
+| exit | reserved |
+|---|---|
+| `<`, `>` | a 0.14 um stub along the track, left or right of the pad |
+| `^`, `v` | the column of the pad up to the neighbouring track above or below |
+
+A pin without an `access` line is reached on the `middle` track with its exit to the left. A pin
+with a met1 wire is reached on that wire, which must lie on a router track and is part of the
+pin in the LEF. A pad or exit that meets another net's li1 or met1 in its column stops the build
+with the file, the line and the pin, and the source must then move the pad or the wire.
