@@ -3,13 +3,16 @@ SYSTEM_PYTHON ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
-CELLS_A := cells/lpsr_nand2.cell
-NAMES_A := $(patsubst cells/%.cell,georelax_a__%_1,$(CELLS_A))
-SOURCES := $(wildcard georelax/*.py) rules/sky130_min.toml rules/sky130_yield.toml templates/a.toml
+LIBRARIES := a b
+SOURCES := $(wildcard georelax/*.py) $(wildcard rules/*.toml) $(wildcard cells/*)
+BENCHES := $(wildcard benches/*.sp)
+CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
 
 .PHONY: all library venv lef-commit test signoff check clean distclean
 
-all: library
+all: library block-a
+
+include blocks/A/block.mk
 
 venv: $(VENV)/ready
 
@@ -20,21 +23,26 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	touch $@
 
-library: $(BUILD)/a.stamp
+library: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp)
 
-$(BUILD)/a.stamp: $(VENV)/ready $(CELLS_A) $(CELLS_A:.cell=.spice) $(CELLS_A:.cell=.v) $(SOURCES)
-	$(PYTHON) -m georelax.build --template templates/a.toml --out $(BUILD) $(CELLS_A)
+$(BUILD)/%.stamp: $(VENV)/ready templates/%.toml $(SOURCES) $(BENCHES)
+	$(PYTHON) -m georelax.build --template templates/$*.toml --out $(BUILD)
+	mkdir -p $(BUILD)/benches/$*
+	for deck in $(BENCHES); do \
+	  sed -E 's/(^| )(lpsr_nand2_1)$$/\1georelax_$*__\2/' $$deck > $(BUILD)/benches/$*/$$(basename $$deck); \
+	done
 	touch $@
 
 # refresh the committed LEF from a build
 lef-commit: library
-	cp $(foreach n,$(NAMES_A),$(BUILD)/lef/$(n).lef) lef/
+	cp $(BUILD)/lef/georelax_*.lef lef/
 
 test: library
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: library
+signoff: library block-a
 	signoff run signoff/georelax_a.toml
+	signoff run signoff/georelax_b.toml
 
 check: test signoff
 
