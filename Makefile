@@ -23,7 +23,7 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	touch $@
 
-library: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp)
+library: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp) $(BUILD)/doc/templates.md
 
 $(BUILD)/%.stamp: $(VENV)/ready templates/%.toml $(SOURCES) $(BENCHES)
 	$(PYTHON) -m georelax.build --template templates/$*.toml --out $(BUILD)
@@ -33,9 +33,14 @@ $(BUILD)/%.stamp: $(VENV)/ready templates/%.toml $(SOURCES) $(BENCHES)
 	done
 	touch $@
 
-# refresh the committed LEF from a build
+$(BUILD)/doc/templates.md: $(VENV)/ready georelax/templatedoc.py $(foreach t,$(LIBRARIES),templates/$(t).toml)
+	mkdir -p $(BUILD)/doc
+	$(PYTHON) -m georelax.templatedoc $(foreach t,$(LIBRARIES),templates/$(t).toml) --out $@
+
+# refresh the committed views from a build
 lef-commit: library
 	cp $(BUILD)/lef/georelax_*.lef lef/
+	cp $(BUILD)/doc/templates.md doc/
 
 test: library
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

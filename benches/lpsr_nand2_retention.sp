@@ -14,7 +14,7 @@ vslpb1 SLPB1 0 0
 vb1 B1 0 {vdd}
 va1 A1 0 pwl(0 0 1u 0 1.00005u {vdd})
 cl1 Y1 0 5f
-xfall A1 B1 SLP1 SLPB1 VGND VNB VPB VPWR Y1 georelax_a__lpsr_nand2_1
+xfall A1 B1 SLP1 SLPB1 VGND VNB VPB VPWR Y1 lpsr_nand2_1
 
 * retention 0
 vslp0 SLP0 0 {vdd}
@@ -22,7 +22,7 @@ vslpb0 SLPB0 0 {vdd}
 vb0 B0 0 {vdd}
 va0 A0 0 pwl(0 {vdd} 1u {vdd} 1.00005u 0)
 cl0 Y0 0 5f
-xrise A0 B0 SLP0 SLPB0 VGND VNB VPB VPWR Y0 georelax_a__lpsr_nand2_1
+xrise A0 B0 SLP0 SLPB0 VGND VNB VPB VPWR Y0 lpsr_nand2_1
 
 .tran 0.1n 1.5u
 .control

@@ -5,7 +5,8 @@ Each row is a fault that was shown on the plan with a concrete case, the fix tha
 design, and the test or run that covers it. Rows 1 to 12 come from the first review of the plan.
 Rows R1 to R4 come from a second review, which was made by reading the plan and the
 specification and simulated nothing. Rows 17 to 20 come from the pin-access findings of the
-architecture review, which were made on the first LPSR NAND2 (commit 388b86f). Rows D1 to D3 record changes made to the architecture while
+architecture review, which were made on the first LPSR NAND2 (commit 388b86f). Rows B1 and
+on come from template B, each from a check that showed the choice to matter. Rows D1 to D3 record changes made to the architecture while
 the retargeter was built. "Not built yet" means that the part does not exist and the
 row stands in ``signoff/pending``.
 
@@ -185,3 +186,11 @@ row stands in ``signoff/pending``.
        the met1 spacing from the cell edge.
      - ``test_pads_of_two_pins_collide`` on ``tests/cases/access_pads_collide.cell``; the
        pin-access tests in four orientations.
+   * - B1
+     - Template B drew li1 over each contact column as wide as the cut (0.17 um). The gate li1 of
+       A in ``georelax_b__lpsr_nand2_1`` then had 0.0595 um2, under the yield li.6 (0.0625
+       um2), and every such li1 was narrower than the yield li.1 (0.20 um). The build stopped.
+     - medium
+     - li1 over a contact column is as wide as the cut or the table's li.1, whichever is wider.
+       Template A is unchanged (both are 0.17 um there).
+     - ``test_li1_over_contacts_takes_the_yield_width``; signoff drc of every template B cell.

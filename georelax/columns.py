@@ -55,6 +55,9 @@ class Rules:
         self.m1_x = get("m1.5")
         self.m1_width = get("m1.1")
         self.m1_space = get("m1.2")
+        # li1 over a contact column: the cut, or the least li1 width where that is wider
+        self.li_column = max(self.licon, self.li_width)
+        self.tap_y = get("licon.7")
         table.rule("poly.7")
         table.rule("licon.count")
         table.rule("ct.count")
@@ -67,25 +70,26 @@ def _band(template, layer):
     raise CellError(f"template {template.name} has no {layer} band")
 
 
-def contact_stack(template, rules, row, width, net):
+def contact_stack(template, rules, row, width, net, tap=False):
     """y of the first cut, the cut count and the li1 span for a diffusion contact."""
     npc = _band(template, "npc")
     half_rail = template.rail_li1 // 2
     gate_li_bottom = template.gate_bottom - rules.li_enclosure
     gate_li_top = template.gate_top + rules.li_enclosure
+    enclosure = max(rules.diff_y, rules.tap_y) if tap else rules.diff_y
     if row == "n":
         bottom, top = template.n_bottom, template.n_bottom + width
-        low = bottom + rules.diff_y
+        low = bottom + enclosure
         if net != GROUND:
             low = max(low, half_rail + rules.li_space + rules.li_enclosure)
-        high = min(top - rules.diff_y, npc.bottom - rules.licon_npc,
+        high = min(top - enclosure, npc.bottom - rules.licon_npc,
                    gate_li_bottom - rules.li_space - rules.li_enclosure)
     else:
         bottom, top = template.p_top - width, template.p_top
-        high = top - rules.diff_y
+        high = top - enclosure
         if net != POWER:
             high = min(high, template.row_height - half_rail - rules.li_space - rules.li_enclosure)
-        low = max(bottom + rules.diff_y, npc.top + rules.licon_npc,
+        low = max(bottom + enclosure, npc.top + rules.licon_npc,
                   gate_li_top + rules.li_space + rules.li_enclosure)
     room = high - low
     if room < rules.licon:
@@ -123,6 +127,7 @@ def build(cell, template):
     shapes = []
     extensions = []
     half_licon = rules.licon // 2
+    half_li = rules.li_column // 2
     half_mcon = rules.mcon // 2
     stripes = cell.gate_columns()
     wire_points = {}
@@ -134,37 +139,43 @@ def build(cell, template):
 
     # diffusion and its contacts
     for index, segment in enumerate(cell.segments):
+        width = segment.width
+        if segment.tap:
+            # a tap fills its row's diffusion window
+            width = (template.n_top - template.n_bottom if segment.row == "n"
+                     else template.p_top - template.p_bottom)
         if segment.row == "n":
-            y0, y1 = template.n_bottom, template.n_bottom + segment.width
+            y0, y1 = template.n_bottom, template.n_bottom + width
         else:
-            y0, y1 = template.p_top - segment.width, template.p_top
+            y0, y1 = template.p_top - width, template.p_top
         reach = half_licon + rules.diff_x
         diff = add(name=f"diff{index}", layer="diff", net=f"{segment.row}diff{index}", y0=y0, y1=y1,
                    anchor=f"c{segment.first}", left=-reach, right=reach, first=segment.first,
-                   last=segment.last, role="diff", rule="licon.5a", segment=index,
-                   end_anchor=f"c{segment.last}")
+                   last=segment.last, role="tap" if segment.tap else "diff", rule="licon.5a",
+                   segment=index, end_anchor=f"c{segment.last}")
         for column in range(segment.first, segment.last + 1):
             token = cell.rows[segment.row][column]
             if token.kind == "gate":
                 extensions.append((diff, column))
-            if token.kind != "diff" or not token.contacted:
+            if token.kind not in ("diff", "tap") or not token.contacted:
                 continue
-            start, count, pitch, li_span = contact_stack(template, rules, segment.row,
-                                                         segment.width, token.net)
+            start, count, pitch, li_span = contact_stack(template, rules, segment.row, width,
+                                                         token.net, segment.tap)
             add(name=f"licon.{segment.row}{column}", layer="licon", net=token.net, y0=start,
                 y1=start + count * rules.licon + (count - 1) * rules.licon_space,
                 anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
                 role="contact", rule="licon.1", segment=index, count=count, pitch=pitch)
             low, high = _reach(template, rules, cell, token.net, li_span)
             other = cell.rows["n" if segment.row == "p" else "p"][column]
-            if other.kind == "diff" and other.contacted and other.net == token.net:
+            if other.kind == "diff" and other.contacted and other.net == token.net \
+                    and not segment.tap:
                 # same net in both rows of a column: one li1 run joins the two contacts
                 other_width = cell.segments[other.segment].width
                 other_span = contact_stack(template, rules, "n" if segment.row == "p" else "p",
                                            other_width, other.net)[3]
                 low, high = min(low, other_span[0]), max(high, other_span[1])
             add(name=f"li.{segment.row}{column}", layer="li1", net=token.net, y0=low, y1=high,
-                anchor=f"c{column}", left=-half_licon, right=half_licon, first=column, last=column,
+                anchor=f"c{column}", left=-half_li, right=half_li, first=column, last=column,
                 role="contact_li", rule="li.5")
             wire_points.setdefault(token.net, []).append((column, f"c{column}", 0))
 
@@ -193,7 +204,7 @@ def build(cell, template):
         li_span = (template.gate_bottom - rules.li_enclosure, template.gate_top + rules.li_enclosure)
         low, high = _reach(template, rules, cell, net, li_span)
         add(name=f"li.g{column}", layer="li1", net=net, y0=low, y1=high, anchor=anchor,
-            left=shift - half_licon, right=shift + half_licon, first=column, last=column,
+            left=shift - half_li, right=shift + half_li, first=column, last=column,
             role="gate_li", rule="li.5")
         wire_points.setdefault(net, []).append((column, anchor, shift))
 
@@ -225,8 +236,8 @@ def build(cell, template):
         else:
             half = rules.li_width // 2
             add(name=f"liw.{net}", layer="li1", net=net, y0=y - half, y1=y + half,
-                anchor=points[0][1], left=points[0][2] - half_licon,
-                right=points[-1][2] + half_licon, first=first, last=last, role="wire",
+                anchor=points[0][1], left=points[0][2] - half_li,
+                right=points[-1][2] + half_li, first=first, last=last, role="wire",
                 rule="li.1", end_anchor=points[-1][1])
 
     _reserve_access(cell, template, rules, shapes)
@@ -253,7 +264,7 @@ def access_points(cell):
 def _reserve_access(cell, template, rules, shapes):
     """Reserve the router's via pad and its exit over each pin's li1; nothing here is drawn."""
     half_mcon = rules.mcon // 2
-    half_licon = rules.licon // 2
+    half_li = rules.li_column // 2
     for access in access_points(cell):
         pin = access.pin
         y = template.track(access.track, cell.name)
@@ -263,7 +274,7 @@ def _reserve_access(cell, template, rules, shapes):
             raise CellError(f"{cell.where(('pin', pin))}: pin {pin} has no li1 for an access pad")
         li = min(own, key=lambda s: (max(s.y0 - y, y - s.y1, 0), s.first))
         li.y0, li.y1 = min(li.y0, y - half_mcon), max(li.y1, y + half_mcon)
-        centre = li.left + half_licon
+        centre = li.left + half_li
         pad_left = centre - half_mcon - rules.m1_x
         pad_right = centre + half_mcon + rules.m1_x
         pad_low, pad_high = y - half_mcon - rules.m1_y, y + half_mcon + rules.m1_y

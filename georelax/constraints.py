@@ -58,6 +58,9 @@ def build(cell, template, geometry=None):
     graph = Graph()
     shapes = geometry.shapes
 
+    # boundaries, and the least width that a cell may ask for
+    graph.add("L", "R", cell.sites * template.site_width, "sites")
+
     # shapes tied to their columns
     for shape in shapes:
         graph.exact(shape.anchor, f"{shape.name}.l", shape.left, shape.rule)

@@ -10,7 +10,7 @@ from georelax.symbolic import GROUND, POWER
 
 LYP = "libs.tech/klayout/tech/sky130A.lyp"
 NAMES = {
-    "diff": "diff.drawing", "poly": "poly.drawing", "licon": "licon1.drawing",
+    "diff": "diff.drawing", "tap": "tap.drawing", "poly": "poly.drawing", "licon": "licon1.drawing",
     "li1": "li1.drawing", "mcon": "mcon.drawing", "met1": "met1.drawing", "via": "via.drawing",
     "met2": "met2.drawing", "nwell": "nwell.drawing", "nsdm": "nsdm.drawing",
     "psdm": "psdm.drawing", "hvtp": "hvtp.drawing", "npc": "npc.drawing",
@@ -68,13 +68,14 @@ def place(geometry, x, width, template, cell):
         x1 = x[shape.end_anchor or shape.anchor] + shape.right
         if x1 <= x0:
             raise DrawError(f"{cell.name}: {shape.name} has no width after compaction")
+        layer = "tap" if shape.role == "tap" else shape.layer
         if shape.count > 1:
             for k in range(shape.count):
                 y0 = shape.y0 + k * shape.pitch
-                rects.append(Rect(shape.layer, shape.net, x0, y0, x1, y0 + (shape.y1 - shape.y0 -
+                rects.append(Rect(layer, shape.net, x0, y0, x1, y0 + (shape.y1 - shape.y0 -
                              (shape.count - 1) * shape.pitch), shape.role))
         else:
-            rects.append(Rect(shape.layer, shape.net, x0, shape.y0, x1, shape.y1, shape.role))
+            rects.append(Rect(layer, shape.net, x0, shape.y0, x1, shape.y1, shape.role))
 
     for net, (y0, y1) in geometry.rails.items():
         rects.append(Rect("li1", net, 0, y0, width, y1, "rail"))
@@ -88,10 +89,23 @@ def place(geometry, x, width, template, cell):
             rects.append(Rect("mcon", net, position - half, centre - half, position + half,
                               centre + half, "rail"))
             position += template.rail_mcon_pitch
+    tap_rows = {segment.row for segment in cell.segments if segment.tap}
     for band in template.bands:
-        rects.append(Rect(band.layer, "", -band.overhang, band.bottom, width + band.overhang,
-                          band.top, "band"))
+        for layer, bottom, top in _implants(band, tap_rows, template.row_height):
+            rects.append(Rect(layer, "", -band.overhang, bottom, width + band.overhang, top, "band"))
     return rects
+
+
+def _implants(band, tap_rows, height):
+    """A row of taps takes the other implant, all but a strip at the row edge, which keeps the
+    band of the flipped row beyond the edge whole."""
+    if band.layer == "psdm" and "p" in tap_rows:
+        edge = 2 * height - band.top
+        return [("nsdm", band.bottom, edge), ("psdm", edge, band.top)]
+    if band.layer == "nsdm" and "n" in tap_rows:
+        edge = -band.bottom
+        return [("nsdm", band.bottom, edge), ("psdm", edge, band.top)]
+    return [(band.layer, band.bottom, band.top)]
 
 
 def check_areas(rects, rules, cell):

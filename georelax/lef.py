@@ -14,6 +14,14 @@ def direction(cell, pin):
     return "INPUT" if pin in gates else "OUTPUT"
 
 
+def cell_class(cell):
+    if any(segment.tap for segment in cell.segments):
+        return "CORE WELLTAP"
+    if not cell.segments:
+        return "CORE SPACER"
+    return "CORE"
+
+
 def write(path, name, rects, cell, template, width, generator):
     height = template.row_height
     lines = [
@@ -22,7 +30,7 @@ def write(path, name, rects, cell, template, width, generator):
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         f"MACRO {name}",
-        "  CLASS CORE ;",
+        f"  CLASS {cell_class(cell)} ;",
         f"  FOREIGN {name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {_um(width)} BY {_um(height)} ;",

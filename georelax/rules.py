@@ -4,7 +4,7 @@ from pathlib import Path
 
 GRID_NM = 5
 KINDS = ("exact", "width", "space", "enclosure", "extension", "area", "count")
-LAYERS = ("diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "npc",
+LAYERS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "npc",
           "nwell", "nsdm", "psdm", "hvtp", "areaid.standardc")
 
 

@@ -8,6 +8,7 @@ ROWS = ("p", "n")
 WIRE_LAYERS = ("li1", "met1")
 EXITS = ("<", ">", "^", "v")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+TAP = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)!$")
 GATE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)/([0-9]*\.?[0-9]+)([<>]?)$")
 
 
@@ -17,7 +18,7 @@ class CellError(Exception):
 
 @dataclass
 class Token:
-    kind: str            # diff, gate or empty
+    kind: str            # diff, gate, tap or empty
     net: str = ""
     width: int = 0       # nm, gates only
     pad: int = 0         # -1 pad left of the stripe, +1 right, 0 centred
@@ -31,6 +32,7 @@ class Segment:
     first: int
     last: int
     width: int
+    tap: bool = False
 
 
 @dataclass
@@ -60,6 +62,7 @@ class Cell:
     pin_layers: dict
     lines: dict = field(default_factory=dict)
     access: dict = field(default_factory=dict)
+    sites: int = 0       # least width in sites, for cells with nothing to compact
     segments: list = field(default_factory=list)
 
     @property
@@ -111,6 +114,10 @@ def _row(words, path, line):
             continue
         if word == ".":
             tokens.append(Token("empty"))
+            continue
+        tap = TAP.match(word)
+        if tap:
+            tokens.append(Token("tap", tap.group(1)))
             continue
         gate = GATE.match(word)
         if gate:
@@ -174,6 +181,10 @@ def parse_text(text, path="<cell>"):
                 _fail(path, number, "pin needs a net and a layer")
             pin_layers[rest[0]] = rest[1]
             lines[("pinlayer", rest[0])] = number
+        elif keyword == "sites":
+            if len(rest) != 1 or not rest[0].isdigit() or int(rest[0]) < 1:
+                _fail(path, number, "sites needs one whole number of at least 1")
+            lines["sites"] = int(rest[0])
         elif keyword == "access":
             if len(rest) not in (2, 3) or (len(rest) == 3 and rest[2] not in EXITS):
                 _fail(path, number, "access needs a pin, a track and an optional exit, one of "
@@ -193,13 +204,36 @@ def parse_text(text, path="<cell>"):
     if len(rows["p"]) != len(rows["n"]):
         raise CellError(f"{path}:{lines[('row', 'p')]}: cell {name} has {len(rows['p'])} places in "
                         f"its p row and {len(rows['n'])} in its n row; pad the shorter row with '.'")
-    cell = Cell(name, path, pins, supplies, rows, wires, pin_layers, lines, access)
+    cell = Cell(name, path, pins, supplies, rows, wires, pin_layers, lines, access,
+                sites=lines.pop("sites", 0))
     _structure(cell, breaks)
     return cell
 
 
+def _taps(cell):
+    """A tap stands alone in its row, on a supply, in a cell that has no gate."""
+    kinds = {t.kind for r in ROWS for t in cell.rows[r]}
+    if "tap" not in kinds:
+        return
+    line = cell.lines[("row", "n")]
+    if "gate" in kinds or "diff" in kinds:
+        _fail(cell.path, line, "a cell with taps holds no transistor diffusion")
+    for row in ROWS:
+        tokens = cell.rows[row]
+        for column, token in enumerate(tokens):
+            if token.kind != "tap":
+                continue
+            if token.net not in cell.supplies:
+                _fail(cell.path, cell.lines[("row", row)], f"tap {token.net} in column {column} is "
+                      "not on a supply")
+            token.contacted = True
+            token.segment = len(cell.segments)
+            cell.segments.append(Segment(row, column, column, 0, tap=True))
+
+
 def _structure(cell, breaks):
     path = cell.path
+    _taps(cell)
     for row in ROWS:
         line = cell.lines[("row", row)]
         tokens = cell.rows[row]
@@ -314,6 +348,8 @@ def check_widths(cell, template):
     least = {"n": rules.nm("difftap.2_sc"), "p": rules.nm("difftap.2")}
     room = {"n": template.n_top - template.n_bottom, "p": template.p_top - template.p_bottom}
     for segment in cell.segments:
+        if segment.tap:
+            continue
         device = "nfet" if segment.row == "n" else "pfet"
         line = cell.lines[("row", segment.row)]
         if segment.width < least[segment.row]:

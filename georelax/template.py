@@ -9,8 +9,17 @@ class TemplateError(Exception):
     pass
 
 
-def nm(value):
-    return int(round(value * 1000))
+GRID_NM = 5
+BAND_RULES = {"nwell": "nwell.2a", "nsdm": "nsd.2", "psdm": "psd.2", "hvtp": "hvtp.2", "npc": "npc.2"}
+
+
+def nm(value, what="a value"):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"{what} must be a number, not {value!r}")
+    scaled = value * 1000
+    if abs(scaled - round(scaled)) > 1e-6 or int(round(scaled)) % GRID_NM:
+        raise TemplateError(f"{what} = {value} um is off the {GRID_NM} nm grid")
+    return int(round(scaled))
 
 
 @dataclass
@@ -49,6 +58,9 @@ class Template:
     poly_grid: int = 0
     router_pitch: int = 0
     router_offset: int = 0
+    tap_distance: int = 0
+    cells: list = field(default_factory=list)
+    own_site: bool = False
 
     def router_track(self, y):
         return (y - self.router_offset) % self.router_pitch == 0
@@ -60,8 +72,8 @@ class Template:
 
 
 REQUIRED = ("name", "library", "rules", "site", "site_width", "row_height", "stacked_gates",
-            "pin_layers", "tap", "rails", "diffusion", "gate_contact", "tracks", "edge", "band",
-            "router")
+            "pin_layers", "tap", "tap_distance", "rails", "diffusion", "gate_contact", "tracks",
+            "edge", "band", "router")
 
 
 def load(path, root=None):
@@ -77,31 +89,69 @@ def load(path, root=None):
         if key not in data:
             raise TemplateError(f"{path}: lacks {key}")
     rail, diffusion, gate = data["rails"], data["diffusion"], data["gate_contact"]
+
+    def value(table, key, section=""):
+        where = f"{path}: {section + '.' if section else ''}{key}"
+        if key not in table:
+            raise TemplateError(f"{path}: lacks {section + '.' if section else ''}{key}")
+        return nm(table[key], where)
+
     try:
         template = Template(
             name=data["name"], library=data["library"], path=str(path),
             rules=rules_module.load(root / data["rules"]),
-            site=data["site"], site_width=nm(data["site_width"]), row_height=nm(data["row_height"]),
+            site=data["site"], site_width=value(data, "site_width"),
+            row_height=value(data, "row_height"),
             stacked_gates=bool(data["stacked_gates"]), pin_layers=list(data["pin_layers"]),
             tap=data["tap"],
-            rail_met1=nm(rail["met1_width"]), rail_li1=nm(rail["li1_width"]),
-            rail_mcon_pitch=nm(rail["mcon_pitch"]), rail_mcon_offset=nm(rail["mcon_offset"]),
-            n_bottom=nm(diffusion["n_bottom"]), n_top=nm(diffusion["n_top"]),
-            p_bottom=nm(diffusion["p_bottom"]), p_top=nm(diffusion["p_top"]),
-            gate_bottom=nm(gate["bottom"]), gate_top=nm(gate["top"]),
-            tracks={str(name): nm(y) for name, y in data["tracks"].items()},
-            edge={layer: nm(value) for layer, value in data["edge"].items()},
-            bands=[Band(b["layer"], nm(b["bottom"]), nm(b["top"]), nm(b.get("overhang", 0)))
+            rail_met1=value(rail, "met1_width", "rails"), rail_li1=value(rail, "li1_width", "rails"),
+            rail_mcon_pitch=value(rail, "mcon_pitch", "rails"),
+            rail_mcon_offset=value(rail, "mcon_offset", "rails"),
+            n_bottom=value(diffusion, "n_bottom", "diffusion"),
+            n_top=value(diffusion, "n_top", "diffusion"),
+            p_bottom=value(diffusion, "p_bottom", "diffusion"),
+            p_top=value(diffusion, "p_top", "diffusion"),
+            gate_bottom=value(gate, "bottom", "gate_contact"), gate_top=value(gate, "top", "gate_contact"),
+            tracks={str(name): value(data["tracks"], name, "tracks") for name in data["tracks"]},
+            edge={layer: value(data["edge"], layer, "edge") for layer in data["edge"]},
+            bands=[Band(b["layer"], value(b, "bottom", "band"), value(b, "top", "band"),
+                        nm(b.get("overhang", 0), f"{path}: band.overhang"))
                    for b in data["band"]],
-            poly_grid=nm(data.get("poly_grid", 0)),
-            router_pitch=nm(data["router"]["met1_pitch"]),
-            router_offset=nm(data["router"]["met1_offset"]),
+            poly_grid=nm(data.get("poly_grid", 0), f"{path}: poly_grid"),
+            router_pitch=value(data["router"], "met1_pitch", "router"),
+            router_offset=value(data["router"], "met1_offset", "router"),
+            tap_distance=value(data, "tap_distance"),
+            cells=list(data.get("cells", [])),
+            own_site=bool(data.get("own_site", False)),
         )
     except KeyError as error:
         raise TemplateError(f"{path}: lacks {error.args[0]}")
     if template.router_pitch <= 0:
         raise TemplateError(f"{path}: [router] met1_pitch must be positive")
+    if (template.row_height - 2 * template.router_offset) % template.router_pitch:
+        raise TemplateError(f"{path}: a flipped row does not map the router's met1 tracks onto "
+                            "themselves")
     for layer in ("diff", "poly", "licon", "li1", "mcon", "met1"):
         if layer not in template.edge:
             raise TemplateError(f"{path}: [edge] lacks {layer}")
+    check_mirrors(template)
     return template
+
+
+def check_mirrors(template):
+    """A band must merge with its mirror across a row edge, or keep its spacing rule from it."""
+    height = template.row_height
+    for band in template.bands:
+        if band.layer == "areaid.standardc":
+            if band.bottom != 0 or band.top != height:
+                raise TemplateError(f"{template.path}: areaid.standardc must cover the row exactly")
+            continue
+        if band.layer not in BAND_RULES:
+            raise TemplateError(f"{template.path}: band layer {band.layer} has no spacing rule")
+        space = template.rules.nm(BAND_RULES[band.layer])
+        for edge, distance in (("bottom", band.bottom), ("top", height - band.top)):
+            if distance <= 0 or 2 * distance >= space:
+                continue
+            raise TemplateError(f"{template.path}: the {band.layer} band leaves "
+                                f"{2 * distance / 1000:.3f} um against its mirror across the {edge} "
+                                f"edge, under {BAND_RULES[band.layer]} ({space / 1000:.3f} um)")

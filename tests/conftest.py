@@ -14,14 +14,20 @@ def template_a():
     return template_module.load(ROOT / "templates" / "a.toml", ROOT)
 
 
-def edited_tree(tmp_path, rules_edit=None, template_edit=None):
+@pytest.fixture(scope="session")
+def template_b():
+    return template_module.load(ROOT / "templates" / "b.toml", ROOT)
+
+
+def edited_tree(tmp_path, rules_edit=None, template_edit=None, name="a"):
     """A copy of rules/ and templates/ with one edit, so a test can change one row."""
-    for folder in ("rules", "templates"):
+    for folder in ("rules", "templates", "cells"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
+    template = tmp_path / "templates" / f"{name}.toml"
     if rules_edit:
-        path = tmp_path / "rules" / "sky130_min.toml"
+        table = "sky130_min.toml" if name == "a" else "sky130_yield.toml"
+        path = tmp_path / "rules" / table
         path.write_text(rules_edit(path.read_text()))
     if template_edit:
-        path = tmp_path / "templates" / "a.toml"
-        path.write_text(template_edit(path.read_text()))
-    return template_module.load(tmp_path / "templates" / "a.toml", tmp_path)
+        template.write_text(template_edit(template.read_text()))
+    return template_module.load(template, tmp_path)

@@ -12,6 +12,8 @@ set platform [file join [required FLOW_HOME] platforms sky130hd]
 set cell_lef [required PIN_ACCESS_LEF]
 set netlist [required PIN_ACCESS_NETLIST]
 set orientation [required PIN_ACCESS_ORIENTATION]
+set site [required PIN_ACCESS_SITE]
+set height [required PIN_ACCESS_HEIGHT]
 
 # orientation of the project cell and of the row it needs
 set rows {R0 R0 MY R0 MX MX R180 MX}
@@ -26,6 +28,11 @@ set_thread_count 1
 # design
 read_lef [file join $platform lef sky130_fd_sc_hd.tlef]
 read_lef [file join $platform lef sky130_fd_sc_hd_merged.lef]
+if {[info exists ::env(PIN_ACCESS_LIBRARY)]} {
+  foreach lef $::env(PIN_ACCESS_LIBRARY) {
+    read_lef $lef
+  }
+}
 read_lef $cell_lef
 read_verilog $netlist
 link_design pin_access_top
@@ -37,12 +44,11 @@ set row_width 0.0
 foreach name {left dut right} {
   set row_width [expr {$row_width + [[[$block findInst $name] getMaster] getWidth] / double($dbu)}]
 }
-set height 2.72
 set margin_x 2.76
 set margin_y $height
 set core [list $margin_x $margin_y [expr {$margin_x + $row_width}] [expr {$margin_y + 2 * $height}]]
 set die [list 0 0 [expr {2 * $margin_x + $row_width}] [expr {2 * $margin_y + 2 * $height}]]
-initialize_floorplan -die_area $die -core_area $core -site unithd
+initialize_floorplan -die_area $die -core_area $core -site $site
 source [file join $platform make_tracks.tcl]
 
 # top ports are placed first because pin_access crashes (signal 11) on unplaced ones

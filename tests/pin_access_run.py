@@ -59,7 +59,7 @@ def macros(text):
     return dict(found)
 
 
-def signal_pins(body):
+def signal_pins(body, allow_none=False):
     blocks = re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S)
     if len(blocks) != len(re.findall(r"^\s*PIN\s", body, re.M)):
         raise HarnessError("a PIN block is not closed by END with its name")
@@ -76,7 +76,7 @@ def signal_pins(body):
         if not IDENTIFIER.fullmatch(name):
             raise HarnessError(f"signal pin {name} is not a plain Verilog name")
         pins.append((name, fields["DIRECTION"]))
-    if not pins:
+    if not pins and not allow_none:
         raise HarnessError("no pin with USE SIGNAL")
     return pins
 
@@ -133,15 +133,20 @@ def judge(returncode, log, cell, orientation):
     return True, "pin access finished"
 
 
-def run_pin_access(cell_lef, orientation, workdir, neighbour=NEIGHBOUR, time_limit=TIME_LIMIT):
+def run_pin_access(cell_lef, orientation, workdir, neighbour=NEIGHBOUR, time_limit=TIME_LIMIT,
+                   site="unithd", height=2.72, library=()):
+    """library: LEF files read after the kit's (a site, the neighbour); the neighbour is looked up
+    there first."""
     cell_lef, workdir = Path(cell_lef), Path(workdir)
+    library = [Path(path) for path in library]
     tool = shutil.which("openroad")
     if tool is None:
         return Run(False, "openroad is not on PATH")
     if orientation not in ORIENTATIONS:
         return Run(False, f"orientation {orientation} is not one of {', '.join(ORIENTATIONS)}")
-    if not cell_lef.is_file():
-        return Run(False, f"no LEF at {cell_lef}")
+    for path in [cell_lef] + library:
+        if not path.is_file():
+            return Run(False, f"no LEF at {path}")
 
     try:
         files = platform()
@@ -149,10 +154,12 @@ def run_pin_access(cell_lef, orientation, workdir, neighbour=NEIGHBOUR, time_lim
         if len(cells) != 1:
             raise HarnessError(f"{cell_lef.name} holds {len(cells)} macros, not one")
         [(cell, body)] = cells.items()
-        kit = macros(files["kit"].read_text())
-        if neighbour not in kit:
-            raise HarnessError(f"kit LEF has no macro {neighbour}")
-        text = netlist(cell, signal_pins(body), neighbour, signal_pins(kit[neighbour]))
+        known = macros(files["kit"].read_text())
+        for path in library:
+            known.update(macros(path.read_text(errors="replace")))
+        if neighbour not in known:
+            raise HarnessError(f"no LEF read here has macro {neighbour}")
+        text = netlist(cell, signal_pins(body), neighbour, signal_pins(known[neighbour], True))
     except HarnessError as error:
         return Run(False, f"{cell_lef}: {error}")
 
@@ -160,7 +167,9 @@ def run_pin_access(cell_lef, orientation, workdir, neighbour=NEIGHBOUR, time_lim
     (workdir / "pin_access.v").write_text(text)
     log_path = workdir / "openroad.log"
     environment = dict(os.environ, PIN_ACCESS_LEF=str(cell_lef.resolve()),
-                       PIN_ACCESS_NETLIST="pin_access.v", PIN_ACCESS_ORIENTATION=orientation)
+                       PIN_ACCESS_NETLIST="pin_access.v", PIN_ACCESS_ORIENTATION=orientation,
+                       PIN_ACCESS_SITE=site, PIN_ACCESS_HEIGHT=str(height),
+                       PIN_ACCESS_LIBRARY=" ".join(str(path.resolve()) for path in library))
 
     start = time.monotonic()
     try:

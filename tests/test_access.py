@@ -62,6 +62,6 @@ def test_bad_access_lines_fail(tmp_path, line, message):
 def test_access_off_the_router_tracks_fails(tmp_path):
     from conftest import edited_tree
     shifted = edited_tree(tmp_path, template_edit=lambda text: text.replace(
-        'met1_offset = 0.17', 'met1_offset = 0.165'))
+        'bottom = 0.51', 'bottom = 0.515'))
     with pytest.raises(CellError, match="access track bottom of pin Y is not a met1 track of the router"):
         columns.load(CASES / "inverter.cell", shifted)

@@ -6,6 +6,8 @@ from conftest import CASES, ROOT
 from pin_access_run import ORIENTATIONS, judge, kit_cell_lef, run_pin_access
 
 BUILT = sorted((ROOT / "build" / "lef").glob("georelax_a__*.lef"))
+BUILT_B = sorted(p for p in (ROOT / "build" / "lef").glob("georelax_b__*.lef") if p.stem != "georelax_b__tap_1")
+B_LIBRARY = [ROOT / "build" / "lef" / "georelax_b_site.lef", ROOT / "build" / "lef" / "georelax_b__tap_1.lef"]
 FIRST_NAND2 = CASES / "georelax_a__lpsr_nand2_1.388b86f.lef"
 
 
@@ -15,6 +17,16 @@ FIRST_NAND2 = CASES / "georelax_a__lpsr_nand2_1.388b86f.lef"
 def test_built_cell_has_pin_access(tmp_path, lef, orientation):
     assert lef is not None, "build/lef holds no template A cell (georelax_a__*.lef)"
     run = run_pin_access(lef, orientation, tmp_path)
+    assert run.passed, run.message()
+
+
+# template B cells between B taps, on B's site and the same met1 tracks
+@pytest.mark.parametrize("orientation", ORIENTATIONS)
+@pytest.mark.parametrize("lef", BUILT_B or [None], ids=lambda path: path.stem if path else "none")
+def test_built_b_cell_has_pin_access(tmp_path, lef, orientation):
+    assert lef is not None, "build/lef holds no template B cell (georelax_b__*.lef)"
+    run = run_pin_access(lef, orientation, tmp_path, neighbour="georelax_b__tap_1", site="georelax_b",
+                         height=4.08, library=B_LIBRARY)
     assert run.passed, run.message()
 
 

@@ -1,0 +1,4 @@
+* filler of 8 sites: no devices
+
+.subckt fill_8 VGND VNB VPB VPWR
+.ends

@@ -21,6 +21,7 @@ n  VGND A/0.65 Y
 | `wire` | net, layer, track | the net's horizontal connection: `met1` or `li1` on a track of the template |
 | `pin` | net, layer | the layer that carries the pin, which the template must allow |
 | `access` | pin, track, exit | where the router lands on a pin, and which way it leaves (see Pin access) |
+| `sites` | count | the least width in sites, for a cell with nothing to compact (fillers) |
 
 ## Rows
 
@@ -31,9 +32,12 @@ The two rows share one column grid, and each token takes one column.
 | `NET` | diffusion of that net, contacted unless it is an inner node of a series stack |
 | `NET/W` | a gate of that net, W in um; `NET/W<` or `NET/W>` puts its contact left or right of the stripe |
 | `.` | nothing in this row |
+| `NET!` | a tap on supply NET: an n tap in the p row, a p tap in the n row, filling the row's diffusion window |
 | `|` | takes no column: it splits two neighbouring diffusion tokens into separate diffusions |
 
-A gate must have diffusion on both sides. Two diffusion tokens side by side need a gate or a `|`
+A cell with taps holds no transistor, and each tap stands alone in its row. The drawing gives
+a row of taps the other implant, except for a strip at the row edge that keeps the flipped
+neighbour's band whole. A gate must have diffusion on both sides. Two diffusion tokens side by side need a gate or a `|`
 between them. All gates in one diffusion have the same width. A column that holds a gate in one
 row holds the same gate or `.` in the other, and gates of the same net in one column share one
 poly stripe and one gate contact. A template that has no room for two gate contacts in a column
