@@ -5,8 +5,15 @@ import pytest
 from conftest import CASES, ROOT
 from pin_access_run import ORIENTATIONS, judge, kit_cell_lef, run_pin_access
 
-BUILT = sorted((ROOT / "build" / "lef").glob("georelax_a__*.lef"))
-BUILT_B = sorted(p for p in (ROOT / "build" / "lef").glob("georelax_b__*.lef") if p.stem != "georelax_b__tap_1")
+
+
+def with_signals(pattern):
+    """Built cells that have a signal pin; taps and fillers have none."""
+    return sorted(path for path in (ROOT / "build" / "lef").glob(pattern) if "USE SIGNAL" in path.read_text())
+
+
+BUILT = with_signals("georelax_a__*.lef")
+BUILT_B = with_signals("georelax_b__*.lef")
 B_LIBRARY = [ROOT / "build" / "lef" / "georelax_b_site.lef", ROOT / "build" / "lef" / "georelax_b__tap_1.lef"]
 FIRST_NAND2 = CASES / "georelax_a__lpsr_nand2_1.388b86f.lef"
 
