@@ -7,12 +7,13 @@ LIBRARIES := a b
 SOURCES := $(wildcard georelax/*.py) $(wildcard rules/*.toml) $(wildcard cells/*)
 BENCHES := $(wildcard benches/*.sp)
 CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
+CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
 
-.PHONY: all library venv lef-commit test signoff check clean distclean
+.PHONY: all library venv lef-commit test yieldcheck signoff check clean distclean
 
-all: library block-a
+all: library block-a block-b
 
-include blocks/A/block.mk
+include blocks/A/block.mk blocks/B/block.mk
 
 venv: $(VENV)/ready
 
@@ -45,11 +46,26 @@ lef-commit: library
 test: library
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: library block-a
+# the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
+# printed as a report
+yieldcheck: library
+	@mkdir -p $(BUILD)/reports
+	@status=0; \
+	for cell in $(CELLS_B_NAMES); do \
+	  $(PYTHON) -m georelax.yieldcheck --rules rules/sky130_yield.toml \
+	    --out $(BUILD)/reports/yield_$$cell.txt $(BUILD)/gds/$$cell.gds || status=1; \
+	done; \
+	for cell in $(CELLS_A_NAMES); do \
+	  $(PYTHON) -m georelax.yieldcheck --report-only --rules rules/sky130_yield.toml \
+	    --out $(BUILD)/reports/yield_$$cell.txt $(BUILD)/gds/$$cell.gds || status=1; \
+	done; \
+	exit $$status
+
+signoff: library block-a block-b
 	signoff run signoff/georelax_a.toml
 	signoff run signoff/georelax_b.toml
 
-check: test signoff
+check: test yieldcheck signoff
 
 clean:
 	rm -rf $(BUILD)

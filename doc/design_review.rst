@@ -6,7 +6,8 @@ design, and the test or run that covers it. Rows 1 to 12 come from the first rev
 Rows R1 to R4 come from a second review, which was made by reading the plan and the
 specification and simulated nothing. Rows 17 to 20 come from the pin-access findings of the
 architecture review, which were made on the first LPSR NAND2 (commit 388b86f). Rows B1 and
-on come from template B, each from a check that showed the choice to matter. Rows D1 to D3 record changes made to the architecture while
+on come from template B, and rows Y1 to Y5 from the yield checker, each from a check or a run
+that showed the choice to matter, except Y2, which was found by reasoning. Rows D1 to D3 record changes made to the architecture while
 the retargeter was built. "Not built yet" means that the part does not exist and the
 row stands in ``signoff/pending``.
 
@@ -194,3 +195,39 @@ row stands in ``signoff/pending``.
      - li1 over a contact column is as wide as the cut or the table's li.1, whichever is wider.
        Template A is unchanged (both are 0.17 um there).
      - ``test_li1_over_contacts_takes_the_yield_width``; signoff drc of every template B cell.
+   * - Y1
+     - With free growth, the count rule accepts a second mcon 1.2 um from the first, joined by a
+       met1 jog across the cell (nine such mcons on ``georelax_b__lpsr_nand2_1``). The drawing would
+       have to draw them and give up routing tracks over the cell.
+     - medium
+     - A second cut stands beside the first: the joined shapes grow at most one cut pitch and the
+       widest enclosure beyond the cut, in the checker and in the drawing alike.
+     - ``test_count_finds_a_second_mcon_only_where_it_fits`` (exact fit, and 5 nm short);
+       ``make yieldcheck`` on every template B cell.
+   * - Y2
+     - The checker reads only the GDS, so it does not see the router's access pads and exits,
+       which the drawing keeps free. A cut whose only room for a second cut lies in another pin's
+       reservation would be reported although the drawing may not add that cut.
+     - medium
+     - None yet. No template B cell has such a cut today (every one reports zero). The row
+       ``georelax:yieldcheck:reservations`` in ``signoff/pending`` holds it open.
+     - Not covered.
+   * - Y3
+     - The tables had no npc enclosure of a contact on poly, so the checker placed second gate
+       contacts under the gate band, outside npc (six on ``georelax_b__lpsr_nand2_1``).
+     - medium
+     - Row licon.15 (0.10 um in both tables), checked as an enclosure and kept by the count rule.
+     - ``make yieldcheck``; signoff drc of every template B cell.
+   * - Y4
+     - Cuts on diffusion were grouped by the whole diffusion, so room on another net's source or
+       drain (n1 beside Y) counted as room for Y's second contact.
+     - medium
+     - A contact on diffusion joins its source or drain region, the diffusion less the poly.
+     - ``make yieldcheck`` on ``georelax_b__lpsr_nand2_1`` (zero after the fix, one before).
+   * - Y5
+     - ``georelax_b__fill_1`` holds one rail mcon on each rail, and the count rule found room for a
+       second one above the rail.
+     - low
+     - li1 and met1 that both run the full width of the cell are rails, joined again in every cell
+       of the row, so their cuts are counted by the row and not by the cell.
+     - ``make yieldcheck`` on the fillers.

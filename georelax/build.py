@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from georelax import columns, compact, constraints, draw, lef, netlist, symbolic, template as template_module
+from georelax import columns, compact, constraints, cuts, draw, lef, netlist, symbolic, template as template_module
 from georelax.rules import RuleError
 
 GENERATOR = "python -m georelax.build"
@@ -21,6 +21,7 @@ def layout(source, template):
     stripes = [f"c{column}" for column in cell.gate_columns()]
     x, width, minimum = compact.solve(graph, template.site_width, template.poly_grid, stripes)
     rects = draw.place(geometry, x, width, template, cell)
+    cuts.add_second_cuts(rects, draw.reserved(geometry, x), template, width)
     draw.check_areas(rects, template.rules, cell)
     return cell, rects, width, minimum, graph
 

@@ -55,11 +55,13 @@ class Rules:
         self.m1_x = get("m1.5")
         self.m1_width = get("m1.1")
         self.m1_space = get("m1.2")
+        self.li_mcon = get("ct.4")
         # li1 over a contact column: the cut, or the least li1 width where that is wider
         self.li_column = max(self.licon, self.li_width)
         self.tap_y = get("licon.7")
         table.rule("poly.7")
-        table.rule("licon.count")
+        table.rule("licon.count.diff")
+        table.rule("licon.count.poly")
         table.rule("ct.count")
 
 
@@ -113,7 +115,7 @@ def _reach(template, rules, cell, net, span, row=None):
     if net in cell.wires:
         wire = cell.wires[net]
         y = template.track(wire.track, cell.name)
-        half = (rules.mcon if wire.layer == "met1" else rules.li_width) // 2
+        half = rules.mcon // 2 + rules.li_mcon if wire.layer == "met1" else rules.li_width // 2
         low, high = min(low, y - half), max(high, y + half)
     if net == GROUND:
         low = 0
@@ -273,7 +275,8 @@ def _reserve_access(cell, template, rules, shapes):
         if not own:
             raise CellError(f"{cell.where(('pin', pin))}: pin {pin} has no li1 for an access pad")
         li = min(own, key=lambda s: (max(s.y0 - y, y - s.y1, 0), s.first))
-        li.y0, li.y1 = min(li.y0, y - half_mcon), max(li.y1, y + half_mcon)
+        reach = half_mcon + rules.li_mcon
+        li.y0, li.y1 = min(li.y0, y - reach), max(li.y1, y + reach)
         centre = li.left + half_li
         pad_left = centre - half_mcon - rules.m1_x
         pad_right = centre + half_mcon + rules.m1_x

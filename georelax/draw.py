@@ -108,6 +108,16 @@ def _implants(band, tap_rows, height):
     return [(band.layer, band.bottom, band.top)]
 
 
+def reserved(geometry, x):
+    """The access pads and exits that the router needs, as rectangles; they are not drawn."""
+    found = []
+    for shape in geometry.shapes:
+        if shape.role == "access":
+            found.append(Rect(shape.layer, shape.net, x[shape.anchor] + shape.left, shape.y0,
+                              x[shape.end_anchor or shape.anchor] + shape.right, shape.y1, "access"))
+    return found
+
+
 def check_areas(rects, rules, cell):
     """Least area of li1 and met1 pieces, merged per net."""
     for layer, rule in (("li1", "li.6"), ("met1", "m1.6")):

@@ -16,13 +16,16 @@ $(BLOCK_A_LEFS) $(BLOCK_A_GDS): $(BUILD)/a.stamp ;
 $(BLOCK_A)/block_a.v: blocks/A/generate.py $(BLOCK_A_LEFS)
 	@test -n "$(FLOW_HOME)" || { echo "block A: FLOW_HOME is not set"; exit 1; }
 	@test -n "$(CELLS_A_NAMES)" || { echo "block A: CELLS_A_NAMES is empty"; exit 1; }
-	$(PYTHON) blocks/A/generate.py --lef-dir $(BUILD)/lef \
-	  --kit-lef $(BLOCK_A_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef --out $(BLOCK_A) $(CELLS_A_NAMES)
+	$(PYTHON) blocks/A/generate.py --lef $(BLOCK_A_PLATFORM)/lef/sky130_fd_sc_hd.tlef \
+	  $(BLOCK_A_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef $(BLOCK_A_LEFS) --site unithd \
+	  --left sky130_fd_sc_hd__inv_1 --right sky130_fd_sc_hd__buf_1 --tap sky130_fd_sc_hd__tapvpwrvgnd_1 \
+	  --prefix georelax_a__ --module block_a --out $(BLOCK_A) $(CELLS_A_NAMES)
 
 # 6_final.odb is written with the DEF, and only when routing is clean
 $(BLOCK_A)/6_final.def: $(BLOCK_A)/block_a.v $(BLOCK_A_SCRIPTS)
 	rm -f $(BLOCK_A)/6_final.def $(BLOCK_A)/6_final.odb
-	BLOCK_DIR=$(BLOCK_A) CELL_LEFS="$(BLOCK_A_LEFS)" THREADS=$$(nproc) \
+	BLOCK_DIR=$(BLOCK_A) TOP=block_a PLATFORM_CONFIG=blocks/A/sky130hd.tcl \
+	  CELL_LEFS="$(BLOCK_A_LEFS)" THREADS=$$(nproc) \
 	  openroad -no_init -exit blocks/A/flow.tcl > $(BLOCK_A)/flow.log 2>&1 \
 	  || { tail -n 20 $(BLOCK_A)/flow.log; echo "block A: flow failed, see $(BLOCK_A)/flow.log"; exit 1; }
 

@@ -11,21 +11,36 @@ proc fail {message} {
   exit 1
 }
 
-set platform [file join [required FLOW_HOME] platforms sky130hd]
 set out [required BLOCK_DIR]
-set top block_a
-set tap_master sky130_fd_sc_hd__tapvpwrvgnd_1
+set top [required TOP]
+source [required PLATFORM_CONFIG]
+foreach key {lefs site tracks tapcell pdn fills fastroute} {
+  if {![info exists platform($key)]} {
+    fail "[required PLATFORM_CONFIG] does not set platform($key)"
+  }
+}
 
 # design
-read_lef [file join $platform lef sky130_fd_sc_hd.tlef]
-read_lef [file join $platform lef sky130_fd_sc_hd_merged.lef]
-foreach lef [required CELL_LEFS] {
+foreach lef [concat $platform(lefs) [required CELL_LEFS]] {
   read_lef $lef
 }
 read_verilog [file join $out $top.v]
 link_design $top
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
+
+# site size from the LEF
+set site_master NULL
+foreach lib [[ord::get_db] getLibs] {
+  if {[set found [$lib findSite $platform(site)]] ne "NULL"} {
+    set site_master $found
+  }
+}
+if {$site_master eq "NULL"} {
+  fail "no LEF defines the site $platform(site)"
+}
+set site_width [expr {double([$site_master getWidth]) / $dbu}]
+set row_height [expr {double([$site_master getHeight]) / $dbu}]
 
 # core size from the placement list
 set channel [open [file join $out placement.txt]]
@@ -34,27 +49,24 @@ close $channel
 if {![regexp {^core (\d+) (\d+)$} [lindex $placement 0] -> sites rows]} {
   fail "placement.txt does not start with a core line"
 }
-set site_width 0.46
-set row_height 2.72
 set margin_x [expr {6 * $site_width}]
 set margin_y $row_height
 set core_x [expr {$sites * $site_width}]
 set core_y [expr {$rows * $row_height}]
-initialize_floorplan -site unithd \
+initialize_floorplan -site $platform(site) \
   -die_area [list 0 0 [expr {$core_x + 2 * $margin_x}] [expr {$core_y + 2 * $margin_y}]] \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_x}] [expr {$margin_y + $core_y}]]
-source [file join $platform make_tracks.tcl]
+source $platform(tracks)
 
 # taps with the platform's settings
 proc insert_taps {} {
-  set ::env(TAP_CELL_NAME) $::tap_master
-  source [file join $::platform tapcell.tcl]
+  source $::platform(tapcell)
 }
 
 proc tap_count {} {
   set count 0
   foreach inst [[ord::get_db_block] getInsts] {
-    if {[[$inst getMaster] getName] eq $::tap_master} {
+    if {[[$inst getMaster] getType] eq "CORE_WELLTAP"} {
       incr count
     }
   }

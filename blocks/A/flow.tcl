@@ -36,7 +36,7 @@ if {$taps < $reference} {
   fail "$taps taps placed, fewer than the $reference that tapcell gives the same core"
 }
 
-# project cells and kit neighbours
+# cells under test and their neighbours
 # A group that would overlap a tap or an earlier group moves right to the next free site.
 proc occupied {row} {
   set box [$row getBBox]
@@ -54,7 +54,7 @@ proc occupied {row} {
 }
 
 set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
-set site [expr {round($site_width * $dbu)}]
+set site_dbu [expr {round($site_width * $dbu)}]
 foreach line [lrange $placement 1 end] {
   if {![regexp {^group (\d+) (\d+) (.+)$} $line -> index start members]} {
     fail "cannot read placement line: $line"
@@ -77,7 +77,7 @@ foreach line [lrange $placement 1 end] {
     incr width [[$inst getMaster] getWidth]
   }
   set box [$row getBBox]
-  set x [expr {[$box xMin] + $start * $site}]
+  set x [expr {[$box xMin] + $start * $site_dbu}]
   foreach span [occupied $row] {
     lassign $span left right
     if {$x < $right && $x + $width > $left} {
@@ -103,27 +103,29 @@ set loose [llength [lsearch -all -not [lmap inst [$block getInsts] {$inst isPlac
 if {$loose > 0} {
   global_placement -density 0.6
 }
+# Fill neighbours (block B) are SPACER cells, for which detailed placement warns DPL-0037. They
+# are FIRM and it does not move them.
 detailed_placement
 check_placement -verbose
 
 # power grid
-# The platform's grid names its supplies VDD and VSS, and the kit's cells use VPWR and VGND, so the
+# The kit platform's grid names its supplies VDD and VSS, and the cells use VPWR and VGND, so the
 # nets are renamed as the file is read.
-set channel [open [file join $platform pdn.tcl]]
+set channel [open $platform(pdn)]
 set grid [string map [list "{VDD}" "{VPWR}" "{VSS}" "{VGND}"] [read $channel]]
 close $channel
 uplevel #0 $grid
 pdngen
 
 # fill
-filler_placement sky130_fd_sc_hd__fill_*
+filler_placement $platform(fills)
 check_placement -verbose
 
 # routing
 set ::env(MIN_ROUTING_LAYER) met1
 set ::env(MIN_CLK_ROUTING_LAYER) met3
 set ::env(MAX_ROUTING_LAYER) met5
-source [file join $platform fastroute.tcl]
+source $platform(fastroute)
 global_route -congestion_report_file [file join $out congestion.rpt] -verbose
 detailed_route -output_drc [file join $out 5_route_drc.rpt] -or_seed 1 -verbose 1
 write_db [file join $out 5_route.odb]

@@ -5,24 +5,33 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SITE_WIDTH = 0.46
-ROW_HEIGHT = 2.72
-LEFT_MASTER = "sky130_fd_sc_hd__inv_1"
-RIGHT_MASTER = "sky130_fd_sc_hd__buf_1"
 SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
 SLEEP_CONTROLS = {"SLP", "SLPB", "SLEEP"}
 STRAPS = {"VIRTPWR", "KAPWR"}
+PLACED_BY_FLOW = {"CORE WELLTAP", "CORE SPACER"}
 ORIENTATIONS = {"R0": "N", "MY": "N", "MX": "FS", "R180": "FS"}
 GAP_SITES = 2
-MODULE = "block_a"
 
 # The platform grid puts the second net's met4 and met5 stripes at 27.14 and 27.2 um from the
-# core origin, 1.6 um wide. A smaller core loses VGND's met5 pins.
+# core origin, 1.6 um wide, so a core that ends before 28.8 um loses VGND's met5 pins. The rows
+# reach that height. The sites reach 28 um before the room for taps is added, which takes them
+# past it, and the sum is checked.
+GRID_REACH_UM = 28.8
 MIN_CORE_UM = 28.0
+
+# tapcell's distance on both platforms
+TAP_DISTANCE_UM = 14.0
 
 
 class BlockError(Exception):
     pass
+
+
+@dataclass
+class Site:
+    name: str
+    width: float
+    height: float
 
 
 @dataclass
@@ -35,12 +44,9 @@ class Pin:
 @dataclass
 class Macro:
     name: str
+    cell_class: str
     width: float
     pins: list = field(default_factory=list)
-
-    @property
-    def sites(self):
-        return round(self.width / SITE_WIDTH)
 
     def kind(self, pin):
         if pin.name in SUPPLIES:
@@ -59,28 +65,42 @@ class Macro:
         return [pin for pin in self.pins if self.kind(pin) == kind]
 
 
-def read_macros(path, wanted):
-    text = Path(path).read_text()
-    macros = {}
-    for match in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.M | re.S):
-        name, body = match[1], match[2]
-        if name not in wanted:
-            continue
+class Library:
+    def __init__(self, paths):
+        self.sites = {}
+        self.macros = {}
+        self.paths = [str(path) for path in paths]
+        for path in paths:
+            text = Path(path).read_text()
+            for match in re.finditer(r"^SITE\s+(\S+)(.*?)^END\s+\1\b", text, re.M | re.S):
+                size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match[2], re.M)
+                if not size:
+                    raise BlockError(f"{path}: site {match[1]} has no SIZE")
+                self.sites[match[1]] = Site(match[1], float(size[1]), float(size[2]))
+            for match in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\b", text, re.M | re.S):
+                self.macros[match[1]] = (path, match[2])
+
+    def site(self, name):
+        if name not in self.sites:
+            raise BlockError(f"no SITE {name} in {', '.join(self.paths)}")
+        return self.sites[name]
+
+    def macro(self, name, site):
+        if name not in self.macros:
+            raise BlockError(f"no MACRO {name} in {', '.join(self.paths)}")
+        path, body = self.macros[name]
         size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
         if not size:
             raise BlockError(f"{path}: {name} has no SIZE")
-        if not math.isclose(float(size[2]), ROW_HEIGHT):
-            raise BlockError(f"{path}: {name} is {size[2]} um high, not one {ROW_HEIGHT} um row")
-        macro = Macro(name, float(size[1]))
+        if not math.isclose(float(size[2]), site.height):
+            raise BlockError(f"{path}: {name} is {size[2]} um high, not one {site.height} um row of {site.name}")
+        cell_class = re.search(r"^\s*CLASS\s+([^;]+?)\s*;", body, re.M)
+        macro = Macro(name, cell_class[1] if cell_class else "CORE", float(size[1]))
         for pin in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", body, re.M | re.S):
             direction = re.search(r"DIRECTION\s+(\w+)", pin[2])
             use = re.search(r"USE\s+(\w+)", pin[2])
             macro.pins.append(Pin(pin[1], direction[1] if direction else "INOUT", use[1] if use else "SIGNAL"))
-        macros[name] = macro
-    missing = sorted(set(wanted) - set(macros))
-    if missing:
-        raise BlockError(f"{path} has no macro {', '.join(missing)}")
-    return macros
+        return macro
 
 
 class Netlist:
@@ -113,44 +133,58 @@ class Netlist:
         return "\n".join(lines) + "\n"
 
 
-def single(macro, kind):
-    pins = macro.named(kind)
-    if len(pins) != 1:
-        raise BlockError(f"{macro.name} must have exactly one {kind} pin, it has {len(pins)}")
-    return pins[0].name
+# (input, output) of a neighbour that buffers the chain, or None for one without signal pins
+def chain_pins(macro):
+    inputs, outputs = macro.named("input"), macro.named("output")
+    if not inputs and not outputs:
+        return None
+    if len(inputs) != 1 or len(outputs) != 1:
+        raise BlockError(f"neighbour {macro.name} needs one input and one output, or no signal pin")
+    return inputs[0].name, outputs[0].name
 
 
-def build(cells, kit, prefix):
+def build(cells, left, right, prefix):
     netlist = Netlist()
-    left, right = kit[LEFT_MASTER], kit[RIGHT_MASTER]
+    left_pins, right_pins = chain_pins(left), chain_pins(right)
+    if (left_pins is None) != (right_pins is None):
+        raise BlockError(f"neighbours {left.name} and {right.name} must both have signal pins or both have none")
+    chained = left_pins is not None
     groups = []
-    chain = netlist.port("din", "INPUT")
+    chain = netlist.port("din", "INPUT") if chained else None
     order = [(cell, orientation) for cell in cells for orientation in ORIENTATIONS]
 
     for index, (cell, orientation) in enumerate(order):
         tag = f"{cell.name.removeprefix(prefix)}_{orientation.lower()}"
         names = [f"left_{tag}", f"cell_{tag}", f"right_{tag}"]
         connections = {}
-
-        # left neighbour drives the first data input
-        feed = f"{tag}_feed"
-        netlist.add(left.name, names[0], {single(left, "input"): chain, single(left, "output"): feed})
         inputs, outputs = cell.named("input"), cell.named("output")
-        if inputs:
+
+        # left neighbour drives the first data input, and the rest come from ports
+        feed = None
+        if chained:
+            feed = f"{tag}_feed"
+            netlist.add(left.name, names[0], {left_pins[0]: chain, left_pins[1]: feed})
+        else:
+            netlist.add(left.name, names[0], {})
+        if feed and inputs:
             connections[inputs[0].name] = feed
             feed = None
-        for pin in inputs[1:]:
+            inputs = inputs[1:]
+        for pin in inputs:
             connections[pin.name] = netlist.port(f"{tag}_{pin.name}", "INPUT")
 
-        # right neighbour takes the first output
-        if outputs:
-            connections[outputs[0].name] = f"{tag}_{outputs[0].name}"
-            load = connections[outputs[0].name]
-            if feed:
-                netlist.port(feed, "OUTPUT")
-        else:
-            load = feed or netlist.port(f"{tag}_load", "INPUT")
-        for pin in outputs[1:]:
+        # right neighbour takes the first output, and the rest go to ports
+        load = None
+        if chained:
+            if outputs:
+                connections[outputs[0].name] = f"{tag}_{outputs[0].name}"
+                load = connections[outputs[0].name]
+                outputs = outputs[1:]
+                if feed:
+                    netlist.port(feed, "OUTPUT")
+            else:
+                load = feed or netlist.port(f"{tag}_load", "INPUT")
+        for pin in outputs:
             connections[pin.name] = netlist.port(f"{tag}_{pin.name}", "OUTPUT")
 
         # shared sleep controls, and one port for each strap until the grid serves them
@@ -159,18 +193,22 @@ def build(cells, kit, prefix):
         for pin in cell.named("strap"):
             connections[pin.name] = netlist.port(f"{tag}_{pin.name}", pin.direction)
 
-        chain = "dout" if index == len(order) - 1 else f"chain_{index + 1}"
         netlist.add(cell.name, names[1], connections)
-        netlist.add(right.name, names[2], {single(right, "input"): load, single(right, "output"): chain})
+        if chained:
+            chain = "dout" if index == len(order) - 1 else f"chain_{index + 1}"
+            netlist.add(right.name, names[2], {right_pins[0]: load, right_pins[1]: chain})
+        else:
+            netlist.add(right.name, names[2], {})
         row = "R0" if ORIENTATIONS[orientation] == "N" else "MX"
         groups.append((orientation, list(zip(names, [left, cell, right], [row, orientation, row]))))
 
-    netlist.port("dout", "OUTPUT")
+    if chained:
+        netlist.port("dout", "OUTPUT")
     return netlist, groups
 
 
-def floorplan(groups):
-    rows = math.ceil(MIN_CORE_UM / ROW_HEIGHT)
+def floorplan(groups, site, tap):
+    rows = math.ceil(GRID_REACH_UM / site.height)
     by_row = {}
     for parity in ("N", "FS"):
         chosen = [group for group in groups if ORIENTATIONS[group[0]] == parity]
@@ -179,17 +217,22 @@ def floorplan(groups):
         for position, group in enumerate(chosen):
             by_row.setdefault(candidates[position % len(candidates)], []).append(group)
 
-    def demand(row):
-        return sum(sum(macro.sites for _, macro, _ in members) + GAP_SITES for _, members in row)
+    def sites_of(macro):
+        return round(macro.width / site.width)
 
-    sites = max(math.ceil(MIN_CORE_UM / SITE_WIDTH), max(demand(row) for row in by_row.values()))
-    # room for taps, one site for every 14 um of row and one to spare
-    sites += math.ceil(sites * SITE_WIDTH / 14) + 1
+    def demand(row):
+        return sum(sum(sites_of(macro) for _, macro, _ in members) + GAP_SITES for _, members in row)
+
+    sites = max(math.ceil(MIN_CORE_UM / site.width), max(demand(row) for row in by_row.values()))
+    # room for taps, one for every 14 um of row and one to spare
+    sites += sites_of(tap) * (math.ceil(sites * site.width / TAP_DISTANCE_UM) + 1)
+    if sites * site.width < GRID_REACH_UM:
+        raise BlockError(f"a core of {sites} sites is narrower than the {GRID_REACH_UM} um that the grid needs")
 
     placement = [f"core {sites} {rows}"]
     for row, members in sorted(by_row.items()):
         for position, (_, group) in enumerate(members):
-            width = sum(macro.sites for _, macro, _ in group)
+            width = sum(sites_of(macro) for _, macro, _ in group)
             start = max(GAP_SITES, (2 * position + 1) * sites // (2 * len(members)) - width // 2)
             placed = [f"{name}:{orientation}" for name, _, orientation in group]
             placement.append(f"group {row} {start} {' '.join(placed)}")
@@ -198,26 +241,38 @@ def floorplan(groups):
 
 def main():
     parser = argparse.ArgumentParser(description="Write the structural netlist and placement of a block of row cells.")
-    parser.add_argument("cells", nargs="+", help="full cell names, each with LEF_DIR/NAME.lef")
-    parser.add_argument("--lef-dir", required=True)
-    parser.add_argument("--kit-lef", required=True, help="the kit's merged LEF, for the neighbour cells")
-    parser.add_argument("--prefix", default="georelax_a__", help="library prefix left out of instance names")
-    parser.add_argument("--out", required=True, help=f"folder for {MODULE}.v and placement.txt")
+    parser.add_argument("cells", nargs="+", help="full names of the cells under test")
+    parser.add_argument("--lef", nargs="+", required=True, help="LEF files that hold the site and every macro named")
+    parser.add_argument("--site", required=True)
+    parser.add_argument("--left", required=True, help="neighbour on the left of each cell")
+    parser.add_argument("--right", required=True, help="neighbour on the right of each cell")
+    parser.add_argument("--tap", required=True, help="tap cell, for the room that taps take")
+    parser.add_argument("--prefix", required=True, help="library prefix left out of instance names")
+    parser.add_argument("--module", required=True)
+    parser.add_argument("--out", required=True, help="folder for MODULE.v and placement.txt")
     args = parser.parse_args()
 
     try:
+        library = Library(args.lef)
+        site = library.site(args.site)
         cells = []
         for name in args.cells:
-            cells.append(read_macros(Path(args.lef_dir) / f"{name}.lef", [name])[name])
-        kit = read_macros(args.kit_lef, [LEFT_MASTER, RIGHT_MASTER])
-        netlist, groups = build(cells, kit, args.prefix)
-        placement = floorplan(groups)
+            macro = library.macro(name, site)
+            if macro.cell_class in PLACED_BY_FLOW:
+                print(f"generate: {name} is {macro.cell_class}, placed by the flow and not as a cell under test")
+                continue
+            cells.append(macro)
+        if not cells:
+            raise BlockError("no cell to place")
+        left, right, tap = (library.macro(name, site) for name in (args.left, args.right, args.tap))
+        netlist, groups = build(cells, left, right, args.prefix)
+        placement = floorplan(groups, site, tap)
     except (BlockError, OSError) as error:
         sys.exit(f"generate: {error}")
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{MODULE}.v").write_text(netlist.verilog(MODULE))
+    (out / f"{args.module}.v").write_text(netlist.verilog(args.module))
     (out / "placement.txt").write_text(placement)
 
 

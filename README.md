@@ -18,8 +18,15 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | `tap_1` | kit tap | | 0.92 um (2 sites) | 3.754 um2 | | drawn checks pass |
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks pass |
 
+In template B every contact and mcon gets a second cut beside it wherever one fits, with li1,
+met1 pads and poly pads grown into free room and nothing moved. `python -m georelax.yieldcheck`
+(KLayout) checks a GDS against every row of the yield table, one violation a line, and `make
+yieldcheck` holds every template B cell at zero and prints the counts of template A as a report.
+
 Block A (`blocks/A`, picture in `doc/block_a.png`) places every template A cell in four
-orientations between kit cells and is routed by OpenROAD on the sky130hd platform. Everything that
+orientations between kit cells and is routed by OpenROAD on the sky130hd platform. Block B
+(`blocks/B`, `doc/block_b.png`) does the same for template B on the project's own platform
+(`platforms/georelax_b`), with B fillers beside each cell. Everything that
 is not met yet, and every part of the specification that is not built yet, is a row of
 `signoff/pending`.
 
@@ -27,7 +34,7 @@ is not met yet, and every part of the specification that is not built yet, is a 
 
 ```
 make          # build the library under build/ (GDS, LEF, layout netlists, renamed schematics and models)
-make check    # the tests, then signoff run on the library just built
+make check    # the tests, the yield check, then signoff run on the library and blocks just built
 ```
 
 The first `make` creates a virtual environment in `.venv` from `pyproject.toml` and installs
@@ -54,7 +61,8 @@ holds them equal to a fresh build.
 | path | holds |
 |---|---|
 | `georelax/` | parser, constraint builder, compactor, drawing, LEF and netlist writers |
-| `blocks/A` | block A: generator, OpenROAD scripts, picture script |
+| `blocks/A` | block generator, OpenROAD scripts and picture script, shared by both blocks |
+| `blocks/B`, `platforms/georelax_b` | block B and the template B platform (site, taps, fills, PDN) |
 | `rules/`, `templates/` | rule tables and template tables |
 | `cells/` | symbolic sources, schematics and Verilog models, one of each per cell |
 | `lef/` | committed LEF views, generated |
@@ -70,6 +78,7 @@ holds them equal to a fresh build.
 | 2026-12-19 | bc44fa0 | 2 (`taskset -c 0,1`) | `.ci/run` | 25 s |
 | 2026-12-19 | cfcd01e | 8 | `make`, with the environment | 26 s |
 | 2026-12-19 | cfcd01e | 8 | `make check` | 10 s |
+| 2026-12-19 | 26fd456 | 2 (`taskset -c 0,1`) | `.ci/run`, with the environment, block A and both libraries | 103 s |
 
 Each run was made from a clean clone with an empty HOME, the last two with a `python3` that had
 none of the project's packages. Most of `make` is the installation of the environment, and most
