@@ -9,7 +9,7 @@ BENCHES := $(wildcard benches/*.sp)
 CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
 CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
 
-.PHONY: all library venv lef-commit test yieldcheck signoff check clean distclean
+.PHONY: all library venv lef-commit bench-optimum test yieldcheck signoff check clean distclean
 
 all: library block-a block-b
 
@@ -24,7 +24,7 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e .
 	touch $@
 
-library: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp) $(BUILD)/doc/templates.md
+library: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp) $(BUILD)/doc/templates.md $(BUILD)/reports/optimum.csv
 
 $(BUILD)/%.stamp: $(VENV)/ready templates/%.toml $(SOURCES) $(BENCHES)
 	$(PYTHON) -m georelax.build --template templates/$*.toml --out $(BUILD)
@@ -38,10 +38,18 @@ $(BUILD)/doc/templates.md: $(VENV)/ready georelax/templatedoc.py $(foreach t,$(L
 	mkdir -p $(BUILD)/doc
 	$(PYTHON) -m georelax.templatedoc $(foreach t,$(LIBRARIES),templates/$(t).toml) --out $@
 
+$(BUILD)/reports/optimum.csv: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp)
+	$(PYTHON) -m georelax.optimum $(foreach t,$(LIBRARIES),templates/$(t).toml) --out $@
+
+# compactor and ILP times per cell, measured in one run
+bench-optimum: library
+	$(PYTHON) -m georelax.optimum --bench $(foreach t,$(LIBRARIES),templates/$(t).toml)
+
 # refresh the committed views from a build
 lef-commit: library
 	cp $(BUILD)/lef/georelax_*.lef lef/
 	cp $(BUILD)/doc/templates.md doc/
+	cp $(BUILD)/reports/optimum.csv reports/
 
 test: library
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

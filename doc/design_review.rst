@@ -6,7 +6,7 @@ design, and the test or run that covers it. Rows 1 to 12 come from the first rev
 Rows R1 to R4 come from a second review, which was made by reading the plan and the
 specification and simulated nothing. Rows 17 to 20 come from the pin-access findings of the
 architecture review, which were made on the first LPSR NAND2 (commit 388b86f). Rows B1 and
-on come from template B, and rows Y1 to Y5 from the yield checker, each from a check or a run
+on come from template B, rows Y1 to Y5 from the yield checker and row O1 from the optimum, each from a check or a run
 that showed the choice to matter, except Y2, which was found by reasoning. Rows D1 to D3 record changes made to the architecture while
 the retargeter was built. "Not built yet" means that the part does not exist and the
 row stands in ``signoff/pending``.
@@ -231,3 +231,15 @@ row stands in ``signoff/pending``.
      - li1 and met1 that both run the full width of the cell are rails, joined again in every cell
        of the row, so their cuts are counted by the row and not by the cell.
      - ``make yieldcheck`` on the fillers.
+   * - O1
+     - Gate pads are tied to their columns, so no cell's graph holds a disjunction, and on a graph
+       without one the longest path is already the least width. ``reports/optimum.csv`` shows
+       every cell of both templates at the optimum, which says nothing of the compactor's choice
+       of orders.
+     - low
+     - The constraint graph carries disjunctions (``Graph.either``), which the compactor resolves
+       left first and CP-SAT solves as free choices. No source creates one yet, so the comparison
+       is exercised on hand-built graphs.
+     - ``test_left_choice_that_loses_is_a_miss_by_the_hand_calculation`` (850 against 650 nm),
+       ``test_conflict_limit_too_small_to_prove_fails``, ``test_positive_cycle_fails_in_both_solvers``;
+       ``reports/optimum.csv`` rebuilt and compared by signoff on every run.

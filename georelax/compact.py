@@ -32,6 +32,14 @@ def longest_path(graph, source="L"):
 def solve(constraint_graph, site_width, poly_grid=0, grid_nodes=(), centre=True):
     """Compact, then put the right boundary on the site grid and stripes on the poly grid."""
     graph = constraint_graph.graph.copy()
+
+    # disjunctions in source order, the first (left) choice of each
+    for first, _ in constraint_graph.disjunctions:
+        source, target, weight, rule = first
+        data = graph.get_edge_data(source, target)
+        if data is None or data["weight"] < weight:
+            graph.add_edge(source, target, weight=weight, rule=rule)
+
     for node in list(graph.nodes):
         if node != "L" and not graph.has_edge("L", node):
             graph.add_edge("L", node, weight=-10 ** 9, rule="reach")

@@ -33,12 +33,17 @@ def _rule_for(first, second):
 class Graph:
     def __init__(self):
         self.graph = nx.DiGraph()
+        self.disjunctions = []   # pairs of (source, target, weight, rule); one of each must hold
 
     def add(self, source, target, weight, rule):
         """x(target) - x(source) >= weight."""
         data = self.graph.get_edge_data(source, target)
         if data is None or data["weight"] < weight:
             self.graph.add_edge(source, target, weight=weight, rule=rule)
+
+    def either(self, first, second):
+        """One of two edges must hold, for shapes whose order the source leaves open."""
+        self.disjunctions.append((first, second))
 
     def exact(self, source, target, offset, rule):
         self.add(source, target, offset, rule)

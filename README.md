@@ -23,6 +23,13 @@ met1 pads and poly pads grown into free room and nothing moved. `python -m geore
 (KLayout) checks a GDS against every row of the yield table, one violation a line, and `make
 yieldcheck` holds every template B cell at zero and prints the counts of template A as a report.
 
+`python -m georelax.optimum` solves each cell's constraint graph again with OR-Tools CP-SAT
+(one worker, seed 1, at most 200,000 conflicts, and a solve without proof of optimality fails)
+and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 7
+cells of both templates are at the optimum. No source yet leaves an order of shapes open, so the
+graphs hold no disjunction and the longest path is already optimal (review row O1). `make
+bench-optimum` prints the time of both solvers for every cell.
+
 Block A (`blocks/A`, picture in `doc/block_a.png`) places every template A cell in four
 orientations between kit cells and is routed by OpenROAD on the sky130hd platform. Block B
 (`blocks/B`, `doc/block_b.png`) does the same for template B on the project's own platform
@@ -68,7 +75,8 @@ holds them equal to a fresh build.
 | `lef/` | committed LEF views, generated |
 | `signoff/` | signoff configuration, locked limits, `pending` |
 | `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for inputs taken from elsewhere |
-| `doc/` | `design_review.rst`, the review table |
+| `reports/` | short generated reports (`optimum.csv`) |
+| `doc/` | `design_review.rst`, the review table, `templates.md`, `cell_format.md`, block pictures |
 
 ## CI time
 
