@@ -8,6 +8,9 @@ SOURCES := $(wildcard georelax/*.py) $(wildcard rules/*.toml) $(wildcard cells/*
 BENCHES := $(wildcard benches/*.sp)
 CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
 CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
+# cells that the benches instantiate, renamed for each library
+BENCH_CELLS := lpsr_nand2_1 lpsr_nor2_1 keeper_nand2_1 header_1 aobuf_1
+space := $(subst ,, )
 
 .PHONY: all library venv lef-commit bench-optimum test yieldcheck signoff check clean distclean
 
@@ -30,7 +33,7 @@ $(BUILD)/%.stamp: $(VENV)/ready templates/%.toml $(SOURCES) $(BENCHES)
 	$(PYTHON) -m georelax.build --template templates/$*.toml --out $(BUILD)
 	mkdir -p $(BUILD)/benches/$*
 	for deck in $(BENCHES); do \
-	  sed -E 's/(^| )(lpsr_nand2_1)$$/\1georelax_$*__\2/' $$deck > $(BUILD)/benches/$*/$$(basename $$deck); \
+	  sed -E 's/(^| )($(subst $(space),|,$(BENCH_CELLS)))$$/\1georelax_$*__\2/' $$deck > $(BUILD)/benches/$*/$$(basename $$deck); \
 	done
 	touch $@
 

@@ -51,7 +51,10 @@ row stands in ``signoff/pending``.
      - A KAPWR tap in the always-on buffer joins KAPWR to VPWR through the row's nwell.
      - high
      - KAPWR feeds only the pfet sources and the cell has no tap.
-     - Not built yet.
+     - ``georelax_a__aobuf_1``: signoff lvs (four devices, KAPWR a port of its own) and the spec
+       rows of ``benches/aobuf_kapwr.sp``, which drives KAPWR and VPWR from separate sources and
+       switches X between the KAPWR rails with VPWR at 0 V, at tt and ss
+       (``signoff run signoff/georelax_a.toml``). Routed LVS waits for block A to place the cell.
    * - 6
      - A half-rule keep-out on wells, implants, hvtp and npc leaves gaps under hvtp.2, nwell.2a and
        npc.2 beside the kit's cells.

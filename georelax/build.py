@@ -19,7 +19,9 @@ def layout(source, template):
     geometry = columns.validate(cell, template)
     graph, geometry = constraints.build(cell, template, geometry)
     stripes = [f"c{column}" for column in cell.gate_columns()]
-    x, width, minimum = compact.solve(graph, template.site_width, template.poly_grid, stripes)
+    middle = columns.strap_column(cell)
+    x, width, minimum = compact.solve(graph, template.site_width, template.poly_grid, stripes,
+                                      middle=None if middle is None else f"c{middle}")
     rects = draw.place(geometry, x, width, template, cell)
     cuts.add_second_cuts(rects, draw.reserved(geometry, x), template, width)
     draw.check_areas(rects, template.rules, cell)

@@ -56,6 +56,10 @@ class Rules:
         self.m1_width = get("m1.1")
         self.m1_space = get("m1.2")
         self.li_mcon = get("ct.4")
+        self.m1_area = int(round(table.rule("m1.6").value * 1e6))
+        self.via = get("via.1a")
+        self.via_m1_y = get("via.4a")
+        self.via_m1_x = get("via.5a")
         # li1 over a contact column: the cut, or the least li1 width where that is wider
         self.li_column = max(self.licon, self.li_width)
         self.tap_y = get("licon.7")
@@ -210,15 +214,23 @@ def build(cell, template):
             role="gate_li", rule="li.5")
         wire_points.setdefault(net, []).append((column, anchor, shift))
 
-    # wires
+    # wires; a strap net's wire also runs to the strap column
+    middle = strap_column(cell)
     for net, wire in cell.wires.items():
         points = sorted(wire_points.get(net, []))
+        if net in cell.straps and middle not in [point[0] for point in points]:
+            points = sorted(points + [(middle, f"c{middle}", None)])
         if not points:
             continue
         y = template.track(wire.track, cell.name)
         first, last = points[0][0], points[-1][0]
         pads = []
         for column, anchor, shift in points:
+            if shift is None:
+                pads.append(_strap(add, rules, template, net, column, y))
+                continue
+            if net in cell.straps and column == middle:
+                _strap(add, rules, template, net, column, y)
             if wire.layer == "met1":
                 add(name=f"mcon.{net}.{column}", layer="mcon", net=net, y0=y - half_mcon,
                     y1=y + half_mcon, anchor=anchor, left=shift - half_mcon, right=shift + half_mcon,
@@ -232,8 +244,15 @@ def build(cell, template):
                 pads.append(None)
         if wire.layer == "met1":
             half = rules.m1_width // 2
+            left, right = pads[0].left, pads[-1].right
+            if len(pads) == 1:
+                # a lone pad is stretched along its track to the least met1 area
+                height = pads[0].y1 - pads[0].y0
+                short = -(-rules.m1_area // height) - (right - left)
+                grow = max(0, -(-short // 10) * 5)
+                left, right, half = left - grow, right + grow, height // 2
             add(name=f"m1.{net}", layer="met1", net=net, y0=y - half, y1=y + half,
-                anchor=pads[0].anchor, left=pads[0].left, right=pads[-1].right, first=first,
+                anchor=pads[0].anchor, left=left, right=right, first=first,
                 last=last, role="wire", rule="m1.1", end_anchor=pads[-1].anchor)
         else:
             half = rules.li_width // 2
@@ -250,6 +269,32 @@ def build(cell, template):
     half_m1 = template.rail_met1 // 2
     met1_rails = {GROUND: (-half_m1, half_m1), POWER: (height - half_m1, height + half_m1)}
     return Geometry(shapes, rails, met1_rails, extensions)
+
+
+def strap_column(cell):
+    """The column under a strap: the middle one, so that a mirrored cell keeps its strap."""
+    if not cell.straps:
+        return None
+    if cell.columns % 2 == 0:
+        raise CellError(f"{cell.where(('strap', cell.straps[0]))}: a cell with a strap needs an odd "
+                        f"number of columns, so that the strap stands on the middle one "
+                        f"({cell.columns} here)")
+    return cell.columns // 2
+
+
+def _strap(add, rules, template, net, column, y):
+    """via1 from the net's met1 wire to a met2 strap over the whole row height."""
+    half_via = rules.via // 2
+    anchor = f"c{column}"
+    add(name=f"via.{net}", layer="via", net=net, y0=y - half_via, y1=y + half_via, anchor=anchor,
+        left=-half_via, right=half_via, first=column, last=column, role="via", rule="via.1a")
+    half_strap = template.strap_width // 2
+    add(name=f"strap.{net}", layer="met2", net=net, y0=0, y1=template.row_height, anchor=anchor,
+        left=-half_strap, right=half_strap, first=column, last=column, role="strap", rule="m2.1")
+    return add(name=f"v1pad.{net}", layer="met1", net=net, y0=y - half_via - rules.via_m1_y,
+               y1=y + half_via + rules.via_m1_y, anchor=anchor, left=-half_via - rules.via_m1_x,
+               right=half_via + rules.via_m1_x, first=column, last=column, role="via_pad",
+               rule="via.5a")
 
 
 def access_points(cell):

@@ -29,8 +29,9 @@ def longest_path(graph, source="L"):
     return {node: -value for node, value in distance.items()}
 
 
-def solve(constraint_graph, site_width, poly_grid=0, grid_nodes=(), centre=True):
-    """Compact, then put the right boundary on the site grid and stripes on the poly grid."""
+def solve(constraint_graph, site_width, poly_grid=0, grid_nodes=(), centre=True, middle=None):
+    """Compact, then put the right boundary on the site grid and stripes on the poly grid; with
+    a middle node, the cell takes an odd number of sites and that node stands at its centre."""
     graph = constraint_graph.graph.copy()
 
     # disjunctions in source order, the first (left) choice of each
@@ -53,9 +54,14 @@ def solve(constraint_graph, site_width, poly_grid=0, grid_nodes=(), centre=True)
         targets = [("R", site_width)]
         if poly_grid:
             targets += [(node, poly_grid) for node in grid_nodes]
-        for node, pitch in targets:
+        wanted = {}
+        if middle is not None:
+            sites = max(math.ceil(x["R"] / site_width), math.ceil(2 * x[middle] / site_width))
+            sites += 1 - sites % 2
+            wanted = {"R": sites * site_width, middle: sites * site_width // 2}
+        for node, pitch in targets + [(node, 0) for node in wanted]:
             value = x[node]
-            rounded = math.ceil(value / pitch) * pitch
+            rounded = max(math.ceil(value / pitch) * pitch if pitch else value, wanted.get(node, value))
             if rounded != value:
                 data = graph.get_edge_data("L", node)
                 graph.add_edge("L", node, weight=max(rounded, data["weight"] if data else rounded),
@@ -67,7 +73,7 @@ def solve(constraint_graph, site_width, poly_grid=0, grid_nodes=(), centre=True)
     else:
         raise CompactError(f"grid round-up still moving after {ROUNDS} rounds")
     width = x["R"]
-    if centre and not poly_grid:
+    if centre and not poly_grid and middle is None:
         shift = (width - minimum) // 2 // 5 * 5
         x = {node: (value + shift if node not in ("L", "R") else value) for node, value in x.items()}
     return x, width, minimum

@@ -10,6 +10,8 @@ SPACING = {
     ("li1", "li1"): "li.3",
     ("mcon", "mcon"): "ct.2",
     ("met1", "met1"): "m1.2",
+    ("via", "via"): "via.2",
+    ("met2", "met2"): "m2.2",
     ("poly", "diff"): "poly.4",
     ("licon", "poly"): "licon.11",
     ("licon", "diff"): "licon.14",

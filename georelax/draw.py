@@ -174,6 +174,11 @@ def write_gds(path, name, rects, cell, template, width):
         text("met1.label", net, width // 2, y)
     corner = template.rail_mcon_offset
     half = template.rules.nm("ct.1") // 2
+    for net in cell.straps:
+        for rect in rects:
+            if rect.layer == "met2" and rect.net == net:
+                box("met2.pin", rect.x0, rect.y0, rect.x1, rect.y1)
+                text("met2.label", net, (rect.x0 + rect.x1) // 2, height // 2)
     if "VPB" in cell.supplies:
         box("nwell.pin", corner - half, height - half, corner + half, height + half)
         text("nwell.label", "VPB", corner, height)

@@ -40,6 +40,11 @@ def write(path, name, rects, cell, template, width, generator):
     pins = sorted(set(cell.pins) | set(cell.supplies))
     for pin in pins:
         lines.append(f"  PIN {pin}")
+        if pin in cell.straps:
+            lines += ["    DIRECTION INOUT ;", "    USE POWER ;", "    PORT", "      LAYER met2 ;"]
+            lines += [_rect(r) for r in rects if r.layer == "met2" and r.net == pin]
+            lines += ["    END", f"  END {pin}"]
+            continue
         if pin in (POWER, GROUND, "VPB", "VNB"):
             use = "POWER" if pin in (POWER, "VPB") else "GROUND"
             lines += ["    DIRECTION INOUT ;", f"    USE {use} ;"]

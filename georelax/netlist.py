@@ -15,7 +15,8 @@ def model(row, width, least_nfet):
 def ports(cell):
     inputs = sorted(p for p in cell.pins if direction(cell, p) == "INPUT")
     outputs = sorted(p for p in cell.pins if direction(cell, p) == "OUTPUT")
-    return inputs + [s for s in SUPPLY_ORDER if s in cell.supplies] + outputs
+    others = sorted(s for s in cell.supplies if s not in SUPPLY_ORDER)
+    return inputs + [s for s in SUPPLY_ORDER if s in cell.supplies] + others + outputs
 
 
 def devices(cell, template):

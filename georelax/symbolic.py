@@ -63,6 +63,7 @@ class Cell:
     lines: dict = field(default_factory=dict)
     access: dict = field(default_factory=dict)
     sites: int = 0       # least width in sites, for cells with nothing to compact
+    straps: list = field(default_factory=list)
     segments: list = field(default_factory=list)
 
     @property
@@ -181,6 +182,11 @@ def parse_text(text, path="<cell>"):
                 _fail(path, number, "pin needs a net and a layer")
             pin_layers[rest[0]] = rest[1]
             lines[("pinlayer", rest[0])] = number
+        elif keyword == "strap":
+            if len(rest) != 1:
+                _fail(path, number, "strap needs one net")
+            lines[("strap", rest[0])] = number
+            lines.setdefault("straps", []).append(rest[0])
         elif keyword == "sites":
             if len(rest) != 1 or not rest[0].isdigit() or int(rest[0]) < 1:
                 _fail(path, number, "sites needs one whole number of at least 1")
@@ -205,7 +211,7 @@ def parse_text(text, path="<cell>"):
         raise CellError(f"{path}:{lines[('row', 'p')]}: cell {name} has {len(rows['p'])} places in "
                         f"its p row and {len(rows['n'])} in its n row; pad the shorter row with '.'")
     cell = Cell(name, path, pins, supplies, rows, wires, pin_layers, lines, access,
-                sites=lines.pop("sites", 0))
+                sites=lines.pop("sites", 0), straps=lines.pop("straps", []))
     _structure(cell, breaks)
     return cell
 
@@ -321,6 +327,12 @@ def _structure(cell, breaks):
     for net, layer in cell.pin_layers.items():
         if net not in cell.pins:
             _fail(path, cell.lines[("pinlayer", net)], f"pin layer for {net}, which is not a pin")
+    for net in cell.straps:
+        line = cell.lines[("strap", net)]
+        if net not in cell.supplies or net in (POWER, GROUND, "VPB", "VNB"):
+            _fail(path, line, f"strap {net} must be a supply of the cell other than the rails and wells")
+        if net not in cell.wires or cell.wires[net].layer != "met1":
+            _fail(path, line, f"strap {net} needs a met1 wire, which carries its via to the strap")
     for pin, access in cell.access.items():
         if pin not in cell.pins:
             _fail(path, access.line, f"access for {pin}, which is not a pin")

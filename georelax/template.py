@@ -59,6 +59,7 @@ class Template:
     router_pitch: int = 0
     router_offset: int = 0
     tap_distance: int = 0
+    strap_width: int = 0
     cells: list = field(default_factory=list)
     own_site: bool = False
 
@@ -72,7 +73,7 @@ class Template:
 
 
 REQUIRED = ("name", "library", "rules", "site", "site_width", "row_height", "stacked_gates",
-            "pin_layers", "tap", "tap_distance", "rails", "diffusion", "gate_contact", "tracks",
+            "pin_layers", "tap", "tap_distance", "strap_width", "rails", "diffusion", "gate_contact", "tracks",
             "edge", "band", "router")
 
 
@@ -121,6 +122,7 @@ def load(path, root=None):
             router_pitch=value(data["router"], "met1_pitch", "router"),
             router_offset=value(data["router"], "met1_offset", "router"),
             tap_distance=value(data, "tap_distance"),
+            strap_width=value(data, "strap_width"),
             cells=list(data.get("cells", [])),
             own_site=bool(data.get("own_site", False)),
         )

@@ -1,0 +1,71 @@
+# Cells
+
+Every cell is drawn from one symbolic source in `cells/`, with a schematic and a Verilog model
+written apart from the layout. The widths below are those of `make` at the commit that adds this
+page, and the figures name the signoff run that measured them.
+
+| cell | function in active mode (SLP = 0, SLPB = 1) | template A | template B |
+|---|---|---|---|
+| `lpsr_nand2_1` | Y = !(A & B) | 11 sites | 12 sites |
+| `lpsr_nor2_1` | Y = !(A \| B) | 12 sites | not drawn yet |
+| `keeper_nand2_1` | Y = !(A & B), x in every other mode | 11 sites | not drawn yet |
+| `header_1` | VIRTPWR joined to VPWR while SLEEP = 0 | 7 sites | not drawn yet |
+| `aobuf_1` | X = A, powered from KAPWR | 5 sites | not drawn yet |
+| `tap_1`, `fill_1` to `fill_8` | well taps and fillers | kit cells | 2, and 1 to 8 sites |
+
+## LPSR gates
+
+The LPSR NAND2 and NOR2 follow the first reference document (LPSR: Novel Low Power State
+Retention Technique for CMOS VLSI Design, section 3.1). Each has a pfet gated by SLP in parallel
+with an nfet gated by SLPB between VPWR and the virtual supply VP, and the same pair between the
+virtual ground VG and VGND. The logic core sits between VP and VG. Deep sleep (SLP = 1,
+SLPB = 0) turns all four sleep devices off and leaves Y at x in both models.
+
+## Sleepy-keeper NAND2
+
+The rival follows the same document's section 2. The pull-up holds the SLP pfet beside an nfet
+keeper gated by Y, and the pull-down holds the SLPB nfet beside a pfet keeper gated by Y. Both
+keepers are 0.42 um wide, so the nfet keeper is an `nfet_01v8` of the least width outside the
+special device. Only the active mode has a function in the models.
+
+## Header switch
+
+`header_1` holds four 1.00 um fingers of `pfet_01v8_hvt` between VPWR and VIRTPWR, gated by
+SLEEP. VIRTPWR leaves the cell on a 0.28 um met2 strap over the middle column, which is the
+centre of the cell and lies on a met2 track of the router, and never touches the rails. The cell
+has an odd number of sites so that a mirrored instance keeps its strap on the same track.
+
+The switch is sized for the drop of a switched row segment: at 100 uA drawn from VIRTPWR the
+drop must stay within 0.18 V, a tenth of the tt supply, at both corners, so the on-resistance
+limit is 1.8 kOhm. One finger gives about 4.5 kOhm at tt, and four fingers, the most that the
+1.00 um p window and the middle strap take in seven sites, give the figures below. Off leakage
+into a grounded VIRTPWR is limited to 50 pA.
+
+| figure | tt, 1.80 V, 25 C | ss, 1.60 V, 100 C | limit |
+|---|---|---|---|
+| on-resistance at 100 uA | 1116 Ohm | 1582 Ohm | 1800 Ohm |
+| off leakage | 6.0 pA | 4.2 pA | 50 pA |
+
+The figures come from the bench `benches/header_switch.sp` on the extracted cell, run by
+`signoff run signoff/georelax_a.toml --only lvs,spec`, made on the tree of the commit that adds
+this page.
+
+## Always-on buffer
+
+`aobuf_1` is two inverters whose pfet sources are on KAPWR, a 0.28 um met2 strap over the
+middle column. The pfet bodies stay on VPB, the row's nwell, and the cell has no tap, because a
+tap to KAPWR would join KAPWR to VPWR through the nwell and the row's tap cells (design review
+row 5). A row whose VPWR is switched must therefore have its nwell tapped to the always-on supply
+by the block.
+
+The bench `benches/aobuf_kapwr.sp` drives KAPWR and VPWR from separate sources, holds VPWR at
+0 V with the nwell at KAPWR, and switches A.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| X high, as a share of KAPWR | 1.00 | 1.00 | at least 0.9 |
+| X low, as a share of KAPWR | 0.00 | 0.00 | at most 0.1 |
+| A to X rising, into 5 fF | 0.104 ns | 0.148 ns | at most 0.5 ns |
+| A to X falling, into 5 fF | 0.108 ns | 0.152 ns | at most 0.5 ns |
+
+The same signoff run measured these.
