@@ -3,19 +3,7 @@ source [file join $here floorplan.tcl]
 source [file join $here opens.tcl]
 set_thread_count [required THREADS]
 
-# The generator ties strap pins (VIRTPWR, KAPWR) to block ports, and the router refuses a supply
-# pin on a signal net. They stop the run until the grid serves them.
-set straps {}
-foreach inst [$block getInsts] {
-  foreach iterm [$inst getITerms] {
-    if {[$iterm getNet] ne "NULL" && [[$iterm getMTerm] getSigType] in {POWER GROUND}} {
-      lappend straps "[$inst getName]/[[$iterm getMTerm] getName]"
-    }
-  }
-}
-if {[llength $straps] > 0} {
-  fail "the power grid does not serve the strap pins [join $straps {, }] yet"
-}
+source [file join $here straps.tcl]
 
 # Taps go in before anything is fixed, because tapcell leaves out a tap that would overlap a fixed
 # instance. The count is held against a core with nothing placed.
@@ -36,8 +24,6 @@ if {$taps < $reference} {
   fail "$taps taps placed, fewer than the $reference that tapcell gives the same core"
 }
 
-# cells under test and their neighbours
-# A group that would overlap a tap or an earlier group moves right to the next free site.
 proc occupied {row} {
   set box [$row getBBox]
   set spans {}
@@ -53,38 +39,126 @@ proc occupied {row} {
   return [lsort -integer -index 0 $spans]
 }
 
-set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
-set site_dbu [expr {round($site_width * $dbu)}]
-foreach line [lrange $placement 1 end] {
-  if {![regexp {^group (\d+) (\d+) (.+)$} $line -> index start members]} {
-    fail "cannot read placement line: $line"
+# x of the free gap in a row nearest to x, or nothing
+proc nearest_gap {box spans x width} {
+  set best ""
+  set left [$box xMin]
+  foreach span [concat $spans [list [list [$box xMax] [$box xMax]]]] {
+    set right [lindex $span 0]
+    if {$right - $left >= $width} {
+      set candidate [expr {min(max($x, $left), $right - $width)}]
+      if {$best eq "" || abs($candidate - $x) < abs($best - $x)} {
+        set best $candidate
+      }
+    }
+    set left [expr {max($left, [lindex $span 1])}]
   }
+  return $best
+}
+
+# row and instance of one placement entry
+proc member {rows index name orientation} {
   set row [lindex $rows $index]
   if {$row eq ""} {
-    fail "placement line names row $index of [llength $rows]: $line"
+    fail "the placement list puts $name in row $index of [llength $rows]"
   }
+  set inst [[ord::get_db_block] findInst $name]
+  if {$inst eq "NULL"} {
+    fail "$name is in the placement list and not in the netlist"
+  }
+  set allowed [expr {[$row getOrient] eq "R0" ? {R0 MY} : {MX R180}}]
+  if {$orientation ni $allowed} {
+    fail "$name cannot be $orientation in a [$row getOrient] row"
+  }
+  return [list $row $inst]
+}
+
+set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
+set site_dbu [expr {round($site_width * $dbu)}]
+set groups {}
+set columns {}
+foreach line [lrange $placement 1 end] {
+  if {[regexp {^group (\d+) (\d+) (.+)$} $line -> index start members]} {
+    lappend groups [list $index $start $members]
+  } elseif {[regexp {^column (.+)$} $line -> members]} {
+    lappend columns $members
+  } else {
+    fail "cannot read placement line: $line"
+  }
+}
+
+# strap columns
+# The columns share the widest space between two tap columns and are placed after the taps for
+# the reason above. Every instance of a column has the same x, so its straps line up row to row.
+set tap_columns {}
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] getType] eq "CORE_WELLTAP"} {
+    lappend tap_columns [list [[$inst getBBox] xMin] [[$inst getBBox] xMax]]
+  }
+}
+set tap_columns [lsort -unique -integer -index 0 $tap_columns]
+set window {}
+for {set index 1} {$index < [llength $tap_columns]} {incr index} {
+  set left [lindex $tap_columns $index-1 1]
+  set right [lindex $tap_columns $index 0]
+  if {$window eq "" || $right - $left > [lindex $window 1] - [lindex $window 0]} {
+    set window [list $left $right]
+  }
+}
+if {[llength $columns] > 0 && $window eq ""} {
+  fail "the core has fewer than two tap columns, and the strap columns go between them"
+}
+set strap_columns {}
+set origin [[[lindex $rows 0] getBBox] xMin]
+foreach members $columns {
+  lassign $window left right
+  set centre [expr {$left + ([llength $strap_columns] + 1) * ($right - $left) / ([llength $columns] + 1)}]
+  set insts {}
+  foreach member $members {
+    lassign [split $member :] index name orientation
+    lassign [member $rows $index $name $orientation] row inst
+    set width [[$inst getMaster] getWidth]
+    set x [expr {$origin + round(double($centre - $width / 2 - $origin) / $site_dbu) * $site_dbu}]
+    if {$x < $left || $x + $width > $right} {
+      fail "$name does not fit between the tap columns at [expr {double($left) / $dbu}] and [expr {double($right) / $dbu}] um"
+    }
+    foreach span [occupied $row] {
+      lassign $span low high
+      if {$x < $high && $x + $width > $low} {
+        fail "the column of $name at [expr {double($x) / $dbu}] um overlaps another instance in row $index"
+      }
+    }
+    place_inst -name $name -location [list [expr {double($x) / $dbu}] [expr {double([[$row getBBox] yMin]) / $dbu}]] \
+      -orientation $orientation -status FIRM
+    lappend insts $inst
+  }
+  lappend strap_columns [list [check_column $insts] $insts]
+}
+
+# cells under test and their neighbours
+# A group that would overlap a tap, a column or an earlier group moves right to the next free
+# site, or left to the nearest gap that holds it when the row has no room on the right.
+foreach group $groups {
+  lassign $group index start members
   set width 0
   foreach member $members {
     lassign [split $member :] name orientation
-    set inst [$block findInst $name]
-    if {$inst eq "NULL"} {
-      fail "$name is in the placement list and not in the netlist"
-    }
-    set allowed [expr {[$row getOrient] eq "R0" ? {R0 MY} : {MX R180}}]
-    if {$orientation ni $allowed} {
-      fail "$name cannot be $orientation in a [$row getOrient] row"
-    }
+    lassign [member $rows $index $name $orientation] row inst
     incr width [[$inst getMaster] getWidth]
   }
   set box [$row getBBox]
   set x [expr {[$box xMin] + $start * $site_dbu}]
-  foreach span [occupied $row] {
+  set spans [occupied $row]
+  foreach span $spans {
     lassign $span left right
     if {$x < $right && $x + $width > $left} {
       set x $right
     }
   }
   if {$x + $width > [$box xMax]} {
+    set x [nearest_gap $box $spans [expr {[$box xMin] + $start * $site_dbu}] $width]
+  }
+  if {$x eq ""} {
     fail "no room in row $index for [join $members]"
   }
   foreach member $members {
@@ -114,8 +188,12 @@ check_placement -verbose
 set channel [open $platform(pdn)]
 set grid [string map [list "{VDD}" "{VPWR}" "{VSS}" "{VGND}"] [read $channel]]
 close $channel
+strap_connections $strap_columns
 uplevel #0 $grid
 pdngen
+foreach column $strap_columns {
+  strap_grid {*}$column
+}
 
 # fill
 filler_placement $platform(fills)
@@ -143,7 +221,11 @@ set opens [open_nets]
 if {[llength $opens] > 0} {
   fail "[llength $opens] nets are open: [join $opens]"
 }
-foreach net {VPWR VGND} {
+set supplies {VPWR VGND}
+foreach column $strap_columns {
+  lappend supplies [check_strap_net {*}$column]
+}
+foreach net [lsort -unique $supplies] {
   check_power_grid -net $net
 }
 

@@ -150,8 +150,25 @@ def build(cells, left, right, prefix):
         raise BlockError(f"neighbours {left.name} and {right.name} must both have signal pins or both have none")
     chained = left_pins is not None
     groups = []
-    chain = netlist.port("din", "INPUT") if chained else None
-    order = [(cell, orientation) for cell in cells for orientation in ORIENTATIONS]
+    columns = []
+    order = [(cell, orientation) for cell in cells if not cell.named("strap") for orientation in ORIENTATIONS]
+    chain = netlist.port("din", "INPUT") if chained and order else None
+
+    # Strap cells stand alone in fixed columns, so every signal pin goes to a port. Their strap
+    # pins stay out of the netlist and are joined by the flow's global connections.
+    for cell in cells:
+        if not cell.named("strap"):
+            continue
+        members = []
+        for orientation in ORIENTATIONS:
+            tag = f"{cell.name.removeprefix(prefix)}_{orientation.lower()}"
+            connections = {pin.name: netlist.port(f"{tag}_{pin.name}", pin.direction)
+                           for pin in cell.named("input") + cell.named("output")}
+            for pin in cell.named("sleep"):
+                connections[pin.name] = netlist.port(pin.name, "INPUT")
+            netlist.add(cell.name, f"cell_{tag}", connections)
+            members.append((orientation, f"cell_{tag}", cell))
+        columns.append(members)
 
     for index, (cell, orientation) in enumerate(order):
         tag = f"{cell.name.removeprefix(prefix)}_{orientation.lower()}"
@@ -187,11 +204,9 @@ def build(cells, left, right, prefix):
         for pin in outputs:
             connections[pin.name] = netlist.port(f"{tag}_{pin.name}", "OUTPUT")
 
-        # shared sleep controls, and one port for each strap until the grid serves them
+        # shared sleep controls
         for pin in cell.named("sleep"):
             connections[pin.name] = netlist.port(pin.name, "INPUT")
-        for pin in cell.named("strap"):
-            connections[pin.name] = netlist.port(f"{tag}_{pin.name}", pin.direction)
 
         netlist.add(cell.name, names[1], connections)
         if chained:
@@ -202,12 +217,12 @@ def build(cells, left, right, prefix):
         row = "R0" if ORIENTATIONS[orientation] == "N" else "MX"
         groups.append((orientation, list(zip(names, [left, cell, right], [row, orientation, row]))))
 
-    if chained:
+    if chained and order:
         netlist.port("dout", "OUTPUT")
-    return netlist, groups
+    return netlist, groups, columns
 
 
-def floorplan(groups, site, tap):
+def floorplan(groups, columns, site, tap):
     rows = math.ceil(GRID_REACH_UM / site.height)
     by_row = {}
     for parity in ("N", "FS"):
@@ -217,19 +232,35 @@ def floorplan(groups, site, tap):
         for position, group in enumerate(chosen):
             by_row.setdefault(candidates[position % len(candidates)], []).append(group)
 
+    # one column for each strap cell, in the rows with the fewest groups, and another only when
+    # a parity runs out of rows
+    stacks = []
+    for members in columns:
+        stack = {}
+        for parity in ("N", "FS"):
+            chosen = [member for member in members if ORIENTATIONS[member[0]] == parity]
+            candidates = sorted((row for row in range(rows) if (row % 2 == 0) == (parity == "N")),
+                                key=lambda row: (len(by_row.get(row, [])), abs(2 * row + 1 - rows), row))
+            for position, member in enumerate(chosen):
+                stack.setdefault(position // len(candidates), []).append((candidates[position % len(candidates)], member))
+        stacks += [sorted(stack[index]) for index in sorted(stack)]
+
     def sites_of(macro):
         return round(macro.width / site.width)
 
     def demand(row):
-        return sum(sum(sites_of(macro) for _, macro, _ in members) + GAP_SITES for _, members in row)
+        cells = sum(sum(sites_of(macro) for _, macro, _ in members) + GAP_SITES for _, members in by_row.get(row, []))
+        return cells + sum(sites_of(cell) + GAP_SITES for stack in stacks for index, (_, _, cell) in stack if index == row)
 
-    sites = max(math.ceil(MIN_CORE_UM / site.width), max(demand(row) for row in by_row.values()))
+    sites = max(math.ceil(MIN_CORE_UM / site.width), max(demand(row) for row in range(rows)))
     # room for taps, one for every 14 um of row and one to spare
     sites += sites_of(tap) * (math.ceil(sites * site.width / TAP_DISTANCE_UM) + 1)
     if sites * site.width < GRID_REACH_UM:
         raise BlockError(f"a core of {sites} sites is narrower than the {GRID_REACH_UM} um that the grid needs")
 
     placement = [f"core {sites} {rows}"]
+    for stack in stacks:
+        placement.append("column " + " ".join(f"{row}:{name}:{orientation}" for row, (orientation, name, _) in stack))
     for row, members in sorted(by_row.items()):
         for position, (_, group) in enumerate(members):
             width = sum(sites_of(macro) for _, macro, _ in group)
@@ -265,8 +296,8 @@ def main():
         if not cells:
             raise BlockError("no cell to place")
         left, right, tap = (library.macro(name, site) for name in (args.left, args.right, args.tap))
-        netlist, groups = build(cells, left, right, args.prefix)
-        placement = floorplan(groups, site, tap)
+        netlist, groups, columns = build(cells, left, right, args.prefix)
+        placement = floorplan(groups, columns, site, tap)
     except (BlockError, OSError) as error:
         sys.exit(f"generate: {error}")
 

@@ -15,8 +15,8 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | cell | width A | area A | width B | area B | B to A area | status |
 |---|---|---|---|---|---|---|
 | `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, yield check and routed (A and B) pass; logic, Liberty and arcs open |
-| `lpsr_nor2_1` | 5.52 um (12 sites) | 15.014 um2 | | | | drawn checks pass in A; logic (retention 1), routed, Liberty and arcs open |
-| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | | | | drawn checks and logic pass in A; routed, Liberty and arcs open |
+| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks and yield check pass, routed (B) passes; logic (retention 1), routed (A), Liberty and arcs open |
+| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks and logic pass, yield check and routed (B) pass; routed (A), Liberty and arcs open |
 | `header_1` | 3.22 um (7 sites) | 8.758 um2 | | | | drawn checks and its bench pass in A; routed open |
 | `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | | | | drawn checks, logic and its bench pass in A; routed, Liberty and arcs open |
 | `tap_1` | kit tap | | 0.92 um (2 sites) | 3.754 um2 | | drawn checks and yield check pass |

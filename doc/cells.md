@@ -7,8 +7,8 @@ page, and the figures name the signoff run that measured them.
 | cell | function in active mode (SLP = 0, SLPB = 1) | template A | template B |
 |---|---|---|---|
 | `lpsr_nand2_1` | Y = !(A & B) | 11 sites | 12 sites |
-| `lpsr_nor2_1` | Y = !(A \| B) | 12 sites | not drawn yet |
-| `keeper_nand2_1` | Y = !(A & B), x in every other mode | 11 sites | not drawn yet |
+| `lpsr_nor2_1` | Y = !(A \| B) | 11 sites | 12 sites |
+| `keeper_nand2_1` | Y = !(A & B), x in every other mode | 11 sites | 12 sites |
 | `header_1` | VIRTPWR joined to VPWR while SLEEP = 0 | 7 sites | not drawn yet |
 | `aobuf_1` | X = A, powered from KAPWR | 5 sites | not drawn yet |
 | `tap_1`, `fill_1` to `fill_8` | well taps and fillers | kit cells | 2, and 1 to 8 sites |
