@@ -15,10 +15,10 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | cell | width A | area A | width B | area B | B to A area | status |
 |---|---|---|---|---|---|---|
 | `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, yield check and routed (A and B) pass; logic, Liberty and arcs open |
-| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks and yield check pass, routed (B) passes; logic (retention 1), routed (A), Liberty and arcs open |
-| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks and logic pass, yield check and routed (B) pass; routed (A), Liberty and arcs open |
-| `header_1` | 3.22 um (7 sites) | 8.758 um2 | | | | drawn checks and its bench pass in A; routed open |
-| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | | | | drawn checks, logic and its bench pass in A; routed, Liberty and arcs open |
+| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, yield check and routed (A and B) pass; logic (retention 1), Liberty and arcs open |
+| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, logic, yield check and routed (A and B) pass; Liberty and arcs open |
+| `header_1` | 3.22 um (7 sites) | 8.758 um2 | | | | drawn checks, its bench and routed (A) pass |
+| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | | | | drawn checks, logic, its bench and routed (A) pass; Liberty and arcs open |
 | `tap_1` | kit tap | | 0.92 um (2 sites) | 3.754 um2 | | drawn checks and yield check pass |
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks and yield check pass |
 
@@ -38,7 +38,10 @@ graphs hold no disjunction and the longest path is already optimal (review row O
 bench-optimum` prints the time of both solvers for every cell.
 
 Block A (`blocks/A`, picture in `doc/block_a.png`) places every template A cell in four
-orientations between kit cells and is routed by OpenROAD on the sky130hd platform. Block B
+orientations and is routed by OpenROAD on the sky130hd platform. Logic cells stand between kit
+cells. The header and the always-on buffer stand in fixed columns between the tap columns, so
+that their met2 straps line up from row to row, and the block's grid carries VIRTPWR and KAPWR
+on met4 stripes over them as supplies of their own. Block B
 (`blocks/B`, `doc/block_b.png`) does the same for template B on the project's own platform
 (`platforms/georelax_b`), with B fillers beside each cell. Everything that
 is not met yet, and every part of the specification that is not built yet, is a row of
