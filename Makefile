@@ -12,9 +12,9 @@ CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
 BENCH_CELLS := lpsr_nand2_1 lpsr_nor2_1 keeper_nand2_1 header_1 aobuf_1
 space := $(subst ,, )
 
-.PHONY: all library venv lef-commit bench-optimum test yieldcheck signoff check clean distclean
+.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck signoff check clean distclean
 
-all: library block-a block-b
+all: library block-a block-b characterise
 
 include blocks/A/block.mk blocks/B/block.mk
 
@@ -48,14 +48,43 @@ $(BUILD)/reports/optimum.csv: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp)
 bench-optimum: library
 	$(PYTHON) -m georelax.optimum --bench $(foreach t,$(LIBRARIES),templates/$(t).toml)
 
+# characterisation of template A and the kit gates it is compared with, on the netlists that
+# signoff extract writes; one ngspice session per cell and corner
+CHAR_CELLS := $(CELLS_A_NAMES) sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+LIMITS_A := signoff/georelax_a.limits.toml
+
+characterise: $(BUILD)/char.stamp
+
+$(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
+	signoff extract signoff/georelax_a.toml $(CHAR_CELLS)
+	touch $@
+
+$(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
+		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py
+	$(PYTHON) -m georelax.characterise --limits $(LIMITS_A) --extracted $(BUILD)/extracted \
+	  --out $(BUILD)/char $(CHAR_CELLS)
+	$(PYTHON) -m georelax.liberty --library georelax_a --limits $(LIMITS_A) --char $(BUILD)/char \
+	  --lef $(foreach n,$(CELLS_A_NAMES),$(BUILD)/lef/$(n).lef) --out $(BUILD)/lib $(CELLS_A_NAMES)
+	$(PYTHON) -m georelax.specify --liberty $(BUILD)/lib/georelax_a__tt_025C_1v80.lib \
+	  --out $(BUILD)/verilog_timed
+	$(PYTHON) -m georelax.leakage --out $(BUILD)/reports/leakage_georelax_a.csv \
+	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
+	touch $@
+
 # refresh the committed views from a build
-lef-commit: library
+lef-commit: library characterise
 	cp $(BUILD)/lef/georelax_*.lef lef/
 	cp $(BUILD)/doc/templates.md doc/
 	cp $(BUILD)/reports/optimum.csv reports/
+	cp $(BUILD)/lib/georelax_a__*.lib lib/
+	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
 
-test: library
+test: library characterise
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# the leakage report's own tests, which the planted fault least_vector must fail
+test-leakage: $(VENV)/ready
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py
 
 # the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
 # printed as a report
@@ -72,7 +101,7 @@ yieldcheck: library
 	done; \
 	exit $$status
 
-signoff: library block-a block-b
+signoff: library block-a block-b characterise
 	signoff run signoff/georelax_a.toml
 	signoff run signoff/georelax_b.toml
 

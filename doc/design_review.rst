@@ -26,13 +26,13 @@ row stands in ``signoff/pending``.
      - high
      - Liberty states deep sleep with ``x_function : "SLP & !SLPB"``, Verilog keeps x, and an own
        bench judges deep sleep.
-     - Verilog half: signoff logic, which leaves the x steps of ``lpsr_nand2_1`` uncompared.
-       Liberty half: not built yet.
+     - signoff logic and liberty on ``lpsr_nand2_1`` and ``lpsr_nor2_1`` at tt and ss, with
+       ``x_function`` in ``lib/georelax_a__*.lib`` (``make characterise``).
    * - 2
      - Active-mode arcs only: in retention 1 a rising A gives a falling Y that no arc covers.
      - high
      - A and B arcs with ``when`` for active, retention 1 and retention 0.
-     - Not built yet.
+     - signoff liberty and arcs (448 arcs items) at tt and ss.
    * - 3
      - Two different gates in one column need about 1.08 um between the diffusions, and template A
        leaves 0.60 um.
@@ -82,7 +82,8 @@ row stands in ``signoff/pending``.
      - high
      - gmin = 1e-15 in characterisation and in signoff ``[spice] options``, and each state again
        at a gmin ten times smaller.
-     - ``[spice] options`` of ``signoff/georelax_a.toml``. The two-gmin test is not built yet.
+     - gmin = 1e-17 in ``[spice] options`` of both configurations and in the sessions, and each
+       state again at 1e-18: ``tests/test_leakage.py`` and ``build/reports/leakage_georelax_a.csv``.
    * - 10
      - About 90 minutes of CI on 2 cores.
      - high
@@ -246,3 +247,18 @@ row stands in ``signoff/pending``.
      - ``test_left_choice_that_loses_is_a_miss_by_the_hand_calculation`` (850 against 650 nm),
        ``test_conflict_limit_too_small_to_prove_fails``, ``test_positive_cycle_fails_in_both_solvers``;
        ``reports/optimum.csv`` rebuilt and compared by signoff on every run.
+   * - 13, 15
+     - Retention arcs cannot have thresholds of their own, and thresholds near a settled retention
+       level give microsecond slews.
+     - high
+     - Slew thresholds of 40 and 60% and delay thresholds of 50% for every arc; each arc's grid
+       window comes from a probe edge, and an edge that does not pass the far threshold stops
+       the session.
+     - signoff liberty and arcs at tt and ss; ``test_edge_must_end_beyond_the_far_threshold``.
+   * - 16
+     - Near-equal vectors make a false worst vector.
+     - high
+     - A worst or least vector is named only where its lead exceeds the gmin movement of either
+       state; otherwise the vectors are tied.
+     - ``tests/test_leakage.py``, and the planted fault ``least_vector`` in
+       ``signoff/georelax_a.toml``.

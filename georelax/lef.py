@@ -10,8 +10,9 @@ def _rect(rect):
 
 
 def direction(cell, pin):
-    gates = {t.net for row in cell.rows.values() for t in row if t.kind == "gate"}
-    return "INPUT" if pin in gates else "OUTPUT"
+    """An output where the pin meets diffusion (a keeper's Y is a gate too), else an input."""
+    diffusion = {t.net for row in cell.rows.values() for t in row if t.kind == "diff"}
+    return "OUTPUT" if pin in diffusion else "INPUT"
 
 
 def cell_class(cell):

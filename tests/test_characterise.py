@@ -1,0 +1,142 @@
+import json
+import math
+import os
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+from georelax import characterise
+from georelax.characterise import CharacteriseError, Corner, Description, Session
+
+TT = Corner("tt", "tt", 1.8, 25.0)
+
+
+def rc_crossing(level, ramp, tau):
+    """Time after the ramp starts at which a first-order low-pass of a 0 to 1 ramp of length
+    ramp passes level (a share of the swing), by bisection on the closed form."""
+    def value(t):
+        if t <= ramp:
+            return (t - tau * (1 - math.exp(-t / tau))) / ramp
+        return 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau)
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if value(middle) < level else (low, middle)
+    return low
+
+
+def fake_session(tmp_path, name):
+    description = Description(name=name, base=name, output="Y", function="A", inputs=["A"])
+    return Session(description, TT, CASES / f"{name.split('_1')[0]}.spice", tmp_path / name)
+
+
+def test_delay_and_slew_of_a_made_up_waveform_equal_the_hand_calculation(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "ACTIVE_SLEWS", (0.1,))
+    monkeypatch.setattr(characterise, "ACTIVE_LOADS", (1.0,))
+    results = fake_session(tmp_path, "rc_buffer_1").run()
+    ramp = 0.1 / 0.2
+    tau = 1.0
+    delay = rc_crossing(0.5, ramp, tau) - ramp / 2
+    slew = rc_crossing(0.6, ramp, tau) - rc_crossing(0.4, ramp, tau)
+    measured = results["values"]
+    assert measured["arc.active.A..rise.0.0.delay"] * 1e9 == pytest.approx(delay, rel=0.005)
+    assert measured["arc.active.A..rise.0.0.slew"] * 1e9 == pytest.approx(slew, rel=0.005)
+    assert measured["arc.active.A..fall.0.0.delay"] * 1e9 == pytest.approx(delay, rel=0.005)
+
+
+def test_output_that_never_crosses_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "ACTIVE_SLEWS", (0.1,))
+    monkeypatch.setattr(characterise, "ACTIVE_LOADS", (0.01,))
+    with pytest.raises(CharacteriseError, match="probe is empty, because a measure failed"):
+        fake_session(tmp_path, "weak_buffer_1").run()
+
+
+@pytest.mark.parametrize("final, direction, passes", [
+    (0.4 * 1.8, "fall", False), (0.4 * 1.8 - 0.001, "fall", True),
+    (0.6 * 1.8, "rise", False), (0.6 * 1.8 + 0.001, "rise", True),
+])
+def test_edge_must_end_beyond_the_far_threshold(final, direction, passes):
+    if passes:
+        characterise.passed(final, 1.8, direction, "case")
+    else:
+        with pytest.raises(CharacteriseError, match="does not pass"):
+            characterise.passed(final, 1.8, direction, "case")
+
+
+def test_parse_reads_every_planned_figure():
+    assert characterise.parse("x\nRESULT a 1.5e-12\nRESULT b -2\n", ["a", "b"]) == {"a": 1.5e-12, "b": -2.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("RESULT a 1.0\n", "no value for b"),
+    ("RESULT a 1.0\nRESULT b $&power\n", "not a number"),
+    ("RESULT a 1.0\nRESULT b 2 3\n", "cannot read"),
+    ("RESULT a 1.0\nRESULT a 1.0\nRESULT b 2\n", "given twice"),
+    ("", "no value for a"),
+])
+def test_missing_or_garbled_output_fails(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.parse(text, ["a", "b"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    session = fake_session(tmp_path, "rc_buffer_1")
+    session.netlist = tmp_path / "absent.spice"
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        session.deck()
+
+
+def test_sensitising_side_states_of_a_nand():
+    description = Description(name="x", base="x", output="Y", function="!(A & B)", inputs=["A", "B"],
+                              sleep="lpsr")
+    found = characterise.arcs(description)
+    assert len(found) == 6
+    assert all(side[("B" if pin == "A" else "A")] == 1 for _, pin, side, _ in found)
+    assert {mode for mode, *_ in found} == {"active", "retention1", "retention0"}
+    assert {sense for *_, sense in found} == {"negative_unate"}
+
+
+HAND_DECK = """hand-built deck: LPSR NAND2, A to Y at one grid point, written apart from the characteriser
+.lib "{lib}" tt
+.temp 25
+.option gmin=1e-17
+.include "{netlist}"
+vpwr VPWR 0 1.8
+vpb VPB 0 1.8
+vgnd VGND 0 0
+vnb VNB 0 0
+vb B 0 1.8
+vslp SLP 0 0
+vslpb SLPB 0 {slpb}
+va A 0 pwl(0 0 1n 0 {end}n 1.8)
+cl Y 0 {load}p
+x1 A B SLP SLPB VGND VNB VPB VPWR Y georelax_a__lpsr_nand2_1
+.control
+set num_threads=1
+tran {step}n {stop}n
+meas tran t_out when v(y)=0.9 fall=1
+let delay = t_out - {middle}e-9
+echo RESULT delay $&delay
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("mode, slpb, index, stop", [("active", 1.8, 0, 10), ("retention1", 0, 0, 300)])
+def test_one_delay_equals_a_hand_built_deck(tmp_path, mode, slpb, index, stop):
+    results = ROOT / "build" / "char" / "tt" / "georelax_a__lpsr_nand2_1" / "results.json"
+    netlist = ROOT / "build" / "extracted" / "georelax_a__lpsr_nand2_1.spice"
+    assert results.exists() and netlist.exists(), "run make characterise first"
+    session = json.loads(results.read_text())
+    arc = f"arc.{mode}.A.B1SLP0SLPB{1 if slpb else 0}"
+    entry = session["plan"][arc]
+    slew, load = entry["slews"][index], entry["loads"][index]
+    ramp = slew / 0.2
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = tmp_path / "hand.sp"
+    deck.write_text(HAND_DECK.format(lib=lib, netlist=netlist, slpb=slpb, end=1 + ramp, load=load,
+                                     step=stop / 4000, stop=stop, middle=1 + ramp / 2))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    hand = characterise.parse(run.stdout, ["delay"])["delay"]
+    assert session["values"][f"{arc}.rise.{index}.{index}.delay"] == pytest.approx(hand, rel=0.02)

@@ -14,16 +14,18 @@ The cells built so far, with the widths and areas that the build and signoff's l
 
 | cell | width A | area A | width B | area B | B to A area | status |
 |---|---|---|---|---|---|---|
-| `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, yield check and routed (A and B) pass; logic, Liberty and arcs open |
-| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, yield check and routed (A and B) pass; logic (retention 1), Liberty and arcs open |
-| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | drawn checks, logic, yield check and routed (A and B) pass; Liberty and arcs open |
-| `header_1` | 3.22 um (7 sites) | 8.758 um2 | | | | drawn checks, its bench and routed (A) pass |
-| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | | | | drawn checks, logic, its bench and routed (A) pass; Liberty and arcs open |
+| `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
+| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
+| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
+| `header_1` | 3.22 um (7 sites) | 8.758 um2 | | | | signoff A passes |
+| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | | | | signoff A passes |
 | `tap_1` | kit tap | | 0.92 um (2 sites) | 3.754 um2 | | drawn checks and yield check pass |
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks and yield check pass |
 
 `doc/cells.md` describes the cells, the sizing of the header switch and the figures of the two
-benches.
+benches. Template A is characterised at tt and ss on the netlists of `signoff extract`
+(`make characterise`, `doc/characterisation.md`), with Liberty in `lib/` and Verilog models with
+specify delays in `verilog/`. `signoff run signoff/georelax_a.toml` ends SIGNOFF PASS.
 
 In template B every contact and mcon gets a second cut beside it wherever one fits, with li1,
 met1 pads and poly pads grown into free room and nothing moved. `python -m georelax.yieldcheck`

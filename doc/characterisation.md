@@ -1,0 +1,101 @@
+# Characterisation
+
+`python -m georelax.characterise` runs one ngspice session for each cell and corner on the
+netlist that `signoff extract` writes, with the kit's combined models and gmin = 1e-17, the value
+that signoff's `[spice] options` also sets. Each session runs single-threaded in its own folder
+(`build/char/CORNER/CELL`), and sessions run in parallel up to the core count. One session gives
+every figure of the cell at its corner: the leakage and output level of every input vector in
+every mode at the operating point, again at gmin = 1e-18, the charge on every input, and the
+delay, slew and energy tables of every arc. `make characterise` runs the sessions for template A
+and the kit's nand2_1 and nor2_1, then writes the Liberty files (`python -m georelax.liberty`),
+the Verilog models with specify delays from the tt tables (`python -m georelax.specify`) and the
+leakage report `build/reports/leakage_georelax_a.csv` (`python -m georelax.leakage`). The Liberty
+files in `lib/` and the models in `verilog/` are committed, and signoff's rebuilt check holds them
+equal to the ones just built.
+
+## Thresholds and grids
+
+Liberty thresholds hold for the whole library, so every arc, active or retention, uses the same
+ones: delays at 50% of VDD, slews between 40 and 60%. Every edge of every mode crosses them at
+both corners, and an edge that ends on or short of the far threshold stops the session with the
+cell and arc named. The input is a straight ramp, so its full length is five times the slew index.
+
+| arcs | input slew, 40 to 60% (ns) | load (pF) |
+|---|---|---|
+| active mode | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.0005, 0.002, 0.006, 0.015, 0.04 |
+| retention modes | 0.01, 0.08, 0.5 | 0.0005, 0.002, 0.006 |
+
+Before the grid of an arc is run, a probe edge at the slowest slew and largest load finds the
+time at which the output passes the far threshold. Each grid point then runs for three times that
+time, from the operating point of its start state. Internal energy is the supply energy over that
+window, less the leakage of the two states over the window and, on a rising output, less the
+load's C V^2.
+
+## Modes in Liberty
+
+| mode | SLP | SLPB | LPSR gates | sleepy-keeper NAND2 |
+|---|---|---|---|---|
+| active | 0 | 1 | function, arcs with `when` on the mode and the side input | function, arcs |
+| retention 1 | 0 | 0 | function, arcs of their own | `x_function` |
+| retention 0 | 1 | 1 | function, arcs of their own | `x_function` |
+| deep sleep | 1 | 0 | `x_function : "SLP & !SLPB"` | `x_function` |
+
+The header is a `coarse_grain` switch cell whose VIRTPWR is an `internal_power` pg_pin with
+`switch_function : "SLEEP"` and `pg_function : "VPWR"`. The always-on buffer's pins relate to
+KAPWR, a `backup_power` pg_pin.
+
+## Retention swing
+
+The settled output levels of the extracted LPSR gates, as shares of VDD, from the operating point
+of every vector of the mode (the sessions of `make characterise`):
+
+| cell | corner | retention 1, low | retention 0, high |
+|---|---|---|---|
+| lpsr_nand2_1 | tt, 1.80 V, 25 C | 0.218 | 0.828 to 0.863 |
+| lpsr_nand2_1 | ss, 1.60 V, 100 C | 0.037 | 0.766 to 0.949 |
+| lpsr_nor2_1 | tt | 0.203 to 0.209 | 0.817 |
+| lpsr_nor2_1 | ss | 0.034 to 0.073 | 0.761 |
+
+The edges approach these levels slowly, so the swing stated to signoff is the library's slew
+thresholds: a low output at most 0.4 VDD and a high output at least 0.6 VDD, reached within a
+1000 ns step into signoff's load (`levels` and `step_ns` of both LPSR gates). The slowest probe
+edge, the retention-0 rise of lpsr_nand2_1 at ss into 6 fF, passes 60% about 250 ns after the
+input. Signoff's logic check passes on both gates at tt and ss with this swing.
+
+## Delay against the kit
+
+Active-mode delay from A at an input slew of 0.03 ns and a load of 2 fF, from the same sessions:
+
+| cell | tt, A rises | tt, A falls | ss, A rises | ss, A falls |
+|---|---|---|---|---|
+| lpsr_nand2_1 | 72.0 ps | 122.3 ps | 110.4 ps | 166.9 ps |
+| keeper_nand2_1 | 87.5 ps | 151.2 ps | 136.0 ps | 208.6 ps |
+| sky130_fd_sc_hd__nand2_1 | 54.9 ps | 75.7 ps | 78.9 ps | 93.3 ps |
+| lpsr_nor2_1 | 67.6 ps | 179.3 ps | 95.6 ps | 259.8 ps |
+| sky130_fd_sc_hd__nor2_1 | 50.0 ps | 119.7 ps | 68.7 ps | 163.6 ps |
+| aobuf_1 | 89.9 ps | 109.4 ps | 128.0 ps | 147.5 ps |
+
+## Leakage
+
+Every state is taken at gmin = 1e-17 and again at 1e-18. A state that moves by more than 5% is
+reported as unresolved, and a worst or least vector is named only where its lead over the next
+one is larger than the movement of either; otherwise the vectors are reported as tied. In the
+sessions of `make characterise` no state moved by 0.01% or more.
+
+The kit gates' leakage from these sessions is given beside the kit's own Liberty as context only,
+because that Liberty was made with other models (leakage in pW):
+
+| cell, vector | tt, this bench | tt, kit Liberty | ss, this bench | ss, kit Liberty |
+|---|---|---|---|---|
+| nand2_1, A=1 B=1 | 5.41 | 7.94 | 3.20 | 8046 |
+| nand2_1, A=0 B=0 | 0.018 | 0.030 | 3.42 | 41.4 |
+| nor2_1, A=0 B=0 | 0.41 | 0.55 | 10.4 | 1103 |
+| nor2_1, A=1 B=1 | 2.70 | 0.30 | 3.50 | 339 |
+
+## Checks of the method
+
+`tests/test_characterise.py` runs a session on a made-up cell (an ideal follower into 1 kOhm and
+the session's load) and compares its delay and slew with the closed form of a first-order
+low-pass driven by a ramp, within 0.5%. It also compares one active delay and one retention-1
+delay of the extracted LPSR NAND2 with a deck written by hand apart from the characteriser, within
+2%. Signoff's arcs check simulates every table again at one grid point.
