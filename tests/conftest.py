@@ -31,3 +31,14 @@ def edited_tree(tmp_path, rules_edit=None, template_edit=None, name="a"):
     if template_edit:
         template.write_text(template_edit(template.read_text()))
     return template_module.load(template, tmp_path)
+
+
+def cycle_graph():
+    """A graph whose li.3 edge and m1.5 edge back form a positive cycle: no layout exists."""
+    from georelax import constraints
+    graph = constraints.Graph()
+    graph.add("L", "a", 100, "edge.li1")
+    graph.add("a", "b", 170, "li.3")
+    graph.add("b", "a", -120, "m1.5")
+    graph.add("b", "R", 85, "edge.li1")
+    return graph

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES, edited_tree
+from conftest import CASES, cycle_graph, edited_tree
 from georelax import build, compact, constraints
 
 
@@ -45,11 +45,7 @@ def test_width_rounds_up_to_the_site(template_a):
 
 
 def test_positive_cycle_fails_and_names_its_rules():
-    graph = constraints.Graph()
-    graph.add("L", "a", 100, "edge.li1")
-    graph.add("a", "b", 170, "li.3")
-    graph.add("b", "a", -120, "m1.5")
-    graph.add("b", "R", 85, "edge.li1")
+    graph = cycle_graph()
     with pytest.raises(compact.CompactError, match=r"positive cycle .* needs rules (li.3, m1.5|m1.5, li.3)"):
         compact.solve(graph, 460)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, cycle_graph
 from georelax import compact, constraints, optimum, template as template_module
 from georelax.optimum import OptimumError
 
@@ -43,11 +43,7 @@ def test_loss_inside_one_site_is_still_a_miss():
 
 
 def test_positive_cycle_fails_in_both_solvers():
-    graph = constraints.Graph()
-    graph.add("L", "a", 100, "edge")
-    graph.add("a", "b", 170, "li.3")
-    graph.add("b", "a", -120, "m1.5")
-    graph.add("b", "R", 85, "edge")
+    graph = cycle_graph()
     with pytest.raises(compact.CompactError, match="positive cycle"):
         compact.solve(graph, 460)
     with pytest.raises(OptimumError, match="cycle: no layout exists"):

@@ -35,14 +35,18 @@ $(BLOCK_A)/klayout.lyt: $(BLOCK_A_LEFS)
 	  --output $@ --reference-dir $(BLOCK_A) \
 	  --lef-files $(BLOCK_A_PLATFORM)/lef/sky130_fd_sc_hd.tlef $(BLOCK_A_PLATFORM)/lef/sky130_fd_sc_hd_merged.lef $(BLOCK_A_LEFS)
 
-$(BLOCK_A)/6_final.gds: $(BLOCK_A)/6_final.def $(BLOCK_A)/klayout.lyt $(BLOCK_A_GDS)
+# the DEF of a block folder merged with the cells' GDS: $(call merge_gds,FOLDER,DESIGN,GDS FILES)
+define merge_gds
 	rm -f $@
-	klayout -zz -rd design_name=block_a -rd in_def=$(BLOCK_A)/6_final.def \
-	  -rd in_files="$(BLOCK_A_PLATFORM)/gds/sky130_fd_sc_hd.gds $(BLOCK_A_GDS)" \
-	  -rd seal_file= -rd layer_map= -rd tech_file=$(BLOCK_A)/klayout.lyt -rd out_file=$@ \
-	  -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK_A)/merge.log 2>&1 \
-	  || { cat $(BLOCK_A)/merge.log; rm -f $@; exit 1; }
-	@test -s $@ || { echo "block A: no GDS written, see $(BLOCK_A)/merge.log"; exit 1; }
+	klayout -zz -rd design_name=$(2) -rd in_def=$(1)/6_final.def -rd in_files="$(3)" \
+	  -rd seal_file= -rd layer_map= -rd tech_file=$(1)/klayout.lyt -rd out_file=$@ \
+	  -r $(FLOW_HOME)/util/def2stream.py > $(1)/merge.log 2>&1 \
+	  || { cat $(1)/merge.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$(2): no GDS written, see $(1)/merge.log"; exit 1; }
+endef
+
+$(BLOCK_A)/6_final.gds: $(BLOCK_A)/6_final.def $(BLOCK_A)/klayout.lyt $(BLOCK_A_GDS)
+	$(call merge_gds,$(BLOCK_A),block_a,$(BLOCK_A_PLATFORM)/gds/sky130_fd_sc_hd.gds $(BLOCK_A_GDS))
 
 # doc/block_a.png is committed, so it is drawn on request and not by block-a
 block-a-picture: $(BLOCK_A)/6_final.gds

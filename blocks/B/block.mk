@@ -43,13 +43,7 @@ $(BLOCK_B)/klayout.lyt: $(BLOCK_B_LEFS)
 
 # no kit cell is placed, so only the B cells are merged
 $(BLOCK_B)/6_final.gds: $(BLOCK_B)/6_final.def $(BLOCK_B)/klayout.lyt $(BLOCK_B_GDS)
-	rm -f $@
-	klayout -zz -rd design_name=block_b -rd in_def=$(BLOCK_B)/6_final.def \
-	  -rd in_files="$(BLOCK_B_GDS)" \
-	  -rd seal_file= -rd layer_map= -rd tech_file=$(BLOCK_B)/klayout.lyt -rd out_file=$@ \
-	  -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK_B)/merge.log 2>&1 \
-	  || { cat $(BLOCK_B)/merge.log; rm -f $@; exit 1; }
-	@test -s $@ || { echo "block B: no GDS written, see $(BLOCK_B)/merge.log"; exit 1; }
+	$(call merge_gds,$(BLOCK_B),block_b,$(BLOCK_B_GDS))
 
 # doc/block_b.png is committed, so it is drawn on request and not by block-b
 block-b-picture: $(BLOCK_B)/6_final.gds
