@@ -386,7 +386,8 @@ def run_all(names, limits, extracted, out, workers=None):
             description = describe(name, table)
             sessions.append(Session(description, corner, Path(extracted) / f"{name}.spice",
                                     Path(out) / corner.name / name))
-    workers = workers or os.cpu_count() or 1
+    # the cores this process may run on, which taskset narrows and os.cpu_count does not see
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(session.run) for session in sessions]
         return [future.result() for future in futures]
