@@ -98,8 +98,11 @@ holds them equal to a fresh build.
 | 2026-12-19 | bc44fa0 | 2 (`taskset -c 0,1`) | `.ci/run` | 25 s |
 | 2026-12-19 | cfcd01e | 8 | `make`, with the environment | 26 s |
 | 2026-12-19 | cfcd01e | 8 | `make check` | 10 s |
-| 2026-12-19 | 26fd456 | 2 (`taskset -c 0,1`) | `.ci/run`, with the environment, block A and both libraries | 103 s |
+| 2026-12-19 | 26fd456 | 2 (`taskset -c 0,1`) | `.ci/run`, with block A and both libraries | 103 s |
+| 2026-12-19 | 54ef717 | 2 (`taskset -c 0,1`) | `.ci/run`, with block B, the yield check and its faults | 151 s |
+| 2026-12-19 | 8c79bba | 2 (`taskset -c 0,1`) | `.ci/run`, with the characterisation of template A | 595 s |
 
-Each run was made from a clean clone with an empty HOME, the last two with a `python3` that had
-none of the project's packages. Most of `make` is the installation of the environment, and most
-of `make check` is signoff (DRC, abutment, LVS, logic and the retention bench at tt and ss).
+Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
+project's packages, so every run includes the installation of the environment. In the last run
+the characterisation (14 ngspice sessions) takes about half of the time, and the two signoff
+runs with their planted faults most of the rest.
