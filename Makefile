@@ -9,7 +9,7 @@ BENCHES := $(wildcard benches/*.sp)
 CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
 CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
 # cells that the benches instantiate, renamed for each library
-BENCH_CELLS := lpsr_nand2_1 lpsr_nor2_1 keeper_nand2_1 header_1 aobuf_1
+BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
 
 .PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck signoff check clean distclean

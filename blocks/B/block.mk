@@ -4,10 +4,10 @@ BLOCK_B := $(BUILD)/block/B
 BLOCK_B_PLATFORM := platforms/georelax_b
 BLOCK_B_KIT = $(FLOW_HOME)/platforms/sky130hd
 BLOCK_B_TAP := georelax_b__tap_1
-BLOCK_B_FILLS := georelax_b__fill_1 georelax_b__fill_2 georelax_b__fill_4 georelax_b__fill_8
 # B has no inverter or buffer yet, so each cell sits between two one-site fills
 BLOCK_B_NEIGHBOUR := georelax_b__fill_1
-BLOCK_B_NAMES := $(sort $(CELLS_B_NAMES) $(BLOCK_B_TAP) $(BLOCK_B_FILLS))
+# the B library lists its tap and fills, so its names are every cell the block needs
+BLOCK_B_NAMES := $(sort $(CELLS_B_NAMES))
 BLOCK_B_LEFS := $(BUILD)/lef/georelax_b_site.lef $(foreach name,$(BLOCK_B_NAMES),$(BUILD)/lef/$(name).lef)
 BLOCK_B_GDS := $(foreach name,$(BLOCK_B_NAMES),$(BUILD)/gds/$(name).gds)
 BLOCK_B_SCRIPTS := $(wildcard blocks/A/*.tcl) $(wildcard $(BLOCK_B_PLATFORM)/*.tcl)
