@@ -26,7 +26,21 @@ ARC_MODES = {"lpsr": ("active", "retention1", "retention0"), "keeper": ("active"
 
 # a probe edge, before the grid, must pass the far slew threshold within this time
 PROBE_NS = {"active": 20.0, "retention1": 4000.0, "retention0": 4000.0}
-TIME_LIMIT = 3600
+
+# held states: the mode is entered from active mode, and the operating point starts from the
+# node voltages at the end of the entry (and, as a check, a tenth of the way through it)
+ENTRY_S = 0.03
+EARLY_S = 0.003
+SETTLE_LIMIT = 0.01
+
+# one state of each cell is also run as a long transient, which must have settled and agree
+# with the operating point
+CHECK_S = 10.0
+CHECK_AGREEMENT = 0.05
+
+# what ngspice prints when Newton fails from the start point and it falls back to another method
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op|singular matrix|timestep too small|"
+                      r"iteration limit|simulation\(s\) aborted|no convergence", re.I)
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
@@ -54,6 +68,7 @@ class Description:
     power: str = "VPWR"
     switch: str = ""
     virtual: str = ""
+    check: dict = field(default_factory=dict)
 
     @property
     def controls(self):
@@ -181,10 +196,13 @@ class Session:
             lines.append(f"c_load {description.output} 0 {{cl}}")
         lines.append(f"x_dut {' '.join(ports)} {description.name}")
         self.pins, self.supply_names = pins, supplies
+        self.nodes = self.free_nodes(ports)
+        if self.nodes:
+            lines.append(".param " + " ".join(f"hold_{i}=0" for i in range(len(self.nodes))))
+            lines.append(".nodeset " + " ".join(f"v({node})={{hold_{i}}}" for i, node in enumerate(self.nodes)))
         lines += [".control", "set noaskquit", "set num_threads=1"]
-        lines += self.leakage_commands(GMIN, "g17")
-        lines += [f"option gmin={GMIN_CHECK}"] + self.leakage_commands(GMIN_CHECK, "g18")
-        lines += [f"option gmin={GMIN}"]
+        lines += self.leakage_commands()
+        lines += self.check_commands()
         lines += self.capacitance_commands()
         lines += self.arc_commands()
         lines += [".endc", ".end", ""]
@@ -207,22 +225,109 @@ class Session:
         self.keys.append(name)
         return [f"echo RESULT {name} $&{vector}"]
 
-    def leakage_commands(self, gmin, tag):
+    def free_nodes(self, ports):
+        """Nodes that no source drives: the output and every internal node of the netlist."""
+        text = self.netlist.read_text()
+        body = re.search(rf"^\.subckt\s+{re.escape(self.description.name)}\b.*?$(.*?)^\.ends",
+                         text, re.M | re.I | re.S)
+        if not body:
+            raise CharacteriseError(f"{self.netlist}: no .ends for {self.description.name}")
+        internal = []
+        for line in body.group(1).splitlines():
+            words = line.split()
+            if not words or words[0][0].lower() not in "xmrc":
+                continue
+            count = {"x": 4, "m": 4, "r": 2, "c": 2}[words[0][0].lower()]
+            for node in words[1:1 + count]:
+                if node not in ports and node not in internal:
+                    internal.append(node)
+        found = [self.description.output.lower()] if self.description.output else []
+        return found + [f"x_dut.{node.lower()}" for node in internal]
+
+    def entry_levels(self, mode, levels):
+        """Levels at the start of the entry: the vector in active mode."""
+        if mode is None:
+            return levels
+        return {**levels, **mode_levels(self.description, "active")}
+
+    def hold(self, at=None):
+        """Commands that set every node's nodeset to its value at the end of the transient, or at
+        time at."""
+        commands = []
+        for i, node in enumerate(self.nodes):
+            if at is None:
+                commands += [f"let held = v({node})[length(v({node})) - 1]"]
+            else:
+                commands += [f"meas tran held find v({node}) at={at:g}"]
+            commands += [f"alterparam hold_{i}=$&held"]
+        return commands
+
+    def entry(self, mode, levels, stop):
+        """The state entered from active mode: inputs first, then SLP and SLPB at t1."""
+        commands = self.set_levels(self.entry_levels(mode, levels), levels)
+        # reset restores the deck's options, so every option of a run follows it
+        commands += ["alterparam ramp=0.1n", "alterparam cl=1f", "alterparam t1=1n", "reset",
+                     "option method=gear"]
+        commands += self.virtual_supply(levels)
+        commands += [f"tran 1n {stop:g} 0 {stop / 50:g}"]
+        return commands
+
+    def virtual_supply(self, levels):
+        description = self.description
+        if not description.virtual:
+            return []
+        # an open switch drives a grounded domain, a closed one a domain at VDD
+        virtual = self.corner.vdd * (1 - levels[description.switch])
+        return [f"alter v_{description.virtual.lower()} dc={virtual:g}"]
+
+    def operating_point(self, name, levels, gmin=GMIN):
+        commands = self.set_levels(levels) + ["reset", f"option gmin={gmin:g}"] + self.virtual_supply(levels)
+        commands += [f"echo STATE {name}", "op", f"let power = {self.power_expression()}"]
+        return commands + self.result(name, "power")
+
+    def leakage_commands(self):
+        """Every vector in every mode, held: entered from active mode in a transient, then solved
+        from the node voltages that the entry leaves, at both gmin values, and again from the
+        voltages a tenth of the way through the entry to show that the state has settled."""
         description = self.description
         commands = []
         for index, (mode, levels) in enumerate(vectors(description)):
-            name = key("leak", tag, index)
+            name = key("leak", "g17", index)
             self.plan[name] = {"mode": mode, "levels": levels}
-            commands += self.set_levels(levels) + ["reset"]
-            if description.virtual:
-                # an open switch drives a grounded domain, a closed one a domain at VDD
-                virtual = self.corner.vdd * (1 - levels[description.switch])
-                commands.append(f"alter v_{description.virtual.lower()} dc={virtual:g}")
-            commands += ["op", f"let power = {self.power_expression()}"]
-            commands += self.result(name, "power")
+            commands += self.entry(mode, levels, ENTRY_S)
+            early = []
+            for i, node in enumerate(self.nodes):
+                early += [f"meas tran held find v({node}) at={EARLY_S:g}", f"let early_{i} = held"]
+            commands += early + self.hold()
+            commands += self.operating_point(name, levels)
             if description.output:
                 commands += [f"let level = v({description.output.lower()})"]
-                commands += self.result(key("level", tag, index), "level")
+                commands += self.result(key("level", "g17", index), "level")
+            commands += self.operating_point(key("leak", "g18", index), levels, GMIN_CHECK)
+            for i, node in enumerate(self.nodes):
+                commands += [f"alterparam hold_{i}=$&early_{i}"]
+            commands += self.operating_point(key("leak", "early", index), levels)
+        return commands
+
+    def check_commands(self):
+        """The cell's check state as a long transient from its entry: its power at the end and
+        half way, against the operating point of the same state."""
+        description = self.description
+        wanted = {pin: int(level) for pin, level in description.check.items()}
+        if not wanted:
+            raise CharacteriseError(f"cells/functions.toml: {description.base} names no check state")
+        for index, (mode, levels) in enumerate(vectors(description)):
+            if levels == wanted:
+                break
+        else:
+            raise CharacteriseError(f"{description.base}: the check state {wanted} is no vector of the cell")
+        self.plan["check"] = {"mode": mode, "levels": levels, "state": key("leak", "g17", index),
+                              "stop": CHECK_S}
+        commands = self.entry(mode, levels, CHECK_S)
+        commands += [f"let power = {self.power_expression()}"]
+        for name, at in (("end", CHECK_S), ("half", CHECK_S / 2)):
+            commands += [f"meas tran check_{name} find power at={at:g}"]
+            commands += self.result(key("check", name), f"check_{name}")
         return commands
 
     def capacitance_commands(self):
@@ -240,8 +345,7 @@ class Session:
                 self.plan[name] = {"pin": pin, "levels": levels, "after": after}
                 commands += self.set_levels(levels, after)
                 commands += ["alterparam ramp=0.1n", "alterparam cl=1f", "alterparam t1=1n", "reset"]
-                if description.virtual:
-                    commands.append(f"alter v_{description.virtual.lower()} dc={self.corner.vdd:g}")
+                commands += self.virtual_supply({description.switch: 0} if description.switch else {})
                 commands += ["tran 1p 3n", f"meas tran q_pin integ i(v_{pin.lower()}) from=1n to=3n",
                              "let charge = abs(q_pin)"]
                 commands += self.result(name, "charge")
@@ -307,30 +411,88 @@ class Session:
         return commands
 
     # run
-    def run(self, time_limit=TIME_LIMIT):
+    def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / "session.sp"
         deck.write_text(self.deck())
         log = self.folder / "session.log"
+        # -o keeps ngspice's notes in order with the echoed results, which fallback() relies on
         try:
-            with log.open("w") as handle:
-                completed = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                           timeout=time_limit, env=dict(os.environ, OMP_NUM_THREADS="1"))
+            completed = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                                       stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                                       stdin=subprocess.DEVNULL, text=True,
+                                       env=dict(os.environ, OMP_NUM_THREADS="1"))
         except FileNotFoundError:
             raise CharacteriseError("ngspice is not on PATH")
-        except subprocess.TimeoutExpired:
-            raise CharacteriseError(f"{self.description.name} at {self.corner.name}: ngspice ran past "
-                                    f"{time_limit} s, see {log}")
-        values = parse(log.read_text(errors="replace"), self.keys, f"{log}")
+        if not log.is_file():
+            raise CharacteriseError(f"{self.description.name} at {self.corner.name}: ngspice wrote no "
+                                    f"log ({completed.stderr.strip()[-200:]})")
+        text = log.read_text(errors="replace")
+        fallback(text, f"{log}")
+        values = parse(text, self.keys, f"{log}")
         if completed.returncode != 0:
             raise CharacteriseError(f"{log}: ngspice exited with {completed.returncode}")
         for name, out in self.edges.items():
             passed(values[f"{name}.final"], self.corner.vdd, out, f"{self.description.name} {name}")
         results = {"cell": self.description.name, "corner": self.corner.name, "vdd": self.corner.vdd,
                    "plan": self.plan, "values": values}
+        results["misses"] = held_misses(results)
         (self.folder / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
         return results
+
+
+def label(mode, levels):
+    """A state's name in pending rows: mode and vector, such as deep/A1B0SLP1SLPB0."""
+    return f"{mode or 'only'}/" + "".join(f"{pin}{level}" for pin, level in sorted(levels.items()))
+
+
+def settled(late, early):
+    return abs(late - early) <= SETTLE_LIMIT * abs(late)
+
+
+def agrees(point, transient):
+    return abs(point - transient) <= CHECK_AGREEMENT * abs(transient)
+
+
+def held_misses(results):
+    """States that may not be reported as numbers: an operating point that moves when it starts
+    from earlier in the entry, and a check state whose long transient is still drifting or does
+    not agree with its operating point."""
+    plan, values = results["plan"], results["values"]
+    misses = []
+    for name, entry in plan.items():
+        if not name.startswith("leak.g17."):
+            continue
+        early = values[name.replace("g17", "early")]
+        if not settled(values[name], early):
+            misses.append({"state": name, "label": label(entry["mode"], entry["levels"]),
+                           "reason": f"unsettled: {values[name]:.4g} W from the end of the entry, "
+                                     f"{early:.4g} W from a tenth of the way"})
+    check = plan.get("check")
+    if check:
+        end, half = values["check.end"], values["check.half"]
+        point = values[check["state"]]
+        where = label(check["mode"], check["levels"])
+        if not settled(end, half):
+            misses.append({"state": check["state"], "label": where,
+                           "reason": f"unsettled: the long transient moves from {half:.4g} to {end:.4g} W "
+                                     f"in its second half"})
+        elif not agrees(point, end):
+            misses.append({"state": check["state"], "label": where,
+                           "reason": f"the operating point gives {point:.4g} W and the long transient "
+                                     f"{end:.4g} W"})
+    return misses
+
+
+def fallback(text, where="ngspice output"):
+    """An operating point that Newton did not reach from its start point is no answer, even where
+    ngspice goes on and prints one; the state or figure before the note is named."""
+    last = "the start of the session"
+    for line in text.splitlines():
+        if line.startswith(("STATE ", "RESULT ")) and len(line.split()) > 1:
+            last = line.split()[1]
+        elif FALLBACK.search(line):
+            raise CharacteriseError(f"{where}: after {last}: {line.strip()}")
 
 
 def passed(final, vdd, direction, where):
@@ -393,22 +555,45 @@ def run_all(names, limits, extracted, out, workers=None):
         return [future.result() for future in futures]
 
 
+def pending_keys(path):
+    if not Path(path).is_file():
+        raise CharacteriseError(f"{path}: no pending list")
+    return {line.split()[0] for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+
+
+def unlisted(results, pending):
+    """Held-state misses that no row of the pending list names."""
+    found = []
+    for result in results:
+        for miss in result.get("misses", []):
+            row = f"georelax:held:{result['cell']}/{result['corner']}/{miss['label']}"
+            if row not in pending:
+                found.append(f"{row}  {miss['reason']}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m georelax.characterise")
     parser.add_argument("--limits", required=True, help="locked limits file with the corners")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out", default="build/char")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--workers", type=int)
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
+        pending = pending_keys(args.pending)
         results = run_all(args.cells, args.limits, args.extracted, args.out, args.workers)
     except (CharacteriseError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
     for result in results:
         print(f"{result['cell']} at {result['corner']}: {len(result['values'])} figures")
-    return 0
+    missing = unlisted(results, pending)
+    for line in missing:
+        print(f"characterise: error: held state not met and not pending: {line}", file=sys.stderr)
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

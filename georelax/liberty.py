@@ -51,8 +51,11 @@ class Cell:
         raise CharacteriseError(f"{self.description.name}: no leakage state for {levels}")
 
     def leakage_groups(self):
+        """One group a held state; an unsettled state has no number, so it has no group."""
         lines = []
-        states = [(name, entry) for name, entry in self.plan.items() if name.startswith("leak.g17.")]
+        unsettled = {miss["state"] for miss in self.results.get("misses", [])}
+        states = [(name, entry) for name, entry in self.plan.items()
+                  if name.startswith("leak.g17.") and name not in unsettled]
         for name, entry in states:
             lines += ["    leakage_power () {", f'      when : "{condition(entry["levels"])}";',
                       f"      value : {number(self.value(name) * 1e9)};", "    }"]

@@ -27,7 +27,7 @@ def rc_crossing(level, ramp, tau):
 
 
 def fake_session(tmp_path, name):
-    description = Description(name=name, base=name, output="Y", function="A", inputs=["A"])
+    description = Description(name=name, base=name, output="Y", function="A", inputs=["A"], check={"A": 1})
     return Session(description, TT, CASES / f"{name.split('_1')[0]}.spice", tmp_path / name)
 
 
@@ -48,7 +48,7 @@ def test_delay_and_slew_of_a_made_up_waveform_equal_the_hand_calculation(tmp_pat
 def test_output_that_never_crosses_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "ACTIVE_SLEWS", (0.1,))
     monkeypatch.setattr(characterise, "ACTIVE_LOADS", (0.01,))
-    with pytest.raises(CharacteriseError, match="probe is empty, because a measure failed"):
+    with pytest.raises(CharacteriseError, match=r"after arc\.active\.A\.\.rise\.probe: tran simulation\(s\) aborted"):
         fake_session(tmp_path, "weak_buffer_1").run()
 
 
@@ -140,3 +140,129 @@ def test_one_delay_equals_a_hand_built_deck(tmp_path, mode, slpb, index, stop):
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
     hand = characterise.parse(run.stdout, ["delay"])["delay"]
     assert session["values"][f"{arc}.rise.{index}.{index}.delay"] == pytest.approx(hand, rel=0.02)
+
+
+def made_up_results(late, early, end=None, half=None, point=None):
+    plan = {"leak.g17.0": {"mode": "deep", "levels": {"A": 1, "SLP": 1, "SLPB": 0}}}
+    values = {"leak.g17.0": late, "leak.early.0": early}
+    if end is not None:
+        plan["check"] = {"mode": "deep", "levels": {"A": 1, "SLP": 1, "SLPB": 0}, "state": "leak.g17.0"}
+        values.update({"check.end": end, "check.half": half})
+        values["leak.g17.0"] = point if point is not None else late
+    return {"cell": "c", "corner": "tt", "plan": plan, "values": values}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("share, settles", [(0.0099, True), (0.0101, False)])
+def test_a_state_that_moves_with_its_start_point_is_unsettled(order, share, settles):
+    late, early = (1e-12, 1e-12 * (1 + share)) if order == 0 else (1e-12, 1e-12 * (1 - share))
+    misses = characterise.held_misses(made_up_results(late, early))
+    assert (misses == []) == settles
+    if not settles:
+        assert misses[0]["label"] == "deep/A1SLP1SLPB0" and misses[0]["reason"].startswith("unsettled")
+
+
+@pytest.mark.parametrize("share, settles", [(0.0099, True), (0.0101, False)])
+def test_a_long_transient_still_drifting_is_unsettled(share, settles):
+    misses = characterise.held_misses(made_up_results(1e-12, 1e-12, end=1e-12, half=1e-12 * (1 + share)))
+    assert (misses == []) == settles
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("share, agrees", [(0.0499, True), (0.0501, False)])
+def test_operating_point_must_agree_with_the_long_transient(order, share, agrees):
+    point = 1e-12 * (1 + share if order == 0 else 1 - share)
+    results = made_up_results(point, point, end=1e-12, half=1e-12, point=point)
+    misses = characterise.held_misses(results)
+    assert (misses == []) == agrees
+    if not agrees:
+        assert "the long transient" in misses[0]["reason"]
+
+
+def test_a_miss_fails_unless_pending_names_it():
+    results = [dict(made_up_results(1e-12, 2e-12), misses=[{"state": "leak.g17.0", "label": "deep/A1SLP1SLPB0",
+                                                            "reason": "unsettled"}])]
+    assert characterise.unlisted(results, set()) == ["georelax:held:c/tt/deep/A1SLP1SLPB0  unsettled"]
+    assert characterise.unlisted(results, {"georelax:held:c/tt/deep/A1SLP1SLPB0"}) == []
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no pending list"):
+        characterise.pending_keys(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("note", ["Note: Starting dynamic gmin stepping", "Warning: source stepping failed",
+                                  "Note: Transient op started", "Warning: singular matrix:  check node 1",
+                                  "doAnalyses: iteration limit reached", "Error: Timestep too small"])
+def test_an_operating_point_reached_by_a_fallback_fails(note):
+    log = f"RESULT leak.g17.0 1e-12\nSTATE leak.g17.1\n{note}\nRESULT leak.g17.1 2e-12\n"
+    with pytest.raises(CharacteriseError, match="after leak.g17.1"):
+        characterise.fallback(log)
+    characterise.fallback("RESULT leak.g17.0 1e-12\nSTATE leak.g17.1\nRESULT leak.g17.1 2e-12\n")
+
+
+def test_free_nodes_are_the_output_and_the_internal_nodes(tmp_path):
+    session = fake_session(tmp_path, "rc_buffer_1")
+    assert session.free_nodes(["A", "VGND", "VNB", "VPB", "VPWR", "Y"]) == ["y", "x_dut.n1"]
+
+
+def test_a_netlist_without_ends_fails(tmp_path):
+    netlist = tmp_path / "cut.spice"
+    netlist.write_text("".join((CASES / "rc_buffer.spice").read_text().rpartition(".ends")[:1]))
+    session = fake_session(tmp_path, "rc_buffer_1")
+    session.netlist = netlist
+    with pytest.raises(CharacteriseError, match="no .ends"):
+        session.free_nodes(["A", "Y"])
+
+
+@pytest.mark.parametrize("check, message", [({}, "names no check state"), ({"A": 2}, "is no vector")])
+def test_a_missing_or_impossible_check_state_fails(tmp_path, check, message):
+    session = fake_session(tmp_path, "rc_buffer_1")
+    session.description.check = check
+    with pytest.raises(CharacteriseError, match=message):
+        session.deck()
+
+
+PLAIN_DECK = """plain operating point of the sleepy-keeper NAND2 in deep sleep, A=1 B=0
+.lib "{lib}" tt
+.temp 25
+.option gmin=1e-17
+.include "{netlist}"
+vpwr VPWR 0 1.8
+vpb VPB 0 1.8
+vgnd VGND 0 0
+vnb VNB 0 0
+va A 0 1.8
+vb B 0 0
+vslp SLP 0 1.8
+vslpb SLPB 0 0
+cl Y 0 1f
+x1 A B SLP SLPB VGND VNB VPB VPWR Y georelax_a__keeper_nand2_1
+.control
+op
+let power = v(vpwr) * (-i(vpwr)) + v(vpb) * (-i(vpb))
+echo RESULT power $&power
+.endc
+.end
+"""
+
+
+def test_the_keeper_state_is_held_and_a_plain_operating_point_is_not(tmp_path):
+    # deep sleep with A=1 B=0 is bistable: a plain .op lands near Y = 0.38 VDD, while the state
+    # entered from active mode holds Y high and draws about 200 times more
+    results = ROOT / "build" / "char" / "tt" / "georelax_a__keeper_nand2_1" / "results.json"
+    netlist = ROOT / "build" / "extracted" / "georelax_a__keeper_nand2_1.spice"
+    assert results.exists() and netlist.exists(), "run make characterise first"
+    session = json.loads(results.read_text())
+    check = session["plan"]["check"]
+    assert check["mode"] == "deep" and check["levels"] == {"A": 1, "B": 0, "SLP": 1, "SLPB": 0}
+    transient, held = session["values"]["check.end"], session["values"][check["state"]]
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = tmp_path / "plain.sp"
+    deck.write_text(PLAIN_DECK.format(lib=lib, netlist=netlist))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    plain = characterise.parse(run.stdout, ["power"])["power"]
+    assert characterise.settled(transient, session["values"]["check.half"])
+    assert characterise.agrees(held, transient)
+    assert not characterise.agrees(plain, transient)
+    assert session["misses"] == []
