@@ -5,8 +5,8 @@ netlist that `signoff extract` writes, with the kit's combined models and gmin =
 that signoff's `[spice] options` also sets. Each session runs single-threaded in its own folder
 (`build/char/CORNER/CELL`), and sessions run in parallel up to the core count. One session gives
 every figure of the cell at its corner: the leakage and output level of every input vector in
-every mode at the operating point, again at gmin = 1e-18, the charge on every input, and the
-delay, slew and energy tables of every arc. `make characterise` runs the sessions for template A
+every mode in its held state (see Leakage), again at gmin = 1e-18, the charge on every input, and
+the delay, slew and energy tables of every arc. `make characterise` runs the sessions for template A
 and the kit's nand2_1 and nor2_1, then writes the Liberty files (`python -m georelax.liberty`),
 the Verilog models with specify delays from the tt tables (`python -m georelax.specify`) and the
 leakage report `build/reports/leakage_georelax_a.csv` (`python -m georelax.leakage`). The Liberty
@@ -46,8 +46,8 @@ KAPWR, a `backup_power` pg_pin.
 
 ## Retention swing
 
-The settled output levels of the extracted LPSR gates, as shares of VDD, from the operating point
-of every vector of the mode (the sessions of `make characterise`):
+The settled output levels of the extracted LPSR gates, as shares of VDD, from the held state of
+every vector of the mode (the sessions of commit 7ee0420):
 
 | cell | corner | retention 1, low | retention 0, high |
 |---|---|---|---|
@@ -64,7 +64,8 @@ input. Signoff's logic check passes on both gates at tt and ss with this swing.
 
 ## Delay against the kit
 
-Active-mode delay from A at an input slew of 0.03 ns and a load of 2 fF, from the same sessions:
+Active-mode delay from A at an input slew of 0.03 ns and a load of 2 fF, from the sessions of
+commit 7ee0420:
 
 | cell | tt, A rises | tt, A falls | ss, A rises | ss, A falls |
 |---|---|---|---|---|
@@ -77,13 +78,55 @@ Active-mode delay from A at an input slew of 0.03 ns and a load of 2 fF, from th
 
 ## Leakage
 
-Every state is taken at gmin = 1e-17 and again at 1e-18. A state that moves by more than 5% is
-reported as unresolved, and a worst or least vector is named only where its lead over the next
-one is larger than the movement of either; otherwise the vectors are reported as tied. In the
-sessions of `make characterise` no state moved by 0.01% or more.
+Every leakage state is a held state, reached as a circuit reaches it. The inputs are applied in
+active mode, then SLP and SLPB switch to the mode 1 ns later, and a transient (Gear integration)
+runs for 30 ms. The operating point is then solved with `.nodeset` on the output and every
+internal node at its value at the end of that entry, at gmin = 1e-17 and again at 1e-18. It is
+solved a third time from the voltages 3 ms into the entry, and a state whose power moves by more
+than 1% between the two start points is unsettled. An unsettled state is reported without a
+number, it has no `leakage_power` group in Liberty, and `make characterise` fails unless
+`signoff/pending` has the row `georelax:held:CELL/CORNER/MODE/VECTOR` with its reason. An
+operating point that ngspice reaches only by gmin stepping, source stepping or its transient
+fallback is refused as well, because those methods start again from zero and lose the held state.
 
-The kit gates' leakage from these sessions is given beside the kit's own Liberty as context only,
-because that Liberty was made with other models (leakage in pW):
+One state of each cell (`check` in `cells/functions.toml`) also runs as a transient of 10 s from
+the same entry. Its supply power must move by at most 1% over the second half, and the operating
+point must agree with it within 5%.
+
+| cell | check state | 10 s transient, tt | operating point, tt |
+|---|---|---|---|
+| keeper_nand2_1 | deep sleep, A=1 B=0 | 3.597 pW | 3.594 pW |
+| lpsr_nand2_1 | deep sleep, A=1 B=1 | 2.755 pW | 2.755 pW |
+| lpsr_nor2_1 | deep sleep, A=0 B=0 | 2.749 pW | 2.749 pW |
+
+The sleepy keeper is bistable in deep sleep. With A=1 B=0 a plain `.op` finds Y at 0.38 VDD and
+0.019 pW, while the state entered from active mode holds Y at 1.77 V and draws 3.59 pW. An entry
+shorter than about 1 ms leaves the nodes where Newton finds a third solution (Y at 1.24 V, 0.094
+pW), which is why the entry is 30 ms long. Against the plain operating points used before commit
+7ee0420, only two states changed by more than 0.5%, both of the keeper at tt:
+
+| keeper_nand2_1, deep sleep | plain `.op` | held | Y, held |
+|---|---|---|---|
+| A=0 B=1 | 0.020 pW | 2.95 pW | 1.74 V |
+| A=1 B=0 | 0.019 pW | 3.59 pW | 1.77 V |
+
+The retention and deep-sleep states of both LPSR gates, and every state at ss, moved by less than
+0.5%, and their output levels by less than 2 mV.
+
+A state that moves by more than 5% between the two gmin values is reported as unresolved. Before
+commit 7ee0420 the check at 1e-18 ran at 1e-17, because ngspice's `reset` restores the deck's
+options and the check's `option gmin` stood before it, so every state was reported as moving by
+0.00%. The option now follows each `reset`. In the sessions of 7ee0420 the largest movement of a
+state above 0.01 pW is 2.9% (keeper, deep sleep, A=0 B=1, tt), and the header's on state (about
+1e-4 pW, with VIRTPWR held at VDD) is unresolved at both corners.
+
+A worst or least vector is named only where its lead over the next one is more than 1% of the
+larger and more than the gmin movement of either. Otherwise the vectors are reported as tied. The
+1% floor keeps solver noise from naming a vector: the keeper's retention-1 states at tt lie
+within 0.005% of each other, and the deep-sleep states of the LPSR NAND2 at tt within 0.2%.
+
+The kit gates' leakage from the sessions of commit 7ee0420 is given beside the kit's own Liberty
+as context only, because that Liberty was made with other models (leakage in pW):
 
 | cell, vector | tt, this bench | tt, kit Liberty | ss, this bench | ss, kit Liberty |
 |---|---|---|---|---|
