@@ -262,3 +262,35 @@ row stands in ``signoff/pending``.
        state; otherwise the vectors are tied.
      - ``tests/test_leakage.py``, and the planted fault ``least_vector`` in
        ``signoff/georelax_a.toml``.
+   * - 24
+     - A plain operating point measures a bistable held state in the wrong branch: the sleepy
+       keeper in deep sleep with A=1 B=0 at tt reads 0.019 pW with Y at 0.38 VDD, while the state
+       entered from active mode holds Y high and draws 3.59 pW.
+     - high
+     - Every leakage and level state is entered from active mode in a 30 ms transient and solved
+       with ``.nodeset`` from the entry's end, again from 3 ms into it (a move over 1% is
+       unsettled), and one state per cell runs as a 10 s transient that must settle and agree
+       within 5%. An operating point reached by gmin stepping, source stepping or ngspice's
+       transient fallback fails the session.
+     - ``test_the_keeper_state_is_held_and_a_plain_operating_point_is_not``,
+       ``test_a_state_that_moves_with_its_start_point_is_unsettled``,
+       ``test_operating_point_must_agree_with_the_long_transient``,
+       ``test_an_operating_point_reached_by_a_fallback_fails``; every session of
+       ``make characterise``.
+   * - 27
+     - The tie rule lets numerical noise name a worst vector: with no gmin movement, a lead of
+       2e-5 named the keeper's worst retention-1 vector at tt.
+     - medium
+     - A worst or least vector needs a lead of more than 1% of the larger state as well as more
+       than the gmin movement of either.
+     - ``test_a_lead_must_pass_one_percent`` (0.99% and 1.01%, both orders),
+       ``test_a_lead_of_noise_names_no_worst``.
+   * - C1
+     - The gmin check ran at the wrong gmin: ngspice's ``reset`` restores the deck's options, and
+       the check's ``option gmin=1e-18`` stood before it, so every state was solved twice at
+       1e-17 and reported as moving by 0.00%.
+     - high
+     - Every option of a run is given after its ``reset``. With the fix, the keeper's deep-sleep
+       states move by up to 2.9% and the header's on state is unresolved.
+     - ``build/reports/leakage_georelax_a.csv`` (``moved_pct``) on every CI run; no test holds
+       the option's place in the deck.
