@@ -292,5 +292,5 @@ row stands in ``signoff/pending``.
      - high
      - Every option of a run is given after its ``reset``. With the fix, the keeper's deep-sleep
        states move by up to 2.9% and the header's on state is unresolved.
-     - ``build/reports/leakage_georelax_a.csv`` (``moved_pct``) on every CI run; no test holds
-       the option's place in the deck.
+     - ``test_every_check_operating_point_runs_at_the_check_gmin``;
+       ``build/reports/leakage_georelax_a.csv`` (``moved_pct``) on every CI run.

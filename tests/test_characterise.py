@@ -266,3 +266,13 @@ def test_the_keeper_state_is_held_and_a_plain_operating_point_is_not(tmp_path):
     assert characterise.agrees(held, transient)
     assert not characterise.agrees(plain, transient)
     assert session["misses"] == []
+
+
+def test_every_check_operating_point_runs_at_the_check_gmin(tmp_path):
+    # reset restores the deck's options, so the check's gmin must stand between reset and op
+    lines = fake_session(tmp_path, "rc_buffer_1").deck().splitlines()
+    states = [i for i, line in enumerate(lines) if line.startswith("echo STATE leak.g18.")]
+    assert states
+    for index in states:
+        last_reset = max(i for i in range(index) if lines[i] == "reset")
+        assert f"option gmin={characterise.GMIN_CHECK:g}" in lines[last_reset:index]
