@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from georelax.symbolic import GROUND, PWELL, RAILS_AND_WELLS
+
 GMIN = 1e-17
 GMIN_CHECK = 1e-18
 SLEW_LOW, SLEW_HIGH, DELAY_POINT = 0.4, 0.6, 0.5
@@ -163,7 +165,7 @@ class Session:
         return match.group(1).split()
 
     def supplies(self, ports):
-        known = {"VPWR", "VGND", "VPB", "VNB", "KAPWR", "VIRTPWR"}
+        known = {*RAILS_AND_WELLS, "KAPWR", "VIRTPWR"}
         return [p for p in ports if p in known]
 
     def inputs(self, ports):
@@ -187,7 +189,7 @@ class Session:
                  f'.include "{self.netlist.resolve()}"',
                  ".param ramp=0.1n t1=1n cl=1f " + " ".join(f"{p}_0=0 {p}_1=0" for p in pins)]
         for supply in supplies:
-            level = 0 if supply in ("VGND", "VNB") else vdd
+            level = 0 if supply in (GROUND, PWELL) else vdd
             lines.append(f"v_{supply.lower()} {supply} 0 {level}")
         for pin in pins:
             lines.append(f"v_{pin.lower()} {pin} 0 pwl(0 {{{pin}_0}} {{t1}} {{{pin}_0}} "
@@ -209,7 +211,7 @@ class Session:
         return "\n".join(lines)
 
     def power_expression(self):
-        positive = [s for s in self.supply_names if s not in ("VGND", "VNB")]
+        positive = [s for s in self.supply_names if s not in (GROUND, PWELL)]
         return " + ".join(f"v({s.lower()}) * (-i(v_{s.lower()}))" for s in positive) or "0"
 
     def set_levels(self, levels, after=None):
@@ -397,11 +399,11 @@ class Session:
                         f"let final = v({output})[length(v({output})) - 1]",
                     ]
                     for supply in self.supply_names:
-                        if supply in ("VGND", "VNB"):
+                        if supply in (GROUND, PWELL):
                             continue
                         commands += [f"meas tran q_{supply.lower()} integ i(v_{supply.lower()}) from={start:g}n to=$stop"]
                     energy = " + ".join(f"{vdd:g} * (-q_{s.lower()})" for s in self.supply_names
-                                        if s not in ("VGND", "VNB"))
+                                        if s not in (GROUND, PWELL))
                     commands += [f"let energy = {energy}",
                                  f"meas tran q_in integ i(v_{pin.lower()}) from={start:g}n to=$stop",
                                  "let charge = abs(q_in)", "let span = $stop - 1e-9"]

@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from georelax import grid
 from georelax import symbolic
 from georelax.symbolic import GROUND, POWER, Access, CellError, connection_columns
 
@@ -104,7 +105,7 @@ def contact_stack(template, rules, row, width, net, tap=False):
     pitch = rules.licon + rules.licon_space
     count = (room - rules.licon) // pitch + 1
     height = count * rules.licon + (count - 1) * rules.licon_space
-    start = low + ((room - height) // 2) // 5 * 5
+    start = low + grid.down((room - height) // 2)
     return start, count, pitch, (start - rules.li_enclosure, start + height + rules.li_enclosure)
 
 
@@ -249,7 +250,7 @@ def build(cell, template):
                 # a lone pad is stretched along its track to the least met1 area
                 height = pads[0].y1 - pads[0].y0
                 short = -(-rules.m1_area // height) - (right - left)
-                grow = max(0, -(-short // 10) * 5)
+                grow = max(0, grid.up(-(-short // 2)))
                 left, right, half = left - grow, right + grow, height // 2
             add(name=f"m1.{net}", layer="met1", net=net, y0=y - half, y1=y + half,
                 anchor=pads[0].anchor, left=left, right=right, first=first,

@@ -2,6 +2,8 @@ import math
 
 import networkx as nx
 
+from georelax import grid
+
 ROUNDS = 50
 
 
@@ -74,6 +76,6 @@ def solve(constraint_graph, site_width, poly_grid=0, grid_nodes=(), centre=True,
         raise CompactError(f"grid round-up still moving after {ROUNDS} rounds")
     width = x["R"]
     if centre and not poly_grid and middle is None:
-        shift = (width - minimum) // 2 // 5 * 5
+        shift = grid.down((width - minimum) // 2)
         x = {node: (value + shift if node not in ("L", "R") else value) for node, value in x.items()}
     return x, width, minimum

@@ -1,4 +1,4 @@
-from georelax.symbolic import GROUND, POWER
+from georelax.symbolic import GROUND, POWER, RAILS_AND_WELLS
 
 
 def _um(value):
@@ -46,7 +46,7 @@ def write(path, name, rects, cell, template, width, generator):
             lines += [_rect(r) for r in rects if r.layer == "met2" and r.net == pin]
             lines += ["    END", f"  END {pin}"]
             continue
-        if pin in (POWER, GROUND, "VPB", "VNB"):
+        if pin in RAILS_AND_WELLS:
             use = "POWER" if pin in (POWER, "VPB") else "GROUND"
             lines += ["    DIRECTION INOUT ;", f"    USE {use} ;"]
             if pin in (POWER, GROUND):

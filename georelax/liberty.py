@@ -44,7 +44,7 @@ class Cell:
         return self.values[name]
 
     def leakage(self, levels):
-        """Leakage power in W of the vector with these levels (gmin 1e-17)."""
+        """Leakage power in W of the held state with these levels."""
         for name, entry in self.plan.items():
             if name.startswith("leak.g17.") and entry["levels"] == levels:
                 return self.value(name)

@@ -2,7 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-GRID_NM = 5
+from georelax import grid
+
 KINDS = ("exact", "width", "space", "enclosure", "extension", "area", "count")
 LAYERS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "npc",
           "nwell", "nsdm", "psdm", "hvtp", "areaid.standardc")
@@ -48,8 +49,11 @@ class RuleTable:
 
 
 def _on_grid(value):
-    nm = value * 1000
-    return abs(nm - round(nm)) < 1e-6 and int(round(nm)) % GRID_NM == 0
+    try:
+        grid.nm(value)
+    except grid.OffGrid:
+        return False
+    return True
 
 
 def load(path):
@@ -93,7 +97,7 @@ def load(path):
             if value != int(value) or value < 1:
                 raise RuleError(f"{where}: a count must be a whole number of at least 1")
         elif row["kind"] != "area" and not _on_grid(value):
-            raise RuleError(f"{where}: {value} um is off the {GRID_NM} nm grid")
+            raise RuleError(f"{where}: {value} um is off the {grid.GRID_NM} nm grid")
         rules[name] = Rule(name, row["kind"], tuple(layers), float(value))
     return RuleTable(path, rules)
 

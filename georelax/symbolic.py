@@ -2,8 +2,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from georelax import grid
+
 POWER = "VPWR"
 GROUND = "VGND"
+NWELL = "VPB"
+PWELL = "VNB"
+RAILS_AND_WELLS = (POWER, GROUND, NWELL, PWELL)
 ROWS = ("p", "n")
 WIRE_LAYERS = ("li1", "met1")
 EXITS = ("<", ">", "^", "v")
@@ -99,10 +104,10 @@ def _width_nm(text, path, line):
     value = float(text)
     if value <= 0:
         _fail(path, line, f"gate width {text} must be positive")
-    nm = value * 1000
-    if abs(nm - round(nm)) > 1e-6 or int(round(nm)) % 5:
-        _fail(path, line, f"gate width {text} um is off the 5 nm grid")
-    return int(round(nm))
+    try:
+        return grid.nm(value)
+    except grid.OffGrid:
+        _fail(path, line, f"gate width {text} um is off the {grid.GRID_NM} nm grid")
 
 
 def _row(words, path, line):
@@ -329,7 +334,7 @@ def _structure(cell, breaks):
             _fail(path, cell.lines[("pinlayer", net)], f"pin layer for {net}, which is not a pin")
     for net in cell.straps:
         line = cell.lines[("strap", net)]
-        if net not in cell.supplies or net in (POWER, GROUND, "VPB", "VNB"):
+        if net not in cell.supplies or net in RAILS_AND_WELLS:
             _fail(path, line, f"strap {net} must be a supply of the cell other than the rails and wells")
         if net not in cell.wires or cell.wires[net].layer != "met1":
             _fail(path, line, f"strap {net} needs a met1 wire, which carries its via to the strap")

@@ -2,6 +2,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from georelax import grid
 from georelax import rules as rules_module
 
 
@@ -9,17 +10,16 @@ class TemplateError(Exception):
     pass
 
 
-GRID_NM = 5
 BAND_RULES = {"nwell": "nwell.2a", "nsdm": "nsd.2", "psdm": "psd.2", "hvtp": "hvtp.2", "npc": "npc.2"}
 
 
 def nm(value, what="a value"):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise TemplateError(f"{what} must be a number, not {value!r}")
-    scaled = value * 1000
-    if abs(scaled - round(scaled)) > 1e-6 or int(round(scaled)) % GRID_NM:
-        raise TemplateError(f"{what} = {value} um is off the {GRID_NM} nm grid")
-    return int(round(scaled))
+    try:
+        return grid.nm(value)
+    except grid.OffGrid:
+        raise TemplateError(f"{what} = {value} um is off the {grid.GRID_NM} nm grid")
 
 
 @dataclass

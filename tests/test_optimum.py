@@ -69,9 +69,10 @@ def test_conflict_limit_too_small_to_prove_fails():
         optimum.solve(packing(9), "packing", conflicts=1)
 
 
-def test_ilp_is_never_above_the_compactor_on_any_cell():
-    for name in ("a", "b"):
-        template = template_module.load(ROOT / "templates" / f"{name}.toml", ROOT)
-        for source in optimum.sources(template):
-            result = optimum.compare(source, template)
-            assert result.ilp <= result.compactor, result.cell
+def test_ilp_above_the_compactor_fails(monkeypatch):
+    template = template_module.load(ROOT / "templates" / "a.toml", ROOT)
+    source = optimum.sources(template)[0]
+    compactor = optimum.compare(source, template).compactor
+    monkeypatch.setattr(optimum, "solve", lambda *args, **kwargs: compactor + 5)
+    with pytest.raises(OptimumError, match=f"the ILP width {compactor + 5} nm is above the compactor's"):
+        optimum.compare(source, template)

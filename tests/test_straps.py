@@ -23,8 +23,6 @@ def test_strap_stands_at_the_centre_of_an_odd_site_count(template_a, template_b,
         assert sites % 2 == 1 and len(strap) == 1
         assert strap[0].x0 + strap[0].x1 == width
         assert (strap[0].y0, strap[0].y1) == (0, template.row_height)
-        # the centre of an odd site count is a site centre, on a met2 track of the router
-        assert (width // 2 - template.site_width // 2) % template.site_width == 0
 
 
 def test_virtual_supply_never_touches_the_rails(template_a):

@@ -15,13 +15,14 @@ n  VGND A/0.65 Y
 | keyword | words | meaning |
 |---|---|---|
 | `cell` | name | the cell name with its drive, as in `lpsr_nand2_1`; the build prefixes the library |
-| `pins` | nets | signal pins; a pin that is a gate is an input, any other an output |
+| `pins` | nets | signal pins; a pin that meets diffusion is an output (a keeper's Y is a gate too), any other an input |
 | `supplies` | nets | must name `VPWR` (top rail) and `VGND` (bottom rail), and usually `VPB` and `VNB` |
 | `p`, `n` | tokens | the pfet row and the nfet row, one token a column |
 | `wire` | net, layer, track | the net's horizontal connection: `met1` or `li1` on a track of the template |
 | `pin` | net, layer | the layer that carries the pin, which the template must allow |
 | `access` | pin, track, exit | where the router lands on a pin, and which way it leaves (see Pin access) |
 | `sites` | count | the least width in sites, for a cell with nothing to compact (fillers) |
+| `strap` | net | a vertical met2 strap of that supply over the full row height at the cell's centre, which gets an odd site count so that a mirrored cell keeps the strap on a met2 track; the net must be a supply other than the rails and wells, with a `met1` wire that carries its via |
 
 ## Rows
 

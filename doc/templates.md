@@ -13,8 +13,9 @@ Template A abuts sky130_fd_sc_hd, so its values are read from the kit's own layo
 | pin layers | li1 | li1 | pins on li1, reached through reserved access pads on the met1 tracks, as in template A |
 | tap cell | sky130_fd_sc_hd__tapvpwrvgnd_1 | georelax_b__tap_1 |  |
 | tap distance (um) | 14 | 14 | taps every 14 um in each row, so every diffusion lies within 14 um of a tap, under the 15 um of the kit's latch-up rule as Magic's full rules check it |
+| met2 strap width (um) | 0.28 | 0.3 | met2 straps (VIRTPWR, KAPWR): 0.30 um holds a via1 with the yield m2.4 enclosure and keeps 0.24 um to a 0.14 um wire on the next met2 track of the router |
 | rule table | rules/sky130_min.toml | rules/sky130_yield.toml |  |
-| rails: met1_width | 0.48 | 0.4 |  |
+| rails: met1_width | 0.48 | 0.4 | 0.40 um rails leave a pad on the first track above the rail (0.385 um) 0.185 um from it, over the yield m1.2 of 0.17 um; the li1 rail holds the rail mcons with 0.03 um of li1 beyond them |
 | rails: li1_width | 0.17 | 0.23 |  |
 | rails: mcon_pitch | 0.46 | 0.46 |  |
 | rails: mcon_offset | 0.23 | 0.23 |  |
