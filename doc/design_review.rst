@@ -1,15 +1,13 @@
 Design review
 =============
 
-Each row is a fault that was shown on the plan with a concrete case, the fix that is now in the
-design, and the test or run that covers it. Rows 1 to 12 come from the first review of the plan.
-Rows R1 to R4 come from a second review, which was made by reading the plan and the
-specification and simulated nothing. Rows 17 to 20 come from the pin-access findings of the
-architecture review, which were made on the first LPSR NAND2 (commit 388b86f). Rows B1 and
-on come from template B, rows Y1 to Y5 from the yield checker and row O1 from the optimum, each from a check or a run
-that showed the choice to matter, except Y2, which was found by reasoning. Rows D1 to D3 record changes made to the architecture while
-the retargeter was built. "Not built yet" means that the part does not exist and the
-row stands in ``signoff/pending``.
+Each row holds a fault shown with a concrete failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. Numbered rows keep the numbers of the findings in
+Design review of the architecture. Rows with a letter come from the project's own runs: R from
+reading the specification and signoff's help, D from changes made while the retargeter was
+built, B from template B, Y from the yield checker, O from the optimum and C from the
+characterisation. "Not built yet" means that the part does not exist and the row stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +91,111 @@ row stands in ``signoff/pending``.
      - Comparing widths after the round-up to sites hides a compaction loss inside one site.
      - medium
      - Widths are compared in nm before the round-up, with site counts beside them.
-     - Not built yet.
+     - ``reports/optimum.csv`` (both widths in nm and the site counts), rebuilt and compared by
+       signoff on every run; ``test_loss_inside_one_site_is_still_a_miss``.
    * - 12
      - An npc band kept 0.135 um from the edge leaves a 0.27 um npc.2 gap beside nand2_1.
      - medium
      - npc is a full-width band at the kit's height (with row 6).
      - ``test_bands_match_kit_nand2[npc]``; signoff abutment.
+   * - 13, 15
+     - Retention arcs cannot have thresholds of their own, and thresholds near a settled retention
+       level give microsecond slews.
+     - high
+     - Slew thresholds of 40 and 60% and delay thresholds of 50% for every arc; each arc's grid
+       window comes from a probe edge, and an edge that does not pass the far threshold stops
+       the session.
+     - signoff liberty and arcs at tt and ss; ``test_edge_must_end_beyond_the_far_threshold``.
+   * - 14
+     - Junction leakage of the cross-well sleep devices dominates deep sleep at ss, 100 C: the
+       extracted LPSR NAND2 draws 13.9 to 16.5 pW against 3.2 to 6.8 pW for nand2_1, and 1.0 to
+       1.2 pW with every junction zeroed.
+     - high
+     - The leakage study splits channel, junction and gate current per device, and the cross-well
+       diffusion area is sized against retention-edge speed.
+     - Not built yet (``georelax:study:leakage`` in ``signoff/pending``).
+   * - 16
+     - Near-equal vectors make a false worst vector.
+     - high
+     - A worst or least vector is named only where its lead exceeds the gmin movement of either
+       state, and by more than 1% (row 27); otherwise the vectors are tied.
+     - ``tests/test_leakage.py``, and the planted fault ``least_vector`` in
+       ``signoff/georelax_a.toml``.
+   * - 17
+     - ``georelax_a__lpsr_nand2_1`` of commit 388b86f passes every drawn check of signoff, but
+       OpenROAD's pin access beside kit cells stops with DRT-0073 (no access point for A), because
+       the Y and VG met1 wires run on the middle track over the gate-contact band.
+     - high
+     - Every signal pin without a met1 wire of its own gets a reserved access pad on a router
+       track over its li1, before any met1 is drawn. Y moved to li1 on the bottom track and SLP to
+       met1 on track 2, which leaves the middle track to the pads of A and B. Pins that have a met1
+       wire are reached on it, and the LEF puts that met1 in the pin.
+     - ``tests/test_pin_access.py``: the redrawn cell passes in R0, MX, MY and R180 between
+       nand2_1 cells, and ``tests/cases/georelax_a__lpsr_nand2_1.388b86f.lef`` fails with DRT-0073
+       on A; signoff drc, lvs, lef and abutment of the redrawn cell.
+   * - 18
+     - An access pad found after compaction may not exist: VG's pad on the middle track ends 0.05
+       um from A's.
+     - high
+     - Pads and exits are shapes of the constraint graph with their own x nodes, so the compactor
+       moves columns apart for them (A's pad now stands 140 nm from VG's, 490 nm between the
+       columns). A pad that meets another net in its own column stops the build naming the pin.
+     - ``test_pad_moves_a_neighbouring_pad_by_the_met1_spacing``,
+       ``test_wire_over_the_only_pad_fails_naming_the_pin``,
+       ``test_access_exit_on_the_same_track_equals_hand_calculation``.
+   * - 19
+     - A legal pad that the router cannot leave is refused (DRT-0073 with 0.18 um of free met1 on
+       both sides along the track).
+     - high
+     - Every pad reserves an exit: a 0.14 um stub along its track (``<``, ``>``), or its column up
+       to the neighbouring track (``^``, ``v``). Other met1 keeps m1.2 from the exit too.
+     - ``test_pad_without_an_exit_fails`` on ``tests/cases/access_no_exit.cell`` and
+       ``test_same_pad_with_an_exit_along_the_track_builds``; the pin-access tests.
+   * - 20
+     - Pads reserved one pin at a time collide (DRT-0087, then DRT-0085).
+     - high
+     - All pads are reserved in one geometry, each an obstacle for the others, and each keeps half
+       the met1 spacing from the cell edge.
+     - ``test_pads_of_two_pins_collide`` on ``tests/cases/access_pads_collide.cell``; the
+       pin-access tests in four orientations.
+   * - 21
+     - A column of fixed cells placed before ``tapcell`` makes it leave out the taps it would
+       overlap, without a warning (5 taps instead of 9 in a 7-row core).
+     - high
+     - Taps are inserted before the strap columns are fixed, the columns stand between tap
+       columns, and the block script compares its tap count with the same core without columns.
+     - The tap-count check of the block flow on blocks A and B; signoff routed.
+   * - 22
+     - A strap cell of even site count mirrored in MY or R180 puts its strap half a site off the
+       block's strap column, and VIRTPWR is open in LVS.
+     - medium
+     - The strap stands at the cell's centre on a met2 track, and the cell takes an odd number of
+       sites.
+     - ``test_strap_stands_at_the_centre_of_an_odd_site_count``; signoff routed LVS on block A,
+       which places both strap cells in every orientation.
+   * - 24
+     - A plain operating point measures a bistable held state in the wrong branch: the sleepy
+       keeper in deep sleep with A=1 B=0 at tt reads 0.019 pW with Y at 0.38 VDD, while the state
+       entered from active mode holds Y high and draws 3.59 pW.
+     - high
+     - Every leakage and level state is entered from active mode in a 30 ms transient and solved
+       with ``.nodeset`` from the entry's end, again from 3 ms into it (a move over 1% is
+       unsettled), and one state per cell runs as a 10 s transient that must settle and agree
+       within 5%. An operating point reached by gmin stepping, source stepping or ngspice's
+       transient fallback fails the session.
+     - ``test_the_keeper_state_is_held_and_a_plain_operating_point_is_not``,
+       ``test_a_state_that_moves_with_its_start_point_is_unsettled``,
+       ``test_operating_point_must_agree_with_the_long_transient``,
+       ``test_an_operating_point_reached_by_a_fallback_fails``; every session of
+       ``make characterise``.
+   * - 27
+     - The tie rule lets numerical noise name a worst vector: with no gmin movement, a lead of
+       2e-5 named the keeper's worst retention-1 vector at tt.
+     - medium
+     - A worst or least vector needs a lead of more than 1% of the larger state as well as more
+       than the gmin movement of either.
+     - ``test_a_lead_must_pass_one_percent`` (0.99% and 1.01%, both orders),
+       ``test_a_lead_of_noise_names_no_worst``.
    * - R1
      - ``aobuf_1`` in a row whose VPWR is switched off: the only tap cells tie the nwell to VPWR,
        so the pfet sources on KAPWR forward-bias into a dead nwell and X is lost.
@@ -154,43 +251,6 @@ row stands in ``signoff/pending``.
      - Contact stacks keep li.3 in y from the gate pads' li1. A 0.65 um nfet then holds one
        contact, where the kit's nand2_1 has two.
      - signoff drc and lvs of ``georelax_a__lpsr_nand2_1``.
-   * - 17
-     - ``georelax_a__lpsr_nand2_1`` of commit 388b86f passes every drawn check of signoff, but
-       OpenROAD's pin access beside kit cells stops with DRT-0073 (no access point for A), because
-       the Y and VG met1 wires run on the middle track over the gate-contact band.
-     - high
-     - Every signal pin without a met1 wire of its own gets a reserved access pad on a router
-       track over its li1, before any met1 is drawn. Y moved to li1 on the bottom track and SLP to
-       met1 on track 2, which leaves the middle track to the pads of A and B. Pins that have a met1
-       wire are reached on it, and the LEF puts that met1 in the pin.
-     - ``tests/test_pin_access.py``: the redrawn cell passes in R0, MX, MY and R180 between
-       nand2_1 cells, and ``tests/cases/georelax_a__lpsr_nand2_1.388b86f.lef`` fails with DRT-0073
-       on A; signoff drc, lvs, lef and abutment of the redrawn cell.
-   * - 18
-     - An access pad found after compaction may not exist: VG's pad on the middle track ends 0.05
-       um from A's.
-     - high
-     - Pads and exits are shapes of the constraint graph with their own x nodes, so the compactor
-       moves columns apart for them (A's pad now stands 140 nm from VG's, 490 nm between the
-       columns). A pad that meets another net in its own column stops the build naming the pin.
-     - ``test_pad_moves_a_neighbouring_pad_by_the_met1_spacing``,
-       ``test_wire_over_the_only_pad_fails_naming_the_pin``,
-       ``test_access_exit_on_the_same_track_equals_hand_calculation``.
-   * - 19
-     - A legal pad that the router cannot leave is refused (DRT-0073 with 0.18 um of free met1 on
-       both sides along the track).
-     - high
-     - Every pad reserves an exit: a 0.14 um stub along its track (``<``, ``>``), or its column up
-       to the neighbouring track (``^``, ``v``). Other met1 keeps m1.2 from the exit too.
-     - ``test_pad_without_an_exit_fails`` on ``tests/cases/access_no_exit.cell`` and
-       ``test_same_pad_with_an_exit_along_the_track_builds``; the pin-access tests.
-   * - 20
-     - Pads reserved one pin at a time collide (DRT-0087, then DRT-0085).
-     - high
-     - All pads are reserved in one geometry, each an obstacle for the others, and each keeps half
-       the met1 spacing from the cell edge.
-     - ``test_pads_of_two_pins_collide`` on ``tests/cases/access_pads_collide.cell``; the
-       pin-access tests in four orientations.
    * - B1
      - Template B drew li1 over each contact column as wide as the cut (0.17 um). The gate li1 of
        A in ``georelax_b__lpsr_nand2_1`` then had 0.0595 um2, under the yield li.6 (0.0625
@@ -247,44 +307,6 @@ row stands in ``signoff/pending``.
      - ``test_left_choice_that_loses_is_a_miss_by_the_hand_calculation`` (850 against 650 nm),
        ``test_conflict_limit_too_small_to_prove_fails``, ``test_positive_cycle_fails_in_both_solvers``;
        ``reports/optimum.csv`` rebuilt and compared by signoff on every run.
-   * - 13, 15
-     - Retention arcs cannot have thresholds of their own, and thresholds near a settled retention
-       level give microsecond slews.
-     - high
-     - Slew thresholds of 40 and 60% and delay thresholds of 50% for every arc; each arc's grid
-       window comes from a probe edge, and an edge that does not pass the far threshold stops
-       the session.
-     - signoff liberty and arcs at tt and ss; ``test_edge_must_end_beyond_the_far_threshold``.
-   * - 16
-     - Near-equal vectors make a false worst vector.
-     - high
-     - A worst or least vector is named only where its lead exceeds the gmin movement of either
-       state; otherwise the vectors are tied.
-     - ``tests/test_leakage.py``, and the planted fault ``least_vector`` in
-       ``signoff/georelax_a.toml``.
-   * - 24
-     - A plain operating point measures a bistable held state in the wrong branch: the sleepy
-       keeper in deep sleep with A=1 B=0 at tt reads 0.019 pW with Y at 0.38 VDD, while the state
-       entered from active mode holds Y high and draws 3.59 pW.
-     - high
-     - Every leakage and level state is entered from active mode in a 30 ms transient and solved
-       with ``.nodeset`` from the entry's end, again from 3 ms into it (a move over 1% is
-       unsettled), and one state per cell runs as a 10 s transient that must settle and agree
-       within 5%. An operating point reached by gmin stepping, source stepping or ngspice's
-       transient fallback fails the session.
-     - ``test_the_keeper_state_is_held_and_a_plain_operating_point_is_not``,
-       ``test_a_state_that_moves_with_its_start_point_is_unsettled``,
-       ``test_operating_point_must_agree_with_the_long_transient``,
-       ``test_an_operating_point_reached_by_a_fallback_fails``; every session of
-       ``make characterise``.
-   * - 27
-     - The tie rule lets numerical noise name a worst vector: with no gmin movement, a lead of
-       2e-5 named the keeper's worst retention-1 vector at tt.
-     - medium
-     - A worst or least vector needs a lead of more than 1% of the larger state as well as more
-       than the gmin movement of either.
-     - ``test_a_lead_must_pass_one_percent`` (0.99% and 1.01%, both orders),
-       ``test_a_lead_of_noise_names_no_worst``.
    * - C1
      - The gmin check ran at the wrong gmin: ngspice's ``reset`` restores the deck's options, and
        the check's ``option gmin=1e-18`` stood before it, so every state was solved twice at
