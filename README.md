@@ -34,9 +34,10 @@ yieldcheck` holds every template B cell at zero and prints the counts of templat
 
 `python -m georelax.optimum` solves each cell's constraint graph again with OR-Tools CP-SAT
 (one worker, seed 1, at most 200,000 conflicts, and a solve without proof of optimality fails)
-and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 7
-cells of both templates are at the optimum. No source yet leaves an order of shapes open, so the
-graphs hold no disjunction and the longest path is already optimal (review row O1). `make
+and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 13
+rows of the report (5 cells in template A, 8 in B) are at the optimum. No source yet leaves an
+order of shapes open, so the graphs hold no disjunction and the longest path is already optimal
+(review row O1). `make
 bench-optimum` prints the time of both solvers for every cell.
 
 Block A (`blocks/A`, picture in `doc/block_a.png`) places every template A cell in four
@@ -52,18 +53,41 @@ is not met yet, and every part of the specification that is not built yet, is a 
 ## Commands
 
 ```
-make          # build the library under build/ (GDS, LEF, layout netlists, renamed schematics and models)
-make check    # the tests, the yield check, then signoff run on the library and blocks just built
+make          # the library, both every-cell blocks and the characterisation of template A, under build/
+make check    # the tests, the yield check, then signoff run on everything just built
 ```
 
 The first `make` creates a virtual environment in `.venv` from `pyproject.toml` and installs
 gdstk, numpy, networkx, OR-Tools, klayout and pytest into it from PyPI. Every Python step of the
 build, the tests and the benches runs in that environment, which sees no package from outside it.
+`make library` builds only the cells (GDS, LEF, layout netlists, renamed schematics and models).
 `make clean` removes `build/` and keeps the environment, and `make distclean` removes both.
 
 The machine must provide the rest: `python3` (3.11 or newer, with `venv`), GNU make, `signoff`,
-Magic, Netgen, ngspice, KLayout, and the kit under `$PDK_ROOT` (sky130A). `.ci/run` checks these
-tools, runs the two commands above and prints the open items.
+Magic, Netgen, ngspice, KLayout, OpenROAD with OpenSTA, Yosys and Icarus Verilog, with
+`PDK_ROOT` naming the folder that holds the kit (sky130A) and `FLOW_HOME` the `flow` folder of
+OpenROAD-flow-scripts, whose sky130hd platform the blocks use. `.ci/run` checks these tools,
+runs the two commands above and prints the open items.
+
+## Adding a cell
+
+A cell needs a source `cells/NAME.cell` (doc/cell_format.md), a schematic `cells/NAME.spice` and
+a Verilog model `cells/NAME.v`, both written apart from the layout, and an entry in
+`cells/functions.toml` with its function, modes and check state. Its stem is added to the `cells`
+list of each template table that draws it (`templates/a.toml`, `templates/b.toml`), and its full
+name to `[library] cells` of the matching signoff configuration, which a test holds equal to the
+template's list. The block generators place every cell of a template, so a row cell enters the
+every-cell blocks without further edits. `make lef-commit` then refreshes the committed LEF,
+Liberty, Verilog and `reports/optimum.csv`, and its pending row goes.
+
+## Adding a template
+
+A template is a table `templates/NAME.toml` (row height, site, rails, diffusion windows, gate
+contact band, router tracks, named tracks, edge clearances, bands, tap and tap distance, each
+with its reason) and a rule table in `rules/` with the same row keys as the others. A template
+with a site of its own gets a platform folder `platforms/NAME` (site LEF, tap and PDN scripts)
+for its block, a signoff configuration `signoff/georelax_NAME.toml` with its locked limits, and a
+column in `doc/templates.md`, which `python -m georelax.templatedoc` writes from the tables.
 
 ## Sign-off
 
@@ -79,16 +103,16 @@ holds them equal to a fresh build.
 
 | path | holds |
 |---|---|
-| `georelax/` | parser, constraint builder, compactor, drawing, LEF and netlist writers |
-| `blocks/A` | block generator, OpenROAD scripts and picture script, shared by both blocks |
-| `blocks/B`, `platforms/georelax_b` | block B and the template B platform (site, taps, fills, PDN) |
+| `georelax/` | parser, constraint builder, compactor, drawing, LEF and netlist writers, characteriser, Liberty and leakage writers, yield checker, optimum |
+| `cells/` | symbolic sources, schematics and Verilog models, one of each per cell, and `functions.toml` |
 | `rules/`, `templates/` | rule tables and template tables |
-| `cells/` | symbolic sources, schematics and Verilog models, one of each per cell |
-| `lef/` | committed LEF views, generated |
-| `signoff/` | signoff configuration, locked limits, `pending` |
-| `tests/` | pytest tests, `cases/` for inputs written here, `fixtures/` for inputs taken from elsewhere |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and timed Verilog views, generated |
+| `benches/` | ngspice testbenches that signoff runs as spec rows |
+| `blocks/A`, `blocks/B`, `platforms/georelax_b` | every-cell blocks, their flow scripts, and the template B platform (site, taps, fills, PDN) |
+| `signoff/` | signoff configurations, locked limits, `pending` |
+| `tests/` | pytest tests, `cases/` for inputs written here, `faults/` for the planted test bugs |
 | `reports/` | short generated reports (`optimum.csv`) |
-| `doc/` | `design_review.rst`, the review table, `templates.md`, `cell_format.md`, block pictures |
+| `doc/` | `design_review.rst` (the review table), `templates.md`, `cell_format.md`, `cells.md`, `characterisation.md`, block pictures |
 
 ## CI time
 

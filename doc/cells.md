@@ -1,17 +1,17 @@
 # Cells
 
 Every cell is drawn from one symbolic source in `cells/`, with a schematic and a Verilog model
-written apart from the layout. The widths below are those of `make` at the commit that adds this
-page, and the figures name the signoff run that measured them.
+written apart from the layout. The widths and areas of both templates are in the cell table of
+the README, and the figures below name the signoff run that measured them.
 
-| cell | function in active mode (SLP = 0, SLPB = 1) | template A | template B |
-|---|---|---|---|
-| `lpsr_nand2_1` | Y = !(A & B) | 11 sites | 12 sites |
-| `lpsr_nor2_1` | Y = !(A \| B) | 11 sites | 12 sites |
-| `keeper_nand2_1` | Y = !(A & B), x in every other mode | 11 sites | 12 sites |
-| `header_1` | VIRTPWR joined to VPWR while SLEEP = 0 | 7 sites | not drawn yet |
-| `aobuf_1` | X = A, powered from KAPWR | 5 sites | not drawn yet |
-| `tap_1`, `fill_1` to `fill_8` | well taps and fillers | kit cells | 2, and 1 to 8 sites |
+| cell | function in active mode (SLP = 0, SLPB = 1) | templates |
+|---|---|---|
+| `lpsr_nand2_1` | Y = !(A & B) | A, B |
+| `lpsr_nor2_1` | Y = !(A \| B) | A, B |
+| `keeper_nand2_1` | Y = !(A & B), x in every other mode | A, B |
+| `header_1` | VIRTPWR joined to VPWR while SLEEP = 0 | A |
+| `aobuf_1` | X = A, powered from KAPWR | A |
+| `tap_1`, `fill_1` to `fill_8` | well taps and fillers | B (template A uses the kit's) |
 
 ## LPSR gates
 
