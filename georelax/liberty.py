@@ -10,6 +10,10 @@ from georelax.characterise import CharacteriseError, DELAY_POINT, SLEW_HIGH, SLE
 GENERATOR = "python -m georelax.liberty"
 SUPPLY_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 
+# file suffix of each view; the full file is the one signoff judges
+VIEWS = {"full": "", "active": "_active", "mapping": "_mapping"}
+SLEEP_PINS = ("SLP", "SLPB")
+
 
 def number(value):
     return f"{value:.6g}"
@@ -23,6 +27,10 @@ def condition(levels):
     return " & ".join(name if value else f"!{name}" for name, value in sorted(levels.items()))
 
 
+def active(mode):
+    return mode in (None, "active")
+
+
 def library_name(library, corner):
     return f"{library}__{corner.name}_{int(corner.temp):03d}C_{corner.vdd:.2f}".replace(".", "v")
 
@@ -30,7 +38,10 @@ def library_name(library, corner):
 class Cell:
     """Tables of one cell at one corner, from its session results."""
 
-    def __init__(self, results, description, area):
+    def __init__(self, results, description, area, view="full"):
+        if view not in VIEWS:
+            raise CharacteriseError(f"no view {view!r}")
+        self.view = view
         self.results = results
         self.values = results["values"]
         self.plan = results["plan"]
@@ -50,12 +61,31 @@ class Cell:
                 return self.value(name)
         raise CharacteriseError(f"{self.description.name}: no leakage state for {levels}")
 
+    def levels(self, levels):
+        """Levels as the view states them; the mapping view has no sleep pins."""
+        if self.view == "mapping":
+            return {name: value for name, value in levels.items() if name not in SLEEP_PINS}
+        return levels
+
+    def arcs(self):
+        found = [(name, entry) for name, entry in self.plan.items() if name.startswith("arc.")]
+        if self.view == "full":
+            return found
+        return [(name, entry) for name, entry in found if active(entry["mode"])]
+
+    def leakage_states(self):
+        found = [(name, entry) for name, entry in self.plan.items() if name.startswith("leak.g17.")]
+        if self.view == "full":
+            return found
+        return [(name, entry) for name, entry in found if active(entry["mode"])]
+
     def leakage_groups(self):
         lines = []
-        states = [(name, entry) for name, entry in self.plan.items() if name.startswith("leak.g17.")]
+        states = self.leakage_states()
         for name, entry in states:
-            lines += ["    leakage_power () {", f'      when : "{condition(entry["levels"])}";',
-                      f"      value : {number(self.value(name) * 1e9)};", "    }"]
+            when = condition(self.levels(entry["levels"]))
+            lines += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else [])
+            lines += [f"      value : {number(self.value(name) * 1e9)};", "    }"]
         average = sum(self.value(name) for name, _ in states) / len(states)
         return lines, average
 
@@ -108,6 +138,10 @@ class Cell:
         lines = [f'  cell ("{description.name}") {{', f"    area : {number(self.area)};"]
         leakage, average = self.leakage_groups()
         lines += [f"    cell_leakage_power : {number(average * 1e9)};"]
+        # only LPSR gates go to mapping and resizing: in the active mode a keeper NAND2 looks
+        # like an LPSR NAND2 and the always-on buffer like a kit buffer, and the header has no logic
+        if self.view != "full" and description.sleep != "lpsr":
+            lines.append("    dont_use : true;")
         if description.power != "VPWR":
             lines.append('    always_on : "true";')
         if description.switch:
@@ -131,6 +165,8 @@ class Cell:
                       f'      switch_function : "{description.switch}";', '      pg_function : "VPWR";',
                       "    }"]
         pins = description.inputs + description.controls + ([description.switch] if description.switch else [])
+        if self.view == "mapping":
+            pins = [pin for pin in pins if pin not in SLEEP_PINS]
         for pin in pins:
             capacitance = self.capacitance(pin)
             lines += [f'    pin ("{pin}") {{', '      direction : "input";',
@@ -148,21 +184,21 @@ class Cell:
 
     def output_lines(self):
         description = self.description
-        arcs = [(name, entry) for name, entry in self.plan.items() if name.startswith("arc.")]
+        arcs = self.arcs()
         largest = max(max(entry["loads"]) for _, entry in arcs)
         lines = [f'    pin ("{description.output}") {{', '      direction : "output";',
                  f'      function : "{description.function}";',
                  f'      related_power_pin : "{description.power}";', '      related_ground_pin : "VGND";',
                  f"      max_capacitance : {number(largest)};"]
-        if description.sleep == "lpsr":
+        if description.sleep == "lpsr" and self.view != "mapping":
             lines.append('      x_function : "SLP & !SLPB";')
-        if description.sleep == "keeper":
+        if description.sleep == "keeper" and self.view != "mapping":
             lines.append('      x_function : "SLP | !SLPB";')
         if description.power != "VPWR":
             lines.append(f'      power_down_function : "!{description.power} | VGND";')
         for name, entry in arcs:
             grid = f"grid_{len(entry['slews'])}x{len(entry['loads'])}"
-            when = condition(entry["side"])
+            when = condition(self.levels(entry["side"]))
             sense = entry["sense"]
             out_of = {"rise": "rise" if sense == "positive_unate" else "fall",
                       "fall": "fall" if sense == "positive_unate" else "rise"}
@@ -197,9 +233,8 @@ class Cell:
 def header(name, corner, cells, generator):
     grids = set()
     for cell in cells:
-        for key, entry in cell.plan.items():
-            if key.startswith("arc."):
-                grids.add((tuple(entry["slews"]), tuple(entry["loads"])))
+        for _, entry in cell.arcs():
+            grids.add((tuple(entry["slews"]), tuple(entry["loads"])))
     lines = [f"/* generated by {generator}; do not edit */", f'library ("{name}") {{',
              '  technology ("cmos");', '  delay_model : "table_lookup";', '  time_unit : "1ns";',
              '  voltage_unit : "1V";', '  current_unit : "1mA";', '  leakage_power_unit : "1nW";',
@@ -235,10 +270,10 @@ def header(name, corner, cells, generator):
     return lines
 
 
-def write(library, corner, results, areas, out, generator=GENERATOR):
+def write(library, corner, results, areas, out, generator=GENERATOR, view="full"):
     table = tomllib.loads(Path("cells/functions.toml").read_text())
-    cells = [Cell(result, describe(result["cell"], table), areas[result["cell"]]) for result in results]
-    name = library_name(library, corner)
+    cells = [Cell(result, describe(result["cell"], table), areas[result["cell"]], view) for result in results]
+    name = library_name(library, corner) + VIEWS[view]
     lines = header(name, corner, cells, generator)
     for cell in cells:
         lines += cell.lines()
@@ -276,10 +311,11 @@ def main(argv=None):
                 if not path.is_file():
                     raise CharacteriseError(f"{path}: no session results")
                 results.append(json.loads(path.read_text()))
-            name = library_name(args.library, corner)
-            write(args.library, corner, results, areas, Path(args.out) / f"{name}.lib",
-                  f"{GENERATOR} --library {args.library}")
-            print(f"wrote {Path(args.out) / (name + '.lib')}")
+            for view, suffix in VIEWS.items():
+                name = library_name(args.library, corner) + suffix
+                write(args.library, corner, results, areas, Path(args.out) / f"{name}.lib",
+                      f"{GENERATOR} --library {args.library}", view)
+                print(f"wrote {Path(args.out) / (name + '.lib')}")
     except (CharacteriseError, OSError, KeyError, ValueError, IndexError) as error:
         print(f"liberty: error: {error}", file=sys.stderr)
         return 1
