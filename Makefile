@@ -55,8 +55,9 @@ LIMITS_A := signoff/georelax_a.limits.toml
 
 characterise: $(BUILD)/char.stamp
 
+# the kit's inv_1 is extracted for the two-gate path of tests/test_views.py and is not characterised
 $(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
-	signoff extract signoff/georelax_a.toml $(CHAR_CELLS)
+	signoff extract signoff/georelax_a.toml $(CHAR_CELLS) sky130_fd_sc_hd__inv_1
 	touch $@
 
 $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \

@@ -44,6 +44,71 @@ The header is a `coarse_grain` switch cell whose VIRTPWR is an `internal_power` 
 `switch_function : "SLEEP"` and `pg_function : "VPWR"`. The always-on buffer's pins relate to
 KAPWR, a `backup_power` pg_pin.
 
+## Views
+
+`python -m georelax.liberty` writes three files for each corner in one run, from the same session
+results. The full file is the one that signoff judges. The two views hold only the active mode
+(SLP = 0 and SLPB = 1, or a cell without sleep pins): its arcs and its leakage states, with
+`cell_leakage_power` as their mean. `tests/test_views.py` holds every arc, table and leakage state
+of a view equal to the full file's with the active `when`, and finds no retention arc in it.
+
+| file | holds | used for |
+|---|---|---|
+| `lib/georelax_a__tt_025C_1v80.lib`, `lib/georelax_a__ss_100C_1v60.lib` | every mode | signoff |
+| `lib/georelax_a__CORNER_mapping.lib` | the active mode, without SLP and SLPB, so the LPSR gates are plain NAND2 and NOR2 | synthesis (Yosys and ABC) |
+| `lib/georelax_a__CORNER_active.lib` | the active mode, with SLP and SLPB and the `when` of each arc | placement and timing (OpenSTA and OpenROAD) |
+
+Two views are needed because mapping and timing want opposite things. ABC counts SLP and SLPB as
+inputs, so it finds no NAND2 or NOR2 in a cell that has them. `read_lib` warns so for the full
+file with and without `x_function`, and mapping onto the kit and the active view stops on an
+assertion in ABC. The `when` of the arcs and `x_function` make no difference to ABC. OpenSTA and
+OpenROAD drop the SLP and SLPB connections of a netlist whose cells have no such pins (STA-0201,
+"port SLP not found", and ORD-2001), so the timing view must keep them.
+
+In both views keeper_nand2_1, aobuf_1 and header_1 carry `dont_use : true`, which ABC and
+OpenROAD's resizer both honour. With the active view, the resizer's `report_equiv_cells` lists no
+other cell for lpsr_nand2_1 or aobuf_1. With the full file it groups keeper_nand2_1 with
+lpsr_nand2_1, and aobuf_1 with the kit's lpflow_clkbufkapwr cells. The tap of template A is the
+kit's tapvpwrvgnd_1, which has no Liberty cell, so neither tool can use it.
+
+### Mapping
+
+A design is mapped onto the kit's Liberty together with the mapping view of the same corner. ABC
+refuses a library of fewer than three cell classes, and the mapping view has two. With only the
+kit's nand and nor cells kept out, ABC maps `tests/cases/adder4.v` onto xnor2, xor2, maj3 and
+and2 and uses no LPSR gate. `tests/test_views.py` therefore keeps out every kit family but inv,
+buf, clkinv and clkbuf, by glob (`-dont_use sky130_fd_sc_hd__a21oi_*` and so on), and the adder
+maps onto 10 lpsr_nand2_1, 22 lpsr_nor2_1 and 11 clkinv_1 at tt. The kit cells are named by
+family, because named one by one they leave ABC a kit library of two classes, which it refuses.
+
+After mapping, `python -m georelax.sleepjoin NETLIST --out JOINED` connects SLP and SLPB of every
+instance of a sleep cell (`sleep` in `cells/functions.toml`) to the input ports SLP and SLPB of
+the top module, and adds the ports where they are missing (`--slp` and `--slpb` name other
+nets). It stops, naming the instance, at an instance connected by position, one whose sleep pin
+is already on another net, or one below the top module, so the netlist must be flat.
+
+### Timing a path
+
+OpenSTA takes `set_input_transition` in the slew thresholds of the library it reads first, so the
+view is read before the kit's Liberty, whose slews run from 20 to 80%. With the full file and
+`set_case_analysis` on SLP and SLPB, OpenSTA still takes the slew of a retention arc onto the
+output, and lpsr_nand2_1 into the kit's inv_1 comes out at 14.8 ns (tt) and 40.3 ns (ss).
+
+`tests/test_views.py` times that path (A to Y, B = 1, into inv_1, into 2 fF, 0.03 ns at the
+input) with the active views under `define_corners tt ss`, and compares it with ngspice on the
+two netlists of `signoff extract`, with a ramp of the same slew. The test requires 10% on every
+edge:
+
+| corner | y rises, OpenSTA | y rises, ngspice | y falls, OpenSTA | y falls, ngspice |
+|---|---|---|---|---|
+| tt | 0.116 ns (-11.2%) | 0.131 ns | 0.171 ns (+1.3%) | 0.169 ns |
+| ss | 0.182 ns (-10.9%) | 0.205 ns | 0.262 ns (+7.3%) | 0.244 ns |
+
+The rising edge misses the bound in the inverter. The stage of lpsr_nand2_1 is within 4% of
+ngspice at both corners. At tt the kit's inv_1 table gives 42.6 ps, where the extracted inv_1
+takes 50.2 ps on a ramp of the same 20 to 80% slew and 59.5 ps behind the real output of the
+NAND2, whose slow tail a slew cannot describe.
+
 ## Retention swing
 
 The settled output levels of the extracted LPSR gates, as shares of VDD, from the operating point
