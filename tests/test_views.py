@@ -62,9 +62,11 @@ def needed(path):
 
 
 def run(command, cwd, timeout=300):
+    # yosys-abc hangs where TMPDIR is long and TERM is unset or dumb, as it may be in CI
+    environment = dict(os.environ, TMPDIR="/tmp")
     try:
         return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL, env=dict(os.environ, TMPDIR=str(cwd)))
+                              stdin=subprocess.DEVNULL, env=environment)
     except FileNotFoundError:
         pytest.fail(f"{command[0]} is not on PATH")
     except subprocess.TimeoutExpired:
