@@ -188,6 +188,27 @@ characterisation. "Not built yet" means that the part does not exist and the row
        ``test_operating_point_must_agree_with_the_long_transient``,
        ``test_an_operating_point_reached_by_a_fallback_fails``; every session of
        ``make characterise``.
+   * - 25
+     - Retention slews leak into active-mode timing: lpsr_nand2_1 into the kit's inv_1, with SLP
+       = 0 and SLPB = 1 by case analysis, reports 14.8 ns at tt and 40.3 ns at ss, because OpenSTA
+       takes the output slew over every arc, disabled ones included.
+     - high
+     - An active view per corner from the same session data, with the active arcs and leakage
+       states only, for placement and timing; the full file stays what signoff judges.
+     - ``test_view_holds_exactly_the_active_part_of_the_full_file``,
+       ``test_full_liberty_with_case_analysis_gives_the_long_path``,
+       ``test_active_view_times_the_path_as_ngspice_does`` (an expected failure: the rising
+       output is 11% fast at both corners, listed as ``georelax:views:path_rise``).
+   * - 26
+     - No design can be mapped: ABC finds no NAND2 or NOR2 in the georelax Liberty, because it
+       counts SLP and SLPB as inputs, and with the kit's Liberty added it maps onto kit cells only.
+     - high
+     - A mapping view per corner states the LPSR gates without SLP and SLPB, and
+       ``python -m georelax.sleepjoin`` joins SLP and SLPB of every sleep instance to the top
+       module's sleep ports after synthesis.
+     - ``test_adder_maps_its_nand2_and_nor2_onto_lpsr_gates``, ``test_every_sleep_pin_is_joined``,
+       ``test_joined_adder_adds_every_pair_in_the_active_mode`` (256 pairs in Icarus),
+       ``test_full_liberty_cannot_be_mapped``.
    * - 27
      - The tie rule lets numerical noise name a worst vector: with no gmin movement, a lead of
        2e-5 named the keeper's worst retention-1 vector at tt.
@@ -196,6 +217,14 @@ characterisation. "Not built yet" means that the part does not exist and the row
        than the gmin movement of either.
      - ``test_a_lead_must_pass_one_percent`` (0.99% and 1.01%, both orders),
        ``test_a_lead_of_noise_names_no_worst``.
+   * - 34
+     - Stated as plain gates, cells of different sleep styles look equivalent, and ABC or the
+       resizer would put the smaller keeper where an LPSR NAND2 was mapped.
+     - medium
+     - keeper_nand2_1, aobuf_1 and header_1 are ``dont_use`` in both views. A check of every sleep
+       instance's master and sleep nets after routing waits for the design blocks.
+     - ``test_sleep_cells_are_no_equivalents_for_resizing`` (OpenROAD's ``report_equiv_cells``);
+       ``test_adder_maps_its_nand2_and_nor2_onto_lpsr_gates`` finds no keeper.
    * - R1
      - ``aobuf_1`` in a row whose VPWR is switched off: the only tap cells tie the nwell to VPWR,
        so the pfet sources on KAPWR forward-bias into a dead nwell and X is lost.
