@@ -66,6 +66,7 @@ class Rules:
         table.rule("poly.7")
         table.rule("licon.count.diff")
         table.rule("licon.count.poly")
+        table.rule("licon.count.tap")
         table.rule("ct.count")
 
 

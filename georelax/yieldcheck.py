@@ -10,6 +10,9 @@ from georelax import draw, rules as rules_module
 GDS_LAYERS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "npc", "nwell",
               "nsdm", "psdm", "hvtp", "areaid.standardc", "boundary")
 
+# the checker keeps its own reading of the rule table on purpose and shares no code with the
+# drawing (cuts.py, columns.py), so that a fault in the drawing code is not repeated here
+
 # rows that hold on one pair of opposite sides; every other enclosure holds all round
 PAIRED = {"licon.5c", "licon.7", "licon.8a", "li.5", "m1.5", "via.5a", "m2.5"}
 
@@ -24,6 +27,10 @@ CUTS = {
                              above_enclosure=(None, "li.5"),
                              keep_out=(("diff", "licon.14"), ("tap", "licon.14")),
                              keep_in=(("npc", "licon.15"),)),
+    "licon.count.tap": dict(cut="licon", size="licon.1", space="licon.2", below="tap",
+                            below_enclosure=(None, "licon.7"), above="li1",
+                            above_enclosure=(None, "li.5"),
+                            keep_out=(("poly", "licon.11"), ("npc", "licon.4"))),
     "ct.count": dict(cut="mcon", size="ct.1", space="ct.2", below="li1",
                      below_enclosure=("ct.4", None), above="met1", above_enclosure=("m1.4", "m1.5"),
                      keep_out=()),
@@ -126,11 +133,18 @@ class Checker:
         else:
             self.pairs(name, f"{layer}/{other}", self.regions[layer].separation_check(self.regions[other], distance))
 
-    def separation(self, name, first, second, label):
-        self.pairs(name, label, first.separation_check(second, self.value(name, "space")))
+    def separation(self, name, first, second, label, touching=True):
+        """Pairs at zero distance are left out where touching is false, because field poly
+        meets the diffusion of its own gate there."""
+        mode = (db.Region.IncludeZeroDistanceWhenTouching if touching
+                else db.Region.NeverIncludeZeroDistance)
+        self.pairs(name, label, first.separation_check(second, self.value(name, "space"),
+                                                       zero_distance_mode=mode))
 
     def enclosure(self, name, outer, inner, label):
         distance = self.value(name, "enclosure")
+        for polygon in inner.not_inside(outer).each():
+            self.report(name, label, polygon.bbox(), f"not inside {label.split('/')[0]}")
         inside = inner.inside(outer)
         if name not in PAIRED:
             self.pairs(name, label, outer.enclosing_check(inside, distance))
@@ -224,13 +238,32 @@ class Checker:
         pair = max(pair, all_round)
         return [outer.sized(-pair, -all_round, 2), outer.sized(-all_round, -pair, 2)]
 
+    def nearest(self, region, point):
+        """The point of region nearest to point, on the drawing grid. The middle of the region's
+        box can be the existing cut itself, where the room forms a ring around it."""
+        best = None
+        for polygon in region.each():
+            if polygon.inside(point):
+                return point
+            for edge in polygon.each_edge():
+                dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+                length = dx * dx + dy * dy
+                t = 0 if length == 0 else ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length
+                t = min(max(t, 0), 1)
+                x, y = edge.p1.x + t * dx, edge.p1.y + t * dy
+                distance = (x - point.x) ** 2 + (y - point.y) ** 2
+                if best is None or distance < best[0]:
+                    best = (distance, x, y)
+        grid = int(round(rules_module.GRID_NM * 1e-3 / self.dbu))
+        return db.Point(int(round(best[1] / grid)) * grid, int(round(best[2] / grid)) * grid)
+
     def count(self, name):
         spec = CUTS[name]
         needed = self.value(name, "count")
         size = self.value(spec["size"], "exact")
         spacing = self.value(spec["space"], "space")
         cuts = self.cuts_on(spec["cut"], spec["below"])
-        if spec["below"] == "diff":
+        if spec["below"] in ("diff", "tap"):
             cuts -= self.cuts_on(spec["cut"], "poly")
         # a cut on diffusion joins its source or drain, not the whole diffusion
         bottom = self.regions[spec["below"]]
@@ -274,16 +307,17 @@ class Checker:
             # region; every drawn value is on the 5 nm grid, so no real shortfall is that small
             centres = allowed.merged().sized(-(size // 2 - 1))
             if not centres.is_empty():
-                where = next(centres.each()).bbox().center()
+                where = self.nearest(centres, members[0].bbox().center())
                 self.report(name, f"{spec['cut']}", members[0].bbox(),
                             f"{len(members)} cut, another fits at ({where.x * self.dbu:.3f}, "
                             f"{where.y * self.dbu:.3f})")
 
     def run(self):
         regions = self.regions
-        diff_cuts = self.cuts_on("licon", "diff") - self.cuts_on("licon", "poly")
         poly_cuts = self.cuts_on("licon", "poly")
-        tap_cuts = self.cuts_on("licon", "tap")
+        diff_cuts = self.cuts_on("licon", "diff") - poly_cuts
+        tap_cuts = self.cuts_on("licon", "tap") - poly_cuts
+        field_poly = regions["poly"] - regions["diff"] - regions["tap"]
 
         self.exact_cut("licon.1", "licon")
         self.exact_cut("ct.1", "mcon")
@@ -301,10 +335,14 @@ class Checker:
                             ("m1.2", "met1"), ("via.2", "via"), ("m2.2", "met2"), ("nwell.2a", "nwell"),
                             ("nsd.2", "nsdm"), ("psd.2", "psdm"), ("hvtp.2", "hvtp"), ("npc.2", "npc")):
             self.space(name, layer)
-        self.separation("poly.4", regions["poly"].not_interacting(regions["diff"]), regions["diff"], "poly/diff")
-        self.separation("licon.4", diff_cuts, regions["npc"], "licon/npc")
-        self.separation("licon.11", diff_cuts, regions["poly"], "licon/poly")
+
+        # two-layer spacing, on gate poly as well as field poly
+        self.separation("poly.4", field_poly, regions["diff"], "poly/diff", touching=False)
+        self.separation("poly.4", field_poly, regions["tap"], "poly/tap", touching=False)
+        self.separation("licon.4", diff_cuts + tap_cuts, regions["npc"], "licon/npc")
+        self.separation("licon.11", diff_cuts + tap_cuts, regions["poly"], "licon/poly")
         self.separation("licon.14", poly_cuts, regions["diff"], "licon/diff")
+        self.separation("licon.14", poly_cuts, regions["tap"], "licon/tap")
 
         self.enclosure("licon.5a", regions["diff"], diff_cuts, "diff/licon")
         self.enclosure("licon.5c", regions["diff"], diff_cuts, "diff/licon")
