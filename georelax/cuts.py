@@ -1,9 +1,8 @@
 import math
 from dataclasses import dataclass
 
+from georelax import grid
 from georelax.draw import Rect
-
-GRID = 5
 
 
 @dataclass
@@ -102,7 +101,7 @@ def _candidates(cut, pitch):
     """Centres one pitch from the cut, nearest to the axes first, on the 5 nm grid."""
     x0, y0, x1, y1 = cut
     offsets = []
-    for step in range(0, pitch + 1, GRID):
+    for step in range(0, pitch + 1, grid.GRID_NM):
         for dx, dy in ((pitch, step), (pitch, -step), (-pitch, step), (-pitch, -step),
                        (step, pitch), (-step, pitch), (step, -pitch), (-step, -pitch)):
             if (dx, dy) not in offsets:
@@ -154,10 +153,10 @@ def _widened(box, least):
     """box grown about its centre to the least width of its layer, on the grid."""
     x0, y0, x1, y1 = box
     if x1 - x0 < least:
-        grow = -(-(least - (x1 - x0)) // (2 * GRID)) * GRID
+        grow = grid.up(-(-(least - (x1 - x0)) // 2))
         x0, x1 = x0 - grow, x1 + grow
     if y1 - y0 < least:
-        grow = -(-(least - (y1 - y0)) // (2 * GRID)) * GRID
+        grow = grid.up(-(-(least - (y1 - y0)) // 2))
         y0, y1 = y0 - grow, y1 + grow
     return (x0, y0, x1, y1)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from georelax import draw, rules as rules_module
+from georelax import draw, grid as grid_module, rules as rules_module
 
 GDS_LAYERS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "npc", "nwell",
               "nsdm", "psdm", "hvtp", "areaid.standardc", "boundary")
@@ -254,7 +254,7 @@ class Checker:
                 distance = (x - point.x) ** 2 + (y - point.y) ** 2
                 if best is None or distance < best[0]:
                     best = (distance, x, y)
-        grid = int(round(rules_module.GRID_NM * 1e-3 / self.dbu))
+        grid = int(round(grid_module.GRID_NM * 1e-3 / self.dbu))
         return db.Point(int(round(best[1] / grid)) * grid, int(round(best[2] / grid)) * grid)
 
     def count(self, name):
