@@ -217,6 +217,36 @@ characterisation. "Not built yet" means that the part does not exist and the row
        than the gmin movement of either.
      - ``test_a_lead_must_pass_one_percent`` (0.99% and 1.01%, both orders),
        ``test_a_lead_of_noise_names_no_worst``.
+   * - 28
+     - The yield checker does not measure poly.4 on gate poly: a poly stub joined to a gate pad of
+       ``georelax_b__lpsr_nand2_1``, 0.090 um from the n diffusion (yield 0.100), gives no line.
+     - medium
+     - Two-layer spacing rows are measured on every shape of each layer, gate poly and taps
+       included, leaving out only poly where it meets its own gate.
+     - ``test_poly_stub_on_a_gate_pad_keeps_poly4_from_diffusion`` (the built cell with the stub
+       at 0.100 and 0.090 um), ``test_poly_to_diffusion_spacing``.
+   * - 29
+     - Tap contacts have no count row: one licon of a pair on ``georelax_b__tap_1`` deleted gives
+       no line.
+     - medium
+     - Row ``licon.count.tap`` (1 in the kit table, 2 in the yield table). The tap cells already
+       fill their tap windows with contacts (2 in the n tap, 3 in the p tap).
+     - ``test_tap_with_one_contact_of_a_pair_removed``, ``test_count_on_tap``; ``make
+       yieldcheck`` on ``georelax_b__tap_1``.
+   * - 30
+     - A cut partly outside its enclosing layer gives no enclosure line (an mcon 0.05 um past its
+       met1), and a count line named the existing cut's centre as the place of the second cut.
+     - medium
+     - Enclosure rows report a cut that is not inside its layer. A count line names the free point
+       nearest the cut, on the grid.
+     - ``test_cut_partly_outside_its_enclosing_layer`` (mcon in met1 and li1, licon in diffusion,
+       via in met2), ``test_count_names_where_the_second_cut_goes``.
+   * - 33
+     - The CI budget table was stale and counted about 26 sessions and two blocks.
+     - medium
+     - Every issue that adds a stage times ``.ci/run`` under ``taskset -c 0,1`` and records it in
+       the README's CI time table.
+     - The README's CI time table.
    * - 34
      - Stated as plain gates, cells of different sleep styles look equivalent, and ABC or the
        resizer would put the smaller keeper where an LPSR NAND2 was mapped.
