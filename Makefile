@@ -16,7 +16,7 @@ space := $(subst ,, )
 
 all: library block-a block-b characterise
 
-include blocks/A/block.mk blocks/B/block.mk
+include blocks/flow/flow.mk
 
 venv: $(VENV)/ready
 

@@ -42,6 +42,7 @@ class Template:
     stacked_gates: bool
     pin_layers: list
     tap: str
+    fills: list
     rail_met1: int
     rail_li1: int
     rail_mcon_pitch: int
@@ -73,8 +74,8 @@ class Template:
 
 
 REQUIRED = ("name", "library", "rules", "site", "site_width", "row_height", "stacked_gates",
-            "pin_layers", "tap", "tap_distance", "strap_width", "rails", "diffusion", "gate_contact", "tracks",
-            "edge", "band", "router")
+            "pin_layers", "tap", "tap_distance", "fills", "strap_width", "rails", "diffusion",
+            "gate_contact", "tracks", "edge", "band", "router")
 
 
 def load(path, root=None):
@@ -104,7 +105,7 @@ def load(path, root=None):
             site=data["site"], site_width=value(data, "site_width"),
             row_height=value(data, "row_height"),
             stacked_gates=bool(data["stacked_gates"]), pin_layers=list(data["pin_layers"]),
-            tap=data["tap"],
+            tap=data["tap"], fills=list(data["fills"]),
             rail_met1=value(rail, "met1_width", "rails"), rail_li1=value(rail, "li1_width", "rails"),
             rail_mcon_pitch=value(rail, "mcon_pitch", "rails"),
             rail_mcon_offset=value(rail, "mcon_offset", "rails"),
@@ -133,6 +134,8 @@ def load(path, root=None):
     if (template.row_height - 2 * template.router_offset) % template.router_pitch:
         raise TemplateError(f"{path}: a flipped row does not map the router's met1 tracks onto "
                             "themselves")
+    if not template.fills or not all(isinstance(fill, str) and fill for fill in template.fills):
+        raise TemplateError(f"{path}: fills must be a list of cell names")
     for layer in ("diff", "poly", "licon", "li1", "mcon", "met1"):
         if layer not in template.edge:
             raise TemplateError(f"{path}: [edge] lacks {layer}")

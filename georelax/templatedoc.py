@@ -6,7 +6,8 @@ from pathlib import Path
 GENERATOR = "python -m georelax.templatedoc"
 SCALARS = [("site", "SITE"), ("site_width", "site width (um)"), ("row_height", "row height (um)"),
            ("stacked_gates", "two gate contacts in a column"), ("pin_layers", "pin layers"),
-           ("tap", "tap cell"), ("tap_distance", "tap distance (um)"), ("rules", "rule table")]
+           ("tap", "tap cell"), ("tap_distance", "tap distance (um)"), ("fills", "fill cells"),
+           ("rules", "rule table")]
 SECTIONS = [("rails", "rails"), ("diffusion", "diffusion windows (um)"),
             ("gate_contact", "gate contact (um)"), ("router", "router met1 tracks (um)"),
             ("tracks", "named tracks, y (um)"), ("edge", "edge clearance (um)")]

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
+from georelax import template as template_module
 from pin_access_run import ORIENTATIONS, judge, kit_cell_lef, run_pin_access
 
 
@@ -14,7 +15,8 @@ def with_signals(pattern):
 
 BUILT = with_signals("georelax_a__*.lef")
 BUILT_B = with_signals("georelax_b__*.lef")
-B_LIBRARY = [ROOT / "build" / "lef" / "georelax_b_site.lef", ROOT / "build" / "lef" / "georelax_b__tap_1.lef"]
+TEMPLATE_B = template_module.load(ROOT / "templates" / "b.toml", ROOT)
+B_LIBRARY = [ROOT / "build" / "lef" / f"{TEMPLATE_B.site}_site.lef", ROOT / "build" / "lef" / f"{TEMPLATE_B.tap}.lef"]
 FIRST_NAND2 = CASES / "georelax_a__lpsr_nand2_1.388b86f.lef"
 
 
@@ -32,8 +34,8 @@ def test_built_cell_has_pin_access(tmp_path, lef, orientation):
 @pytest.mark.parametrize("lef", BUILT_B or [None], ids=lambda path: path.stem if path else "none")
 def test_built_b_cell_has_pin_access(tmp_path, lef, orientation):
     assert lef is not None, "build/lef holds no template B cell (georelax_b__*.lef)"
-    run = run_pin_access(lef, orientation, tmp_path, neighbour="georelax_b__tap_1", site="georelax_b",
-                         height=4.08, library=B_LIBRARY)
+    run = run_pin_access(lef, orientation, tmp_path, neighbour=TEMPLATE_B.tap, site=TEMPLATE_B.site,
+                         height=TEMPLATE_B.row_height / 1000, library=B_LIBRARY)
     assert run.passed, run.message()
 
 

@@ -10,11 +10,11 @@ global_connect
 set_voltage_domain -name {CORE} -power {VPWR} -ground {VGND}
 
 # standard cell grid
-# Followpins are 0.40 um wide, the width of the B met1 rails, so they lie exactly on the rail pins.
-# The met4 and met5 stripes and the met5 pins are the kit's, so a B block meets the same upper
-# grid as a sky130hd one.
+# Followpins take the width of the B met1 rails, so they lie exactly on the rail pins. The met4
+# and met5 stripes and the met5 pins are the kit's, so a B block meets the same upper grid as a
+# sky130hd one.
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
-add_pdn_stripe -grid {grid} -layer {met1} -width {0.40} -followpins
+add_pdn_stripe -grid {grid} -layer {met1} -width $::env(RAIL_WIDTH) -followpins
 add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {27.140} -offset {13.570}
 add_pdn_stripe -grid {grid} -layer {met5} -width {1.600} -pitch {27.200} -offset {13.600}
 add_pdn_connect -grid {grid} -layers {met1 met4}

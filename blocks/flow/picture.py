@@ -1,4 +1,4 @@
-# run as: klayout -zz -rd gds=GDS -rd lyp=LYP -rd png=PNG -r blocks/A/picture.py
+# run as: klayout -zz -rd gds=GDS -rd lyp=LYP -rd png=PNG -r blocks/flow/picture.py
 import sys
 
 import pya

@@ -1,0 +1,90 @@
+# included from the top Makefile, which gives CELLS_A_NAMES, CELLS_B_NAMES and PYTHON
+BUILD ?= build
+FLOW := blocks/flow
+FLOW_SCRIPTS := $(wildcard $(FLOW)/*.tcl)
+BLOCKS := A B
+
+include $(foreach block,$(BLOCKS),blocks/$(block)/config.mk)
+include $(sort $(foreach block,$(BLOCKS),platforms/$(BLOCK_$(block)_PLATFORM)/config.mk))
+
+# netlist and placement list of block $(1)
+define generate_block
+	@test -n "$(FLOW_HOME)" || { echo "block $(1): FLOW_HOME is not set"; exit 1; }
+	@test -n "$(BLOCK_$(1)_CELLS)" || { echo "block $(1): no cells to place"; exit 1; }
+	$(PYTHON) $(FLOW)/generate.py --template $(BLOCK_$(1)_TEMPLATE) \
+	  --lef $($(BLOCK_$(1)_PLATFORM)_LEFS) $(BLOCK_$(1)_LEFS) \
+	  --left $(BLOCK_$(1)_LEFT) --right $(BLOCK_$(1)_RIGHT) \
+	  --module $(BLOCK_$(1)_TOP) --out $(BLOCK_$(1)_DIR) $(BLOCK_$(1)_CELLS)
+endef
+
+# 6_final.odb is written with the DEF, and only when routing is clean
+define route_block
+	rm -f $(BLOCK_$(1)_DIR)/6_final.def $(BLOCK_$(1)_DIR)/6_final.odb
+	BLOCK_DIR=$(BLOCK_$(1)_DIR) TOP=$(BLOCK_$(1)_TOP) \
+	  PLATFORM_CONFIG=platforms/$(BLOCK_$(1)_PLATFORM)/config.tcl \
+	  TEMPLATE_SETTINGS=$(BLOCK_$(1)_SETTINGS) CELL_LEFS="$(BLOCK_$(1)_LEFS)" THREADS=$$(nproc) \
+	  openroad -no_init -exit $(FLOW)/flow.tcl > $(BLOCK_$(1)_DIR)/flow.log 2>&1 \
+	  || { tail -n 20 $(BLOCK_$(1)_DIR)/flow.log; echo "block $(1): flow failed, see $(BLOCK_$(1)_DIR)/flow.log"; exit 1; }
+endef
+
+define layer_table
+	mkdir -p $(BLOCK_$(1)_DIR)
+	$(PYTHON) $(FLOW_HOME)/util/generate_klayout_tech.py --template $($(BLOCK_$(1)_PLATFORM)_LAYERS) \
+	  --output $(BLOCK_$(1)_DIR)/klayout.lyt --reference-dir $(BLOCK_$(1)_DIR) \
+	  --lef-files $($(BLOCK_$(1)_PLATFORM)_LEFS) $(BLOCK_$(1)_LEFS)
+endef
+
+# the routed DEF merged with the platform's and the cells' GDS
+define merge_gds
+	rm -f $(BLOCK_$(1)_DIR)/6_final.gds
+	klayout -zz -rd design_name=$(BLOCK_$(1)_TOP) -rd in_def=$(BLOCK_$(1)_DIR)/6_final.def \
+	  -rd in_files="$(strip $($(BLOCK_$(1)_PLATFORM)_GDS) $(BLOCK_$(1)_GDS))" \
+	  -rd seal_file= -rd layer_map= -rd tech_file=$(BLOCK_$(1)_DIR)/klayout.lyt \
+	  -rd out_file=$(BLOCK_$(1)_DIR)/6_final.gds -r $(FLOW_HOME)/util/def2stream.py > $(BLOCK_$(1)_DIR)/merge.log 2>&1 \
+	  || { cat $(BLOCK_$(1)_DIR)/merge.log; rm -f $(BLOCK_$(1)_DIR)/6_final.gds; exit 1; }
+	@test -s $(BLOCK_$(1)_DIR)/6_final.gds || { echo "block $(1): no GDS written, see $(BLOCK_$(1)_DIR)/merge.log"; exit 1; }
+endef
+
+# The pictures in doc/ are committed, so they are drawn on request and not with the block.
+define picture
+	klayout -zz -rd gds=$(BLOCK_$(1)_DIR)/6_final.gds -rd lyp=$($(BLOCK_$(1)_PLATFORM)_COLOURS) \
+	  -rd png=doc/$(BLOCK_$(1)_TOP).png -r $(FLOW)/picture.py
+endef
+
+# rules of block $(1), made with the target $(2)
+define block_rules
+BLOCK_$(1)_DIR := $(BUILD)/block/$(1)
+BLOCK_$(1)_LIBRARY := $(BUILD)/$(basename $(notdir $(BLOCK_$(1)_TEMPLATE))).stamp
+BLOCK_$(1)_LEFS := $(BLOCK_$(1)_SITE_LEF) $(foreach name,$(BLOCK_$(1)_VIEWS),$(BUILD)/lef/$(name).lef)
+BLOCK_$(1)_GDS := $(foreach name,$(BLOCK_$(1)_VIEWS),$(BUILD)/gds/$(name).gds)
+BLOCK_$(1)_SETTINGS := $(BUILD)/block/$(1)/template.tcl
+
+.PHONY: $(2) $(2)-picture
+
+$(2): $$(BLOCK_$(1)_DIR)/6_final.gds
+
+# the cell views come from the library build
+$$(BLOCK_$(1)_LEFS) $$(BLOCK_$(1)_GDS): $$(BLOCK_$(1)_LIBRARY) ;
+
+$$(BLOCK_$(1)_SETTINGS): $(VENV)/ready $$(BLOCK_$(1)_TEMPLATE) $(SOURCES)
+	$(PYTHON) -m georelax.settings $$(BLOCK_$(1)_TEMPLATE) --out $$@
+
+$$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v: $(FLOW)/generate.py $$(BLOCK_$(1)_TEMPLATE) $$(BLOCK_$(1)_LEFS)
+	$$(call generate_block,$(1))
+
+$$(BLOCK_$(1)_DIR)/6_final.def: $$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v $$(BLOCK_$(1)_SETTINGS) $(FLOW_SCRIPTS) \
+		$$(wildcard platforms/$$(BLOCK_$(1)_PLATFORM)/*.tcl)
+	$$(call route_block,$(1))
+
+$$(BLOCK_$(1)_DIR)/klayout.lyt: $$(BLOCK_$(1)_LEFS)
+	$$(call layer_table,$(1))
+
+$$(BLOCK_$(1)_DIR)/6_final.gds: $$(BLOCK_$(1)_DIR)/6_final.def $$(BLOCK_$(1)_DIR)/klayout.lyt $$(BLOCK_$(1)_GDS)
+	$$(call merge_gds,$(1))
+
+$(2)-picture: $$(BLOCK_$(1)_DIR)/6_final.gds
+	$$(call picture,$(1))
+endef
+
+$(eval $(call block_rules,A,block-a))
+$(eval $(call block_rules,B,block-b))

@@ -80,8 +80,9 @@ holds them equal to a fresh build.
 | path | holds |
 |---|---|
 | `georelax/` | parser, constraint builder, compactor, drawing, LEF and netlist writers |
-| `blocks/A` | block generator, OpenROAD scripts and picture script, shared by both blocks |
-| `blocks/B`, `platforms/georelax_b` | block B and the template B platform (site, taps, fills, PDN) |
+| `blocks/flow` | block generator, OpenROAD scripts, picture script and make rules, shared by both blocks |
+| `blocks/A`, `blocks/B` | each block's template, platform and neighbour cells (`config.mk`) |
+| `platforms/sky130hd`, `platforms/georelax_b` | the kit's platform as block A takes it, and the template B platform (taps, PDN); site, tap, tap distance and fills are read from the template tables |
 | `rules/`, `templates/` | rule tables and template tables |
 | `cells/` | symbolic sources, schematics and Verilog models, one of each per cell |
 | `lef/` | committed LEF views, generated |

@@ -13,6 +13,7 @@ Template A abuts sky130_fd_sc_hd, so its values are read from the kit's own layo
 | pin layers | li1 | li1 | pins on li1, reached through reserved access pads on the met1 tracks, as in template A |
 | tap cell | sky130_fd_sc_hd__tapvpwrvgnd_1 | georelax_b__tap_1 |  |
 | tap distance (um) | 14 | 14 | taps every 14 um in each row, so every diffusion lies within 14 um of a tap, under the 15 um of the kit's latch-up rule as Magic's full rules check it |
+| fill cells | sky130_fd_sc_hd__fill_1, sky130_fd_sc_hd__fill_2, sky130_fd_sc_hd__fill_4, sky130_fd_sc_hd__fill_8 | georelax_b__fill_8, georelax_b__fill_4, georelax_b__fill_2, georelax_b__fill_1 | fills of 8, 4, 2 and 1 sites, so the flow can close a gap of any site count |
 | rule table | rules/sky130_min.toml | rules/sky130_yield.toml |  |
 | rails: met1_width | 0.48 | 0.4 |  |
 | rails: li1_width | 0.17 | 0.23 |  |
