@@ -105,10 +105,12 @@ holds them equal to a fresh build.
 |---|---|
 | `georelax/` | parser, constraint builder, compactor, drawing, LEF and netlist writers, characteriser, Liberty and leakage writers, yield checker, optimum |
 | `cells/` | symbolic sources, schematics and Verilog models, one of each per cell, and `functions.toml` |
+| `blocks/flow` | block generator, OpenROAD scripts, picture script and make rules, shared by both blocks |
+| `blocks/A`, `blocks/B` | each block's template, platform and neighbour cells (`config.mk`) |
+| `platforms/sky130hd`, `platforms/georelax_b` | the kit's platform as block A takes it, and the template B platform (taps, PDN); site, tap, tap distance and fills are read from the template tables |
 | `rules/`, `templates/` | rule tables and template tables |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and timed Verilog views, generated |
 | `benches/` | ngspice testbenches that signoff runs as spec rows |
-| `blocks/A`, `blocks/B`, `platforms/georelax_b` | every-cell blocks, their flow scripts, and the template B platform (site, taps, fills, PDN) |
 | `signoff/` | signoff configurations, locked limits, `pending` |
 | `tests/` | pytest tests, `cases/` for inputs written here, `faults/` for the planted test bugs |
 | `reports/` | short generated reports (`optimum.csv`) |
