@@ -6,9 +6,10 @@ from pathlib import Path
 
 from georelax import characterise
 from georelax.characterise import CharacteriseError, DELAY_POINT, SLEW_HIGH, SLEW_LOW, describe
+from georelax.symbolic import GROUND, NWELL, POWER, PWELL, RAILS_AND_WELLS
 
 GENERATOR = "python -m georelax.liberty"
-SUPPLY_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+SUPPLY_TYPES = {POWER: "primary_power", GROUND: "primary_ground", NWELL: "nwell", PWELL: "pwell"}
 
 # file suffix of each view; the full file is the one signoff judges
 VIEWS = {"full": "", "active": "_active", "mapping": "_mapping"}
@@ -150,11 +151,11 @@ class Cell:
         if description.switch:
             lines.append('    switch_cell_type : "coarse_grain";')
         lines += leakage
-        supplies = ["VPWR", "VGND", "VPB", "VNB"]
+        supplies = list(RAILS_AND_WELLS)
         for supply in supplies:
             lines += [f'    pg_pin ("{supply}") {{', f'      pg_type : "{SUPPLY_TYPES[supply]}";',
                       f'      voltage_name : "{supply}";']
-            if supply in ("VPB", "VNB"):
+            if supply in (NWELL, PWELL):
                 lines.append('      physical_connection : "device_layer";')
             if supply == "VPWR" and description.switch:
                 lines.append('      direction : "input";')
@@ -259,9 +260,9 @@ def header(name, corner, cells, generator):
              "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
              "  default_inout_pin_cap : 0;", "  default_fanout_load : 1;",
              "  default_cell_leakage_power : 0;", "  default_leakage_power_density : 0;"]
-    for supply in ("VPWR", "VPB", "KAPWR", "VIRTPWR"):
+    for supply in (POWER, NWELL, "KAPWR", "VIRTPWR"):
         lines.append(f"  voltage_map ({supply}, {number(corner.vdd)});")
-    for supply in ("VGND", "VNB"):
+    for supply in (GROUND, PWELL):
         lines.append(f"  voltage_map ({supply}, 0);")
     for slews, loads in sorted(grids):
         grid = f"grid_{len(slews)}x{len(loads)}"

@@ -1,7 +1,7 @@
 from georelax.lef import direction
-from georelax.symbolic import GROUND, POWER
+from georelax.symbolic import GROUND, NWELL, POWER, PWELL
 
-SUPPLY_ORDER = (GROUND, "VNB", "VPB", POWER)
+SUPPLY_ORDER = (GROUND, PWELL, NWELL, POWER)
 
 
 def model(row, width, least_nfet):
@@ -23,7 +23,7 @@ def devices(cell, template):
     least = template.rules.nm("difftap.2")
     length = template.rules.nm("poly.1a")
     found = []
-    for row, body in (("p", "VPB"), ("n", "VNB")):
+    for row, body in (("p", NWELL), ("n", PWELL)):
         tokens = cell.rows[row]
         for column, token in enumerate(tokens):
             if token.kind != "gate":

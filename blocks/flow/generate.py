@@ -7,8 +7,9 @@ from pathlib import Path
 
 from georelax import template as template_module
 from georelax.rules import RuleError
+from georelax.symbolic import RAILS_AND_WELLS
 
-SUPPLIES = {"VPWR", "VGND", "VPB", "VNB"}
+SUPPLIES = set(RAILS_AND_WELLS)
 SLEEP_CONTROLS = {"SLP", "SLPB", "SLEEP"}
 STRAPS = {"VIRTPWR", "KAPWR"}
 PLACED_BY_FLOW = {"CORE WELLTAP", "CORE SPACER"}
