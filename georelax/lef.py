@@ -15,6 +15,32 @@ def direction(cell, pin):
     return "OUTPUT" if pin in diffusion else "INPUT"
 
 
+def antenna_areas(cell, rects):
+    """Gate area of each gate net and diffusion area of each source or drain net, in nm2, from
+    the drawn shapes: each diffusion is cut by its gate stripes into regions, which take the
+    nets of its diffusion tokens in order."""
+    gates, diffusion = {}, {}
+    stripes = [r for r in rects if r.layer == "poly" and r.role == "gate"]
+    for strip in (r for r in rects if r.layer == "diff"):
+        crossing = sorted((r for r in stripes if r.x0 >= strip.x0 and r.x1 <= strip.x1
+                           and r.y0 <= strip.y0 and r.y1 >= strip.y1), key=lambda r: r.x0)
+        for stripe in crossing:
+            gates[stripe.net] = gates.get(stripe.net, 0) + (stripe.x1 - stripe.x0) * (strip.y1 - strip.y0)
+        index = int(strip.net.lstrip("pn").replace("diff", ""))
+        segment = cell.segments[index]
+        nets = [t.net for t in cell.rows[segment.row][segment.first:segment.last + 1] if t.kind == "diff"]
+        edges = [strip.x0] + [x for stripe in crossing for x in (stripe.x0, stripe.x1)] + [strip.x1]
+        if len(nets) != len(crossing) + 1:
+            raise ValueError(f"{strip.net}: {len(nets)} diffusion nets for {len(crossing)} gates")
+        for net, left, right in zip(nets, edges[0::2], edges[1::2]):
+            diffusion[net] = diffusion.get(net, 0) + (right - left) * (strip.y1 - strip.y0)
+    return gates, diffusion
+
+
+def _area(value):
+    return f"{value / 1e6:.6f}"
+
+
 def cell_class(cell):
     if any(segment.tap for segment in cell.segments):
         return "CORE WELLTAP"
@@ -39,6 +65,7 @@ def write(path, name, rects, cell, template, width, generator):
         f"  SITE {template.site} ;",
     ]
     pins = sorted(set(cell.pins) | set(cell.supplies))
+    gates, diffusion = antenna_areas(cell, rects)
     for pin in pins:
         lines.append(f"  PIN {pin}")
         if pin in cell.straps:
@@ -65,7 +92,12 @@ def write(path, name, rects, cell, template, width, generator):
                           f"        RECT 0.000 0.000 {_um(width)} {_um(band.bottom)} ;"]
             lines += ["    END", f"  END {pin}"]
             continue
-        lines += [f"    DIRECTION {direction(cell, pin)} ;", "    USE SIGNAL ;", "    PORT"]
+        lines += [f"    DIRECTION {direction(cell, pin)} ;", "    USE SIGNAL ;"]
+        if direction(cell, pin) == "INPUT":
+            lines.append(f"    ANTENNAGATEAREA {_area(gates.get(pin, 0))} ;")
+        else:
+            lines.append(f"    ANTENNADIFFAREA {_area(diffusion.get(pin, 0))} ;")
+        lines.append("    PORT")
         for layer in ("li1", "met1"):
             own = [r for r in rects if r.layer == layer and r.net == pin]
             if own:
