@@ -255,6 +255,16 @@ characterisation. "Not built yet" means that the part does not exist and the row
        instance's master and sleep nets after routing waits for the design blocks.
      - ``test_sleep_cells_are_no_equivalents_for_resizing`` (OpenROAD's ``report_equiv_cells``);
        ``test_adder_maps_its_nand2_and_nor2_onto_lpsr_gates`` finds no keeper.
+   * - 37
+     - No georelax LEF carried ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna check
+       could not flag a georelax pin, and a zero antenna count said nothing about the cells.
+     - medium
+     - The LEF writer gives every input its gate area and every output its diffusion area, from
+       the drawn gate stripes and the diffusion regions that they cut. A keeper's Y, which is a
+       gate as well, is an output and carries its diffusion area.
+     - ``test_gate_area_of_a_equals_w_times_l_from_the_source`` (0.2475 um2 for A of
+       ``lpsr_nand2_1`` in both templates), ``test_contacted_end_region_equals_the_rule_sum``;
+       signoff lef and rebuilt on every LEF.
    * - R1
      - ``aobuf_1`` in a row whose VPWR is switched off: the only tap cells tie the nwell to VPWR,
        so the pfet sources on KAPWR forward-bias into a dead nwell and X is lost.
