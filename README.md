@@ -127,8 +127,10 @@ holds them equal to a fresh build.
 | 2026-12-19 | 26fd456 | 2 (`taskset -c 0,1`) | `.ci/run`, with block A and both libraries | 103 s |
 | 2026-12-19 | 54ef717 | 2 (`taskset -c 0,1`) | `.ci/run`, with block B, the yield check and its faults | 151 s |
 | 2026-12-19 | 8c79bba | 2 (`taskset -c 0,1`) | `.ci/run`, with the characterisation of template A | 595 s |
+| 2026-12-20 | a8d03a5 | 2 (`taskset -c 0,1`) | `.ci/run`, with held leakage states, the Liberty views and the mapping and path tests | 750 s |
 
 Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
-project's packages, so every run includes the installation of the environment. In the last run
-the characterisation (14 ngspice sessions) takes about half of the time, and the two signoff
-runs with their planted faults most of the rest.
+project's packages, so every run includes the installation of the environment. In the run of
+a8d03a5 the tests took 166 s, the characterisation (14 ngspice sessions, each with a 30 ms entry
+transient per held state and one 10 s check transient) most of the rest of `make`, and the two
+signoff runs with their planted faults about 4 minutes.
