@@ -131,6 +131,4 @@ holds them equal to a fresh build.
 
 Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
 project's packages, so every run includes the installation of the environment. In the run of
-a8d03a5 the tests took 166 s, the characterisation (14 ngspice sessions, each with a 30 ms entry
-transient per held state and one 10 s check transient) most of the rest of `make`, and the two
-signoff runs with their planted faults about 4 minutes.
+a8d03a5 the tests took 166 s of the 750 s. The other stages were not timed one by one.
