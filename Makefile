@@ -61,7 +61,7 @@ $(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
 	touch $@
 
 $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
-		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py
+		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py georelax/split.py
 	$(PYTHON) -m georelax.characterise --limits $(LIMITS_A) --extracted $(BUILD)/extracted \
 	  --out $(BUILD)/char $(CHAR_CELLS)
 	$(PYTHON) -m georelax.liberty --library georelax_a --limits $(LIMITS_A) --char $(BUILD)/char \
@@ -70,22 +70,24 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	  --out $(BUILD)/verilog_timed
 	$(PYTHON) -m georelax.leakage --out $(BUILD)/reports/leakage_georelax_a.csv \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
+	$(PYTHON) -m georelax.split --out $(BUILD)/reports/leakage_split_georelax_a.csv \
+	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
 	touch $@
 
 # refresh the committed views from a build
 lef-commit: library characterise
 	cp $(BUILD)/lef/georelax_*.lef lef/
 	cp $(BUILD)/doc/templates.md doc/
-	cp $(BUILD)/reports/optimum.csv reports/
+	cp $(BUILD)/reports/optimum.csv $(BUILD)/reports/leakage_split_georelax_a.csv reports/
 	cp $(BUILD)/lib/georelax_a__*.lib lib/
 	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
 
 test: library characterise
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the leakage report's own tests, which the planted fault least_vector must fail
+# the leakage report's and the split's own tests, which the planted fault least_vector must fail
 test-leakage: $(VENV)/ready
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py tests/test_split.py
 
 # the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
 # printed as a report

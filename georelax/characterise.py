@@ -40,6 +40,9 @@ SETTLE_LIMIT = 0.01
 CHECK_S = 10.0
 CHECK_AGREEMENT = 0.05
 
+# BSIM4 instance quantities of every device at a held state, for the leakage split
+DEVICE_QUANTITIES = ("id", "vds", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub")
+
 # what ngspice prints when Newton fails from the start point and it falls back to another method
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op|singular matrix|timestep too small|"
                       r"iteration limit|simulation\(s\) aborted|no convergence", re.I)
@@ -246,6 +249,34 @@ class Session:
         found = [self.description.output.lower()] if self.description.output else []
         return found + [f"x_dut.{node.lower()}" for node in internal]
 
+    def devices(self):
+        """Every transistor of the netlist: name, model and drain, gate, source and bulk nets."""
+        text = self.netlist.read_text()
+        body = re.search(rf"^\.subckt\s+{re.escape(self.description.name)}\b.*?$(.*?)^\.ends",
+                         text, re.M | re.I | re.S)
+        found = []
+        for line in body.group(1).splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "xX" and words[5].startswith("sky130_fd_pr__"):
+                found.append({"name": words[0].lower(), "model": words[5].lower(),
+                              "nets": dict(zip(("d", "g", "s", "b"), words[1:5]))})
+        return found
+
+    def device_commands(self, index):
+        """The quantities of every device and the current of every supply at the state just solved."""
+        commands = []
+        for device in self.devices():
+            where = f"@m.x_dut.{device['name']}.m{device['model']}"
+            for quantity in DEVICE_QUANTITIES:
+                commands += [f"let part = {where}[{quantity}]"]
+                commands += self.result(key("device", index, device["name"], quantity), "part")
+        for supply in self.supply_names:
+            commands += [f"let part = -i(v_{supply.lower()})"]
+            commands += self.result(key("supply", index, supply), "part")
+            commands += [f"let part = v({supply.lower()})"]
+            commands += self.result(key("voltage", index, supply), "part")
+        return commands
+
     def entry_levels(self, mode, levels):
         """Levels at the start of the entry: the vector in active mode."""
         if mode is None:
@@ -305,6 +336,7 @@ class Session:
             if description.output:
                 commands += [f"let level = v({description.output.lower()})"]
                 commands += self.result(key("level", "g17", index), "level")
+            commands += self.device_commands(index)
             commands += self.operating_point(key("leak", "g18", index), levels, GMIN_CHECK)
             for i, node in enumerate(self.nodes):
                 commands += [f"alterparam hold_{i}=$&early_{i}"]
@@ -437,7 +469,8 @@ class Session:
         for name, out in self.edges.items():
             passed(values[f"{name}.final"], self.corner.vdd, out, f"{self.description.name} {name}")
         results = {"cell": self.description.name, "corner": self.corner.name, "vdd": self.corner.vdd,
-                   "plan": self.plan, "values": values}
+                   "plan": self.plan, "values": values, "devices": self.devices(),
+                   "supplies": self.supply_names}
         results["misses"] = held_misses(results)
         (self.folder / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
         return results
