@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from georelax import template as template_module
-from pin_access_run import ORIENTATIONS, judge, kit_cell_lef, run_pin_access
+from pin_access_run import NEIGHBOUR, ORIENTATIONS, judge, kit_cell_lef, run_pin_access, three_in_a_row
 
 
 
@@ -35,7 +35,7 @@ def test_built_cell_has_pin_access(tmp_path, lef, orientation):
 def test_built_b_cell_has_pin_access(tmp_path, lef, orientation):
     assert lef is not None, "build/lef holds no template B cell (georelax_b__*.lef)"
     run = run_pin_access(lef, orientation, tmp_path, neighbour=TEMPLATE_B.tap, site=TEMPLATE_B.site,
-                         height=TEMPLATE_B.row_height / 1000, library=B_LIBRARY)
+                         library=B_LIBRARY)
     assert run.passed, run.message()
 
 
@@ -116,10 +116,10 @@ placed right sky130_fd_sc_hd__nand2_1 R0 at 6.900 2.720 8.280 5.440
     (0, GOOD_LOG.replace("NoAp        = 0", "NoAp        = two"), "no single #stdCellPinNoAp"),
     (0, GOOD_LOG.replace("dut cell R0", "dut cell MX"), "not cell R0"),
     (0, GOOD_LOG.replace("6.900 2.720 8.280", "7.360 2.720 8.740"), "not abutted"),
-    (0, GOOD_LOG.replace("placed right", "placed"), "three placed instances"),
+    (0, GOOD_LOG.replace("placed right", "placed"), "placed instances left, dut, right"),
     (1, GOOD_LOG + "[ERROR GRT-0001] anything\n", "[ERROR GRT-0001]"),
     (0, GOOD_LOG + "[WARNING DRT-0073] No access point for dut/A (cell).\n", "DRT-0073"),
 ])
 def test_log_judgement(returncode, log, expected):
-    passed, reason = judge(returncode, log, "cell", "R0")
+    passed, reason = judge(returncode, log, three_in_a_row("cell", "R0", NEIGHBOUR))
     assert passed == (expected == "pin access finished") and expected in reason
