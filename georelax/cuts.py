@@ -18,6 +18,7 @@ class Kind:
     above_enclosure: tuple
     keep_out: tuple             # (layer, spacing row)
     keep_in: tuple = ()         # (layer, enclosure row): the cut stays this far inside the layer
+    above_grows: bool = True
 
 
 KINDS = (
@@ -26,6 +27,9 @@ KINDS = (
          (("diff", "licon.14"), ("tap", "licon.14")), (("npc", "licon.15"),)),
     Kind("ct.count", "mcon", "ct.1", "ct.2", "li1", ("contact_li", "gate_li", "wire", "second"),
          ("ct.4", None), "met1", ("m1.4", "m1.5"), ()),
+    # a via stays inside its strap, which must keep its width and its met2 track
+    Kind("via.count", "via", "via.1a", "via.2", "met1", ("via_pad", "wire", "second"),
+         ("via.4a", "via.5a"), "met2", ("m2.4", "m2.5"), (), above_grows=False),
 )
 
 # spacing of a grown shape to other layers; the same layer keeps its own space row
@@ -118,7 +122,7 @@ def add_second_cuts(rects, reserved, template, width):
             continue
         room = Room(rects, reserved, template, width)
         size, space = room.nm(kind.size_row), room.nm(kind.space_row)
-        cuts = [r for r in rects if r.layer == kind.cut and r.role in ("gate_contact", "mcon")]
+        cuts = [r for r in rects if r.layer == kind.cut and r.role in ("gate_contact", "mcon", "via")]
         for cut in cuts:
             old = _box(cut)
             below = [r for r in rects if r.layer == kind.below and r.net == cut.net
@@ -138,11 +142,15 @@ def add_second_cuts(rects, reserved, template, width):
                     continue
                 low = room.grown(old, new, kind.below, kind.below_enclosure, cut.net)
                 high = room.grown(old, new, kind.above, kind.above_enclosure, cut.net)
+                if high is not None and not kind.above_grows:
+                    own = [r for r in rects if r.net == cut.net]
+                    high = high if _inside(high, own, kind.above, 0) else None
                 if low is None or high is None:
                     continue
                 shapes = [Rect(kind.cut, cut.net, *new, "second"),
-                          Rect(kind.below, cut.net, *low, "second"),
-                          Rect(kind.above, cut.net, *high, "second")]
+                          Rect(kind.below, cut.net, *low, "second")]
+                if kind.above_grows:
+                    shapes.append(Rect(kind.above, cut.net, *high, "second"))
                 rects.extend(shapes)
                 added.append(shapes[0])
                 break

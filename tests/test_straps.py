@@ -25,6 +25,21 @@ def test_strap_stands_at_the_centre_of_an_odd_site_count(template_a, template_b,
         assert (strap[0].y0, strap[0].y1) == (0, template.row_height)
 
 
+@pytest.mark.parametrize("source, net", [(HEADER, "VIRTPWR"), (AOBUF, "KAPWR")])
+def test_strap_via_gets_a_second_cut_inside_the_strap(template_a, template_b, source, net):
+    _, rects, *_ = build.layout(source, template_b)
+    vias = [r for r in rects if r.layer == "via"]
+    [strap] = [r for r in rects if r.layer == "met2"]
+    assert strap.net == net and strap.x1 - strap.x0 == template_b.strap_width
+    enclosure = template_b.rules.nm("m2.4")
+    assert len(vias) == 2
+    assert all(strap.x0 + enclosure <= v.x0 and v.x1 <= strap.x1 - enclosure for v in vias)
+
+    # template A keeps one via, as its table asks for one cut
+    _, rects, *_ = build.layout(source, template_a)
+    assert len([r for r in rects if r.layer == "via"]) == 1
+
+
 def test_virtual_supply_never_touches_the_rails(template_a):
     cell, rects, width, *_ = build.layout(HEADER, template_a)
     half = template_a.rail_met1 // 2
