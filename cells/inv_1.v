@@ -1,0 +1,10 @@
+// inverter
+`timescale 1ns / 1ps
+`celldefine
+module inv_1 (Y, A);
+  output Y;
+  input A;
+
+  assign Y = !A;
+endmodule
+`endcelldefine

@@ -1,0 +1,10 @@
+// inverter
+`timescale 1ns / 1ps
+`celldefine
+module inv_4 (Y, A);
+  output Y;
+  input A;
+
+  assign Y = !A;
+endmodule
+`endcelldefine
