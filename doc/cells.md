@@ -9,8 +9,11 @@ the README, and the figures below name the signoff run that measured them.
 | `lpsr_nand2_1` | Y = !(A & B) | A, B |
 | `lpsr_nor2_1` | Y = !(A \| B) | A, B |
 | `keeper_nand2_1` | Y = !(A & B), x in every other mode | A, B |
-| `header_1` | VIRTPWR joined to VPWR while SLEEP = 0 | A |
-| `aobuf_1` | X = A, powered from KAPWR | A |
+| `header_1` | VIRTPWR joined to VPWR while SLEEP = 0 | A, B |
+| `aobuf_1` | X = A, powered from KAPWR | A, B |
+| `inv_1`, `inv_2`, `inv_4` | Y = !A | B |
+| `buf_1`, `buf_4` | X = A | B |
+| `tie_1` | HI = 1, LO = 0 | B |
 | `tap_1`, `fill_1` to `fill_8` | well taps and fillers | B (template A uses the kit's) |
 
 ## LPSR gates
@@ -69,3 +72,55 @@ The bench `benches/aobuf_kapwr.sp` drives KAPWR and VPWR from separate sources, 
 | A to X falling, into 5 fF | 0.108 ns | 0.152 ns | at most 0.5 ns |
 
 The same signoff run measured these.
+
+## Header and always-on buffer in template B
+
+Both cells are built in template B from the same sources as in template A. They keep their
+seven and five sites, and each strap is 0.30 um wide (the B strap width) at the centre of the
+cell, which lies on the vertical met2 track of the `georelax_b` site. Each strap carries two via1
+cuts, one above the other inside the strap, as the yield table asks for a second via wherever one
+fits. The strap never grows sideways for a second cut, so it keeps its spacing to the
+neighbouring met2 tracks. The 1.20 um p window of template B would take wider header fingers, but
+the source keeps 1.00 um, so the switch is the same in both templates.
+
+The two benches run on the extracted B cells as well, with the limits of template A. The figures
+below were measured by `signoff run signoff/georelax_b.toml` on the cells of the commit that adds
+this section.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| header on-resistance at 100 uA | 1116 Ohm | 1582 Ohm | 1800 Ohm |
+| header off leakage | 6.0 pA | 4.5 pA | 50 pA |
+| aobuf X high, as a share of KAPWR | 1.00 | 1.00 | at least 0.9 |
+| aobuf X low, as a share of KAPWR | 0.00 | 0.00 | at most 0.1 |
+| aobuf A to X rising, into 5 fF | 0.109 ns | 0.156 ns | at most 0.5 ns |
+| aobuf A to X falling, into 5 fF | 0.115 ns | 0.162 ns | at most 0.5 ns |
+
+## Inverters, buffers and tie cell
+
+These cells exist in template B only. The device widths are those of the kit's `inv_1`, `inv_2`,
+`inv_4`, `buf_1` and `buf_4`, and stronger drives are built from fingers in parallel. All fingers
+of a row lie in one diffusion, where neighbouring fingers share a source on the rail or a drain on
+the output. The gate contacts of `inv_2`, `inv_4` and the `buf_4` output stage stand on the
+source side of their stripes, away from the output's li1.
+
+| cell | pfet_01v8_hvt | nfet_01v8 | wiring |
+|---|---|---|---|
+| `inv_1` | 1 x 1.00 um | 1 x 0.65 um | Y reached on the bottom track, A on the middle track |
+| `inv_2` | 2 x 1.00 um | 2 x 0.65 um | one Y column between the fingers, A on met1 |
+| `inv_4` | 4 x 1.00 um | 4 x 0.65 um | A on met1 over the gate band, Y on met1 on track 5 |
+| `buf_1` | 2 x 0.79 um | 2 x 0.52 um | one device of each kind per stage, n1 on met1 |
+| `buf_4` | 1 + 4 x 1.00 um | 1 + 4 x 0.65 um | an input stage and four output fingers, with n1 and X on met1 |
+| `tie_1` | 1 x 0.42 um | 1 x 0.42 um | HI and LO on li1 |
+
+The tie cell drives each output through a transistor of its own, so no input of a block is joined
+straight to a rail. The pfet pulls HI up to VPWR with its gate on LO, and the nfet pulls LO down to
+VGND with its gate on HI. The pair has one stable state. From power-up, with both outputs at 0 V,
+the pfet is on, HI rises and turns the nfet on, which holds LO low. Signoff's logic check starts
+the cell from that state (`start` in `signoff/georelax_b.toml`), because the cell has no
+input to step. The nfet is 0.42 um wide, the least width of `nfet_01v8`, so it is not a
+`special_nfet_01v8`.
+
+A source that does not fit a template stops the build with the file, the template and the
+reason. For example, `inv_1` with a 1.20 um pfet builds in template B and fails in template A,
+whose p window is 1.00 um.
