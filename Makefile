@@ -12,7 +12,7 @@ CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
 BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
 
-.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck signoff check clean distclean
+.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
 
 all: library block-a block-b characterise
 
@@ -92,6 +92,11 @@ test-leakage: $(VENV)/ready
 # the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
 # printed as a report
 yieldcheck: library
+	@$(MAKE) --no-print-directory yieldcheck-built
+
+# the same check on the GDS already built, so a table with a row missing reaches the checker
+# although the drawing would refuse it
+yieldcheck-built:
 	@mkdir -p $(BUILD)/reports
 	@status=0; \
 	for cell in $(CELLS_B_NAMES); do \

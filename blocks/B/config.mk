@@ -10,6 +10,6 @@ BLOCK_B_VIEWS = $(sort $(CELLS_B_NAMES))
 # the site comes with the library and must be read before the cells
 BLOCK_B_SITE_LEF = $(BUILD)/lef/georelax_b_site.lef
 
-# B has no inverter or buffer yet, so each cell sits between two one-site fills
+# each cell sits between two one-site fills, which abut every B cell
 BLOCK_B_LEFT := georelax_b__fill_1
 BLOCK_B_RIGHT := georelax_b__fill_1

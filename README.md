@@ -17,8 +17,14 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
 | `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
 | `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
-| `header_1` | 3.22 um (7 sites) | 8.758 um2 | | | | signoff A passes |
-| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | | | | signoff A passes |
+| `header_1` | 3.22 um (7 sites) | 8.758 um2 | 3.22 um (7 sites) | 13.138 um2 | 1.50 | signoff A passes; drawn checks, yield check and bench pass in B |
+| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | signoff A passes; drawn checks, yield check, logic and bench pass in B |
+| `inv_1` | | | 1.38 um (3 sites) | 5.630 um2 | | drawn checks, yield check, logic and routed pass in B; Liberty B open |
+| `inv_2` | | | 1.84 um (4 sites) | 7.507 um2 | | as `inv_1` |
+| `inv_4` | | | 3.22 um (7 sites) | 13.138 um2 | | as `inv_1` |
+| `buf_1` | | | 2.30 um (5 sites) | 9.384 um2 | | as `inv_1` |
+| `buf_4` | | | 4.14 um (9 sites) | 16.891 um2 | | as `inv_1` |
+| `tie_1` | | | 1.84 um (4 sites) | 7.507 um2 | | drawn checks, yield check and logic pass in B |
 | `tap_1` | kit tap | | 0.92 um (2 sites) | 3.754 um2 | | drawn checks and yield check pass |
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks and yield check pass |
 
@@ -34,8 +40,8 @@ yieldcheck` holds every template B cell at zero and prints the counts of templat
 
 `python -m georelax.optimum` solves each cell's constraint graph again with OR-Tools CP-SAT
 (one worker, seed 1, at most 200,000 conflicts, and a solve without proof of optimality fails)
-and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 13
-rows of the report (5 cells in template A, 8 in B) are at the optimum. No source yet leaves an
+and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 21
+rows of the report (5 cells in template A, 16 in B) are at the optimum. No source yet leaves an
 order of shapes open, so the graphs hold no disjunction and the longest path is already optimal
 (review row O1). `make
 bench-optimum` prints the time of both solvers for every cell.
