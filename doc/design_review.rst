@@ -255,6 +255,17 @@ characterisation. "Not built yet" means that the part does not exist and the row
        instance's master and sleep nets after routing waits for the design blocks.
      - ``test_sleep_cells_are_no_equivalents_for_resizing`` (OpenROAD's ``report_equiv_cells``);
        ``test_adder_maps_its_nand2_and_nor2_onto_lpsr_gates`` finds no keeper.
+   * - 35
+     - A per-device leakage sum counts series currents several times: at tt in active mode with
+       A = B = 1 the pull-up pfets' GIDL reappears as channel current of the pull-down stack, and
+       the sum reads 4.0 times the supply current.
+     - medium
+     - The split gives the current into each device terminal, and is checked as a balance at each
+       supply net over the terminals on that net. ngspice's channel current turns round with the
+       sign of ``vds``, while GIDL, GISL and junctions stay with their terminals.
+     - ``test_parts_balance_every_supply_at_a_state_with_a_series_path`` (2%), and
+       ``test_junction_part_equals_a_run_without_that_junction`` (10%) at ss;
+       ``tests/test_split.py``.
    * - 37
      - No georelax LEF carried ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna check
        could not flag a georelax pin, and a zero antenna count said nothing about the cells.

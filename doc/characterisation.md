@@ -201,6 +201,33 @@ as context only, because that Liberty was made with other models (leakage in pW)
 | nor2_1, A=0 B=0 | 0.41 | 0.55 | 10.4 | 1103 |
 | nor2_1, A=1 B=1 | 2.70 | 0.30 | 3.50 | 339 |
 
+## Leakage split
+
+At every held state the session also records the BSIM4 quantities of every device (`id`, `vds`,
+`ibd`, `ibs`, `igidl`, `igisl`, `igs`, `igd`, `igb`, `igcs`, `igcd`, `isub`) and the current and
+voltage of every supply. `python -m georelax.split` turns them into the current that enters each
+terminal of each device, split into channel, GIDL, GISL, junction, gate and substrate current.
+ngspice gives a pfet's quantities in the nfet's sense, and gives `id` from the device's own drain,
+which is the netlist's source where `vds` is negative. GIDL, GISL and the junction currents stay
+with the netlist's terminals. These conventions were read off single devices at tt and ss, where
+the terminal currents of the voltage sources equal the sums of the parts to 0.1%.
+
+The parts are checked as a current balance at each supply net, counting only the device
+terminals on that net, so a current through a series path is counted once. In the sessions of
+the LPSR NAND2 every supply net whose current is above 0.1 pA balances within 0.1%. Below about
+0.01 pA the nodes' gmin currents (1e-17 S each) show, and the balance is off by up to 3%. A plain
+sum over the devices reads 4.0 times the supply current in active mode with A = B = 1 at tt,
+because the GIDL of the pull-up pfets runs on through the pull-down stack. The junction part is
+also checked against a second simulation: at ss in deep sleep with A = B = 1, the junctions of the
+pull-down sleep pfet carry 6.65 pW of 14.07 pW, and the same netlist with that device's junction
+areas and perimeters set to zero draws 6.36 pW less.
+
+`reports/leakage_split_georelax_a.csv` names, for each cell, corner and mode, the device and
+mechanism that carry the largest share of the supply power in the worst held state (the largest
+where the vectors tie). Parallel fingers of one device are counted together. At tt the LPSR
+gates' deep sleep is set by GISL of the pull-down sleep pfet (98%), and at ss by the junctions of
+the same device (about 40%).
+
 ## Checks of the method
 
 `tests/test_characterise.py` runs a session on a made-up cell (an ideal follower into 1 kOhm and
