@@ -339,6 +339,15 @@ characterisation. "Not built yet" means that the part does not exist and the row
      - li1 over a contact column is as wide as the cut or the table's li.1, whichever is wider.
        Template A is unchanged (both are 0.17 um there).
      - ``test_li1_over_contacts_takes_the_yield_width``; signoff drc of every template B cell.
+   * - B2
+     - The template B sleepy keeper does not hold Y high in deep sleep at ss, 100 C: its lowest
+       high Y is 0.48 VDD 10 s after the entry, where template A keeps 0.895 VDD.
+     - medium
+     - None yet. The keeper devices are drawn at the least width in both templates, and B's
+       contacted diffusions are larger. The row ``georelax_b:spec:keeper_holds_high`` stands in
+       ``signoff/pending`` until the keeper is sized in B.
+     - ``benches/keeper_retention.sp`` (``keeper_holds_high``, ``keeper_holds_low``) in both
+       signoff configurations.
    * - Y1
      - With free growth, the count rule accepts a second mcon 1.2 um from the first, joined by a
        met1 jog across the cell (nine such mcons on ``georelax_b__lpsr_nand2_1``). The drawing would

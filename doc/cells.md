@@ -31,6 +31,20 @@ keeper gated by Y, and the pull-down holds the SLPB nfet beside a pfet keeper ga
 keepers are 0.42 um wide, so the nfet keeper is an `nfet_01v8` of the least width outside the
 special device. Only the active mode has a function in the models.
 
+Only active mode has a function in the keeper's models, so its state retention is judged by its
+own testbench (`benches/keeper_retention.sp`). Four instances settle in active mode, enter deep
+sleep with their inputs held, and Y is read 10 s later into 5 fF. The three vectors with Y high
+must keep Y at 0.6 VDD or more, and A = B = 1, with Y low, at 0.4 VDD or less. Run directly on the
+extracted template A netlist at commit 9a2bffe:
+
+| corner | lowest high Y | low Y after 1 ms | low Y after 10 s |
+|---|---|---|---|
+| tt, 1.80 V, 25 C | 0.964 VDD | 0.077 VDD | 0.292 VDD |
+| ss, 1.60 V, 100 C | 0.895 VDD | 0.022 VDD | 0.020 VDD |
+
+At tt the low level drifts up from 0.077 VDD after 1 ms to 0.292 VDD (0.53 V) after 10 s, the
+level of the held state in the characterisation, so it holds with 0.11 VDD of margin.
+
 ## Header switch
 
 `header_1` holds four 1.00 um fingers of `pfet_01v8_hvt` between VPWR and VIRTPWR, gated by
