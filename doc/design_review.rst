@@ -343,9 +343,9 @@ characterisation. "Not built yet" means that the part does not exist and the row
      - The template B sleepy keeper does not hold Y high in deep sleep at ss, 100 C: its lowest
        high Y is 0.48 VDD 10 s after the entry, where template A keeps 0.895 VDD.
      - medium
-     - None yet. The keeper devices are drawn at the least width in both templates, and B's
-       contacted diffusions are larger. The row ``georelax_b:spec:keeper_holds_high`` stands in
-       ``signoff/pending`` until the keeper is sized in B.
+     - None yet, and the cause is not traced: the leakage split needs template B's
+       characterisation. The row ``georelax_b:spec:keeper_holds_high`` stands in
+       ``signoff/pending``.
      - ``benches/keeper_retention.sp`` (``keeper_holds_high``, ``keeper_holds_low``) in both
        signoff configurations.
    * - Y1
