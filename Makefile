@@ -61,7 +61,7 @@ $(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
 	touch $@
 
 $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
-		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py georelax/split.py
+		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py georelax/split.py georelax/compare.py
 	$(PYTHON) -m georelax.characterise --limits $(LIMITS_A) --extracted $(BUILD)/extracted \
 	  --out $(BUILD)/char $(CHAR_CELLS)
 	$(PYTHON) -m georelax.liberty --library georelax_a --limits $(LIMITS_A) --char $(BUILD)/char \
@@ -72,13 +72,17 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
 	$(PYTHON) -m georelax.split --out $(BUILD)/reports/leakage_split_georelax_a.csv \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
+	$(PYTHON) -m georelax.compare --out $(BUILD)/reports/comparison_georelax_a.md --pairs \
+	  georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1 georelax_a__keeper_nand2_1=sky130_fd_sc_hd__nand2_1 \
+	  georelax_a__lpsr_nor2_1=sky130_fd_sc_hd__nor2_1
 	touch $@
 
 # refresh the committed views from a build
 lef-commit: library characterise
 	cp $(BUILD)/lef/georelax_*.lef lef/
 	cp $(BUILD)/doc/templates.md doc/
-	cp $(BUILD)/reports/optimum.csv $(BUILD)/reports/leakage_split_georelax_a.csv reports/
+	cp $(BUILD)/reports/optimum.csv $(BUILD)/reports/leakage_split_georelax_a.csv \
+	  $(BUILD)/reports/comparison_georelax_a.md reports/
 	cp $(BUILD)/lib/georelax_a__*.lib lib/
 	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
 

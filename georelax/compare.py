@@ -1,0 +1,151 @@
+import argparse
+import json
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from georelax.characterise import CharacteriseError, describe
+from georelax.liberty import Cell
+
+GENERATOR = "python -m georelax.compare"
+MODES = ("active", "retention1", "retention0", "deep")
+# the grid point of the Liberty's middle: input slew 0.08 ns, load 6 fF
+MIDDLE = (2, 2)
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+
+
+def kit_areas(names):
+    """Areas in um2 of kit cells from the kit's LEF."""
+    text = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF).read_text()
+    found = {}
+    for name in names:
+        match = re.search(rf"^MACRO {re.escape(name)}\s.*?^\s*SIZE (\S+) BY (\S+) ;", text, re.M | re.S)
+        if not match:
+            raise CharacteriseError(f"the kit's LEF has no SIZE for {name}")
+        found[name] = float(match.group(1)) * float(match.group(2))
+    return found
+
+
+def lef_area(path):
+    match = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", Path(path).read_text(), re.M)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+class Figures:
+    """The figures of one cell at one corner, from its session."""
+
+    def __init__(self, results, area, table):
+        self.results = results
+        self.cell = Cell(results, describe(results["cell"], table), area)
+        self.area = area
+
+    def leakage(self, mode):
+        """Average and worst held-state power of a mode in W; a cell without modes has one."""
+        found = [self.results["values"][name] for name, entry in self.results["plan"].items()
+                 if name.startswith("leak.g17.") and entry["mode"] in (mode, None)]
+        if not found:
+            raise CharacteriseError(f"{self.results['cell']}: no state in mode {mode}")
+        return sum(found) / len(found), max(found)
+
+    def arc(self):
+        for name, entry in self.results["plan"].items():
+            if name.startswith("arc.active.A."):
+                return name, entry
+        raise CharacteriseError(f"{self.results['cell']}: no active arc from A")
+
+    def delay(self):
+        """A to the output at the middle grid point, mean of the two edges, in s."""
+        name, _ = self.arc()
+        i, j = MIDDLE
+        edges = [self.results["values"][f"{name}.{direction}.{i}.{j}.delay"] for direction in ("rise", "fall")]
+        return sum(edges) / 2
+
+    def energy(self):
+        """Internal energy of A rising plus A falling at the middle grid point, in J."""
+        name, entry = self.arc()
+        i, j = MIDDLE
+        total = 0.0
+        for direction in ("rise", "fall"):
+            out = direction if entry["sense"] == "positive_unate" else ("fall" if direction == "rise" else "rise")
+            total += self.cell.energy(name, direction, out)[i][j] * 1e-12
+        return total
+
+
+def table(rows, corners):
+    """Markdown table: per cell the figures at each corner, and the ratio to its kit gate."""
+    lines = ["| cell | figure | " + " | ".join(f"{c}" for c in corners) + " | " +
+             " | ".join(f"{c}, to kit" for c in corners) + " |",
+             "|---|---|" + "---|" * (2 * len(corners))]
+    for cell, kit, figures in rows:
+        for label, getter, scale, unit in FIGURES:
+            # a kit gate has no sleep mode, so its states are given once
+            if kit is None and label.startswith(MODES[1:]):
+                continue
+            if kit is None and label.startswith("active leakage"):
+                label = label.replace("active leakage", "leakage")
+            values, ratios = [], []
+            for corner in corners:
+                mine = getter(figures[corner])
+                theirs = getter(kit[corner]) if kit else None
+                values.append(f"{mine * scale:.4g} {unit}")
+                ratios.append(f"{mine / theirs:.2f}" if theirs else "")
+            lines.append(f"| {cell} | {label} | " + " | ".join(values) + " | " + " | ".join(ratios) + " |")
+    return lines
+
+
+FIGURES = [(f"{mode} leakage, {which}", (lambda f, m=mode, k=k: f.leakage(m)[k]), 1e12, "pW")
+           for mode in MODES for k, which in ((0, "average"), (1, "worst"))]
+FIGURES += [("active delay, A", Figures.delay, 1e12, "ps"),
+            ("rise plus fall energy, A", Figures.energy, 1e15, "fJ"),
+            ("area", lambda f: f.area, 1, "um2")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--char", default="build/char")
+    parser.add_argument("--lef", default="build/lef")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--pairs", nargs="+", required=True, help="CELL=KIT, such as georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1")
+    args = parser.parse_args(argv)
+    try:
+        table_data = tomllib.loads(Path("cells/functions.toml").read_text())
+        pairs = [pair.split("=", 1) for pair in args.pairs]
+        if any(len(pair) != 2 for pair in pairs):
+            raise CharacteriseError("each pair must read CELL=KIT")
+        kits = sorted({kit for _, kit in pairs})
+        areas = kit_areas(kits)
+        corners = ["tt", "ss"]
+
+        def figures(name, area):
+            found = {}
+            for corner in corners:
+                path = Path(args.char) / corner / name / "results.json"
+                if not path.is_file():
+                    raise CharacteriseError(f"{path}: no session results")
+                found[corner] = Figures(json.loads(path.read_text()), area, table_data)
+            return found
+
+        kit_figures = {kit: figures(kit, areas[kit]) for kit in kits}
+        rows = [(kit, None, kit_figures[kit]) for kit in kits]
+        rows += [(cell, kit_figures[kit], figures(cell, lef_area(Path(args.lef) / f"{cell}.lef")))
+                 for cell, kit in pairs]
+        lines = table(rows, corners)
+    except (CharacteriseError, OSError, KeyError, ValueError, IndexError, tomllib.TOMLDecodeError) as error:
+        print(f"compare: error: {error}", file=sys.stderr)
+        return 1
+    text = [f"<!-- generated by {GENERATOR}; do not edit -->", "",
+            "Held-state leakage per mode, active delay from A at an input slew of 0.08 ns into 6 fF "
+            "(mean of both edges), internal energy of A rising plus A falling at the same point, and "
+            "area, at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). A kit gate has no sleep mode, so each "
+            "mode of a sleep gate is compared with the kit gate's states.", ""] + lines + [""]
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

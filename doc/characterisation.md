@@ -228,6 +228,20 @@ where the vectors tie). Parallel fingers of one device are counted together. At 
 gates' deep sleep is set by GISL of the pull-down sleep pfet (98%), and at ss by the junctions of
 the same device (about 40%).
 
+## Against the kit
+
+`reports/comparison_georelax_a.md`, written by `python -m georelax.compare` from the sessions,
+sets the LPSR NAND2 and NOR2 and the sleepy keeper beside nand2_1 and nor2_1 in every mode at tt
+and ss: held-state leakage (average and worst), active delay from A, the internal energy of A
+rising plus A falling, and area, each with its ratio to the kit gate. A test holds its area to
+the site count, the mean of its mode averages to the Liberty's `cell_leakage_power`, and its
+energy to the Liberty's tables at the same grid point.
+
+The first reference document gives, at 90 nm and 1.1 V, a sleep average of 3.19E-10 W for its
+LPSR NAND and 1.0385E-09 W for its sleepy keeper. These are context only and no pass mark, and
+the ordering they show (LPSR below the keeper) is checked on this library's own bench in the
+comparison.
+
 ## Checks of the method
 
 `tests/test_characterise.py` runs a session on a made-up cell (an ideal follower into 1 kOhm and
