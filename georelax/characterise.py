@@ -73,7 +73,8 @@ class Description:
     power: str = "VPWR"
     switch: str = ""
     virtual: str = ""
-    check: dict = field(default_factory=dict)
+    check: dict = None
+    constants: dict = field(default_factory=dict)
 
     @property
     def controls(self):
@@ -347,9 +348,10 @@ class Session:
         """The cell's check state as a long transient from its entry: its power at the end and
         half way, against the operating point of the same state."""
         description = self.description
-        wanted = {pin: int(level) for pin, level in description.check.items()}
-        if not wanted:
+        # a cell without inputs (a tie cell) has one state, named by an empty check
+        if description.check is None or (not description.check and description.inputs):
             raise CharacteriseError(f"cells/functions.toml: {description.base} names no check state")
+        wanted = {pin: int(level) for pin, level in description.check.items()}
         for index, (mode, levels) in enumerate(vectors(description)):
             if levels == wanted:
                 break

@@ -189,11 +189,17 @@ class Cell:
     def output_lines(self):
         description = self.description
         arcs = self.arcs()
-        largest = max(max(entry["loads"]) for _, entry in arcs)
-        lines = [f'    pin ("{description.output}") {{', '      direction : "output";',
-                 f'      function : "{description.function}";',
-                 f'      related_power_pin : "{description.power}";', '      related_ground_pin : "VGND";',
-                 f"      max_capacitance : {number(largest)};"]
+        lines = []
+        # constant outputs of a tie cell: a function and no arc
+        for pin, function in sorted(description.constants.items()):
+            lines += [f'    pin ("{pin}") {{', '      direction : "output";', f'      function : "{function}";',
+                      f'      related_power_pin : "{description.power}";', '      related_ground_pin : "VGND";',
+                      "    }"]
+        lines += [f'    pin ("{description.output}") {{', '      direction : "output";',
+                  f'      function : "{description.function}";',
+                  f'      related_power_pin : "{description.power}";', '      related_ground_pin : "VGND";']
+        if arcs:
+            lines.append(f"      max_capacitance : {number(max(max(entry['loads']) for _, entry in arcs))};")
         if description.sleep == "lpsr" and self.view != "mapping":
             lines.append('      x_function : "SLP & !SLPB";')
         if description.sleep == "keeper" and self.view != "mapping":
