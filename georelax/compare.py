@@ -14,6 +14,7 @@ MODES = ("active", "retention1", "retention0", "deep")
 # the grid point of the Liberty's middle: input slew 0.08 ns, load 6 fF
 MIDDLE = (2, 2)
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_PREFIX = "sky130_fd_sc_hd__"
 
 
 def kit_areas(names):
@@ -75,10 +76,10 @@ class Figures:
         return total
 
 
-def table(rows, corners):
-    """Markdown table: per cell the figures at each corner, and the ratio to its kit gate."""
+def table(rows, corners, title="kit"):
+    """Markdown table: per cell the figures at each corner, and the ratio to its reference."""
     lines = ["| cell | figure | " + " | ".join(f"{c}" for c in corners) + " | " +
-             " | ".join(f"{c}, to kit" for c in corners) + " |",
+             " | ".join(f"{c}, to {title}" for c in corners) + " |",
              "|---|---|" + "---|" * (2 * len(corners))]
     for cell, kit, figures in rows:
         for label, getter, scale, unit in FIGURES:
@@ -109,15 +110,20 @@ def main(argv=None):
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--pairs", nargs="+", required=True, help="CELL=KIT, such as georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1")
+    parser.add_argument("--pairs", nargs="+", required=True,
+                        help="CELL=REFERENCE, a kit gate (georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1) "
+                             "or the same cell in another template (georelax_b__inv_1=georelax_a__inv_1)")
+    parser.add_argument("--title", default="kit", help="what the ratio columns compare with")
     args = parser.parse_args(argv)
     try:
         table_data = tomllib.loads(Path("cells/functions.toml").read_text())
         pairs = [pair.split("=", 1) for pair in args.pairs]
         if any(len(pair) != 2 for pair in pairs):
             raise CharacteriseError("each pair must read CELL=KIT")
-        kits = sorted({kit for _, kit in pairs})
+        references = sorted({reference for _, reference in pairs})
+        kits = [name for name in references if name.startswith(KIT_PREFIX)]
         areas = kit_areas(kits)
+        areas.update({name: lef_area(Path(args.lef) / f"{name}.lef") for name in references if name not in kits})
         corners = ["tt", "ss"]
 
         def figures(name, area):
@@ -129,11 +135,11 @@ def main(argv=None):
                 found[corner] = Figures(json.loads(path.read_text()), area, table_data)
             return found
 
-        kit_figures = {kit: figures(kit, areas[kit]) for kit in kits}
-        rows = [(kit, None, kit_figures[kit]) for kit in kits]
-        rows += [(cell, kit_figures[kit], figures(cell, lef_area(Path(args.lef) / f"{cell}.lef")))
-                 for cell, kit in pairs]
-        lines = table(rows, corners)
+        reference_figures = {name: figures(name, areas[name]) for name in references}
+        rows = [(kit, None, reference_figures[kit]) for kit in kits]
+        rows += [(cell, reference_figures[reference], figures(cell, lef_area(Path(args.lef) / f"{cell}.lef")))
+                 for cell, reference in pairs]
+        lines = table(rows, corners, args.title)
     except (CharacteriseError, OSError, KeyError, ValueError, IndexError, tomllib.TOMLDecodeError) as error:
         print(f"compare: error: {error}", file=sys.stderr)
         return 1

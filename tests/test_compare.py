@@ -69,3 +69,23 @@ def test_missing_session_and_bad_pair_fail(tmp_path):
     assert compare.main(["--char", str(tmp_path), "--out", str(tmp_path / "o.md"),
                          "--pairs", "georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1"]) == 1
     assert compare.main(["--out", str(tmp_path / "o.md"), "--pairs", "georelax_a__lpsr_nand2_1"]) == 1
+
+
+def test_ratio_to_a_cell_of_another_template_takes_its_own_mode(tmp_path):
+    # B against A: the deep-sleep ratio divides B's deep sleep by A's deep sleep, not by A's states
+    def session(name, deep, active):
+        plan = {"leak.g17.0": {"mode": "deep", "levels": {"A": 0}}, "leak.g17.1": {"mode": "active", "levels": {"A": 0}}}
+        return compare.Figures({"cell": name, "plan": plan, "values": {"leak.g17.0": deep, "leak.g17.1": active},
+                                "vdd": 1.8}, 2.0, TABLE)
+    a = {"tt": session("georelax_a__lpsr_nand2_1", 2e-12, 8e-12)}
+    b = {"tt": session("georelax_b__lpsr_nand2_1", 3e-12, 4e-12)}
+    rows = [("b", a, b)]
+    monkeypatched = [f for f in compare.FIGURES if "leakage, average" in f[0] and f[0].split()[0] in ("deep", "active")]
+    original = compare.FIGURES[:]
+    compare.FIGURES[:] = monkeypatched
+    try:
+        lines = compare.table(rows, ["tt"], "template A")
+    finally:
+        compare.FIGURES[:] = original
+    assert lines[2] == "| b | active leakage, average | 4 pW | 0.50 |"
+    assert lines[3] == "| b | deep leakage, average | 3 pW | 1.50 |"
