@@ -100,19 +100,24 @@ def report(paths):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
+def report_command(generator, build, argv=None):
+    """Command line of a report over session results: the report's lines, or 1 with the error."""
+    parser = argparse.ArgumentParser(prog=generator)
     parser.add_argument("--out", required=True)
     parser.add_argument("results", nargs="+", help="results.json of the sessions")
     args = parser.parse_args(argv)
     try:
-        lines = report(args.results)
+        lines = build(args.results)
     except (CharacteriseError, OSError, KeyError, ValueError) as error:
-        print(f"leakage: error: {error}", file=sys.stderr)
+        print(f"{generator.rsplit('.', 1)[-1]}: error: {error}", file=sys.stderr)
         return 1
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text("\n".join(lines) + "\n")
     return 0
+
+
+def main(argv=None):
+    return report_command(GENERATOR, report, argv)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -154,18 +153,7 @@ def report(paths):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--out", required=True)
-    parser.add_argument("results", nargs="+", help="results.json of the sessions")
-    args = parser.parse_args(argv)
-    try:
-        lines = report(args.results)
-    except (CharacteriseError, OSError, KeyError, ValueError) as error:
-        print(f"split: error: {error}", file=sys.stderr)
-        return 1
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text("\n".join(lines) + "\n")
-    return 0
+    return leakage.report_command(GENERATOR, report, argv)
 
 
 if __name__ == "__main__":
