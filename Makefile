@@ -8,6 +8,8 @@ SOURCES := $(wildcard georelax/*.py) $(wildcard rules/*.toml) $(wildcard cells/*
 BENCHES := $(wildcard benches/*.sp)
 CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
 CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
+# the A cells that cells/functions.toml describes; taps have no function and no Liberty
+CELLS_A_TIMED := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml --characterised)
 # cells that the benches instantiate, renamed for each library
 BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
@@ -50,7 +52,7 @@ bench-optimum: library
 
 # characterisation of template A and the kit gates it is compared with, on the netlists that
 # signoff extract writes; one ngspice session per cell and corner
-CHAR_CELLS := $(CELLS_A_NAMES) sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+CHAR_CELLS := $(CELLS_A_TIMED) sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 LIMITS_A := signoff/georelax_a.limits.toml
 
 characterise: $(BUILD)/char.stamp
@@ -65,7 +67,7 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	$(PYTHON) -m georelax.characterise --limits $(LIMITS_A) --extracted $(BUILD)/extracted \
 	  --out $(BUILD)/char $(CHAR_CELLS)
 	$(PYTHON) -m georelax.liberty --library georelax_a --limits $(LIMITS_A) --char $(BUILD)/char \
-	  --lef $(foreach n,$(CELLS_A_NAMES),$(BUILD)/lef/$(n).lef) --out $(BUILD)/lib $(CELLS_A_NAMES)
+	  --lef $(foreach n,$(CELLS_A_TIMED),$(BUILD)/lef/$(n).lef) --out $(BUILD)/lib $(CELLS_A_TIMED)
 	$(PYTHON) -m georelax.specify --liberty $(BUILD)/lib/georelax_a__tt_025C_1v80.lib \
 	  --out $(BUILD)/verilog_timed
 	$(PYTHON) -m georelax.leakage --out $(BUILD)/reports/leakage_georelax_a.csv \

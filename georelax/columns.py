@@ -78,6 +78,15 @@ def _band(template, layer):
     raise CellError(f"template {template.name} has no {layer} band")
 
 
+def tap_setback(template):
+    """How far a row of taps keeps its swapped implant and its diffusion back from the gate band,
+    so that the implant keeps nsd.2 or psd.2 from the same implant of a neighbour's other row,
+    and the tap keeps the enclosure that the band gives the diffusion window."""
+    nsdm, psdm = _band(template, "nsdm"), _band(template, "psdm")
+    spacing = max(template.rules.nm("nsd.2"), template.rules.nm("psd.2"))
+    return max(0, nsdm.top + spacing - psdm.bottom)
+
+
 def contact_stack(template, rules, row, width, net, tap=False):
     """y of the first cut, the cut count and the li1 span for a diffusion contact."""
     npc = _band(template, "npc")
@@ -149,9 +158,9 @@ def build(cell, template):
     for index, segment in enumerate(cell.segments):
         width = segment.width
         if segment.tap:
-            # a tap fills its row's diffusion window
+            # a tap fills its row's diffusion window, less the setback on the gate band's side
             width = (template.n_top - template.n_bottom if segment.row == "n"
-                     else template.p_top - template.p_bottom)
+                     else template.p_top - template.p_bottom) - tap_setback(template)
         if segment.row == "n":
             y0, y1 = template.n_bottom, template.n_bottom + width
         else:
