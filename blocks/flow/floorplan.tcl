@@ -58,9 +58,15 @@ initialize_floorplan -site $platform(site) \
   -core_area [list $margin_x $margin_y [expr {$margin_x + $core_x}] [expr {$margin_y + $core_y}]]
 source $platform(tracks)
 
+source [file join [file dirname [info script]] switched.tcl]
+
 # taps with the platform's settings
 proc insert_taps {} {
-  source $::platform(tapcell)
+  if {$::switched ne ""} {
+    switched_taps
+  } else {
+    source $::platform(tapcell)
+  }
 }
 
 proc tap_count {} {

@@ -82,7 +82,7 @@ foreach line [lrange $placement 1 end] {
     lappend groups [list $index $start $members]
   } elseif {[regexp {^column (.+)$} $line -> members]} {
     lappend columns $members
-  } else {
+  } elseif {![regexp {^switched } $line]} {
     fail "cannot read placement line: $line"
   }
 }
@@ -90,13 +90,15 @@ foreach line [lrange $placement 1 end] {
 # strap columns
 # The columns share the widest space between two tap columns and are placed after the taps for
 # the reason above. Every instance of a column has the same x, so its straps line up row to row.
-set tap_columns {}
+# Taps of two widths may start at one x, so each column keeps the wider.
+set tap_spans [dict create]
 foreach inst [$block getInsts] {
   if {[[$inst getMaster] getType] eq "CORE_WELLTAP"} {
-    lappend tap_columns [list [[$inst getBBox] xMin] [[$inst getBBox] xMax]]
+    set box [$inst getBBox]
+    dict set tap_spans [$box xMin] [expr {max([$box xMax], [dict exists $tap_spans [$box xMin]] ? [dict get $tap_spans [$box xMin]] : 0)}]
   }
 }
-set tap_columns [lsort -unique -integer -index 0 $tap_columns]
+set tap_columns [lsort -integer -index 0 [lmap {left right} $tap_spans {list $left $right}]]
 set window {}
 for {set index 1} {$index < [llength $tap_columns]} {incr index} {
   set left [lindex $tap_columns $index-1 1]
@@ -194,6 +196,10 @@ pdngen
 foreach column $strap_columns {
   strap_grid {*}$column
 }
+if {$switched ne ""} {
+  switched_wells
+  switched_grid $strap_columns
+}
 
 # fill
 filler_placement $platform(fills)
@@ -224,6 +230,9 @@ if {[llength $opens] > 0} {
 set supplies {VPWR VGND}
 foreach column $strap_columns {
   lappend supplies [check_strap_net {*}$column]
+}
+if {$switched ne ""} {
+  lappend supplies [check_switched_net]
 }
 foreach net [lsort -unique $supplies] {
   check_power_grid -net $net

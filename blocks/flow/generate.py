@@ -13,6 +13,7 @@ SUPPLIES = set(RAILS_AND_WELLS)
 SLEEP_CONTROLS = {"SLP", "SLPB", "SLEEP"}
 STRAPS = {"VIRTPWR", "KAPWR"}
 PLACED_BY_FLOW = {"CORE WELLTAP", "CORE SPACER"}
+SWITCHED_ROWS = 2
 ORIENTATIONS = {"R0": "N", "MY": "N", "MX": "FS", "R180": "FS"}
 GAP_SITES = 2
 
@@ -223,13 +224,23 @@ def build(cells, left, right, prefix):
     return netlist, groups, columns
 
 
-def floorplan(groups, columns, site, tap, tap_distance):
+def floorplan(groups, columns, site, tap, tap_distance, switched=None):
     rows = math.ceil(GRID_REACH_UM / site.height)
+
+    # The switched region is the bottom row pair, which shares one nwell, added below the rows
+    # of the cells under test. Only the strap cells of the switched tap's supply stand in it.
+    region = []
+    if switched:
+        region = list(range(SWITCHED_ROWS))
+        rows += SWITCHED_ROWS
+    first = len(region)
+    supply = switched.named("strap")[0].name if switched else None
+
     by_row = {}
     for parity in ("N", "FS"):
         chosen = [group for group in groups if ORIENTATIONS[group[0]] == parity]
-        candidates = sorted((row for row in range(rows) if (row % 2 == 0) == (parity == "N")),
-                            key=lambda row: (abs(2 * row + 1 - rows), row))
+        candidates = sorted((row for row in range(first, rows) if (row % 2 == 0) == (parity == "N")),
+                            key=lambda row: (abs(2 * row + 1 - first - rows), row))
         for position, group in enumerate(chosen):
             by_row.setdefault(candidates[position % len(candidates)], []).append(group)
 
@@ -237,11 +248,13 @@ def floorplan(groups, columns, site, tap, tap_distance):
     # a parity runs out of rows
     stacks = []
     for members in columns:
+        inside = supply is not None and supply in [pin.name for pin in members[0][2].named("strap")]
+        allowed = region if inside else range(first, rows)
         stack = {}
         for parity in ("N", "FS"):
             chosen = [member for member in members if ORIENTATIONS[member[0]] == parity]
-            candidates = sorted((row for row in range(rows) if (row % 2 == 0) == (parity == "N")),
-                                key=lambda row: (len(by_row.get(row, [])), abs(2 * row + 1 - rows), row))
+            candidates = sorted((row for row in allowed if (row % 2 == 0) == (parity == "N")),
+                                key=lambda row: (len(by_row.get(row, [])), abs(2 * row + 1 - first - rows), row))
             for position, member in enumerate(chosen):
                 stack.setdefault(position // len(candidates), []).append((candidates[position % len(candidates)], member))
         stacks += [sorted(stack[index]) for index in sorted(stack)]
@@ -255,11 +268,14 @@ def floorplan(groups, columns, site, tap, tap_distance):
 
     sites = max(math.ceil(MIN_CORE_UM / site.width), max(demand(row) for row in range(rows)))
     # room for taps, one for every tap distance of row and one to spare
-    sites += sites_of(tap) * (math.ceil(sites * site.width / tap_distance) + 1)
+    widest = max(sites_of(tap), sites_of(switched) if switched else 0)
+    sites += widest * (math.ceil(sites * site.width / tap_distance) + 1)
     if sites * site.width < GRID_REACH_UM:
         raise BlockError(f"a core of {sites} sites is narrower than the {GRID_REACH_UM} um that the grid needs")
 
     placement = [f"core {sites} {rows}"]
+    if switched:
+        placement.append(f"switched {switched.name} {region[0]} {region[-1]}")
     for stack in stacks:
         placement.append("column " + " ".join(f"{row}:{name}:{orientation}" for row, (orientation, name, _) in stack))
     for row, members in sorted(by_row.items()):
@@ -287,8 +303,15 @@ def main():
         library = Library(args.lef)
         site = library.site(template.site)
         cells = []
+        switched = None
         for name in args.cells:
             macro = library.macro(name, site)
+            if macro.cell_class == "CORE WELLTAP" and macro.named("strap"):
+                if switched:
+                    raise BlockError(f"{switched.name} and {name} both tap to a strap supply, and the block has one switched region")
+                print(f"generate: {name} taps the switched region")
+                switched = macro
+                continue
             if macro.cell_class in PLACED_BY_FLOW:
                 print(f"generate: {name} is {macro.cell_class}, placed by the flow and not as a cell under test")
                 continue
@@ -297,7 +320,7 @@ def main():
             raise BlockError("no cell to place")
         left, right, tap = (library.macro(name, site) for name in (args.left, args.right, template.tap))
         netlist, groups, columns = build(cells, left, right, f"{template.library}__")
-        placement = floorplan(groups, columns, site, tap, template.tap_distance / 1000)
+        placement = floorplan(groups, columns, site, tap, template.tap_distance / 1000, switched)
     except (BlockError, OSError, RuleError, template_module.TemplateError) as error:
         sys.exit(f"generate: {error}")
 

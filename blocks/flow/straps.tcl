@@ -89,10 +89,17 @@ proc stripe_clashes {x} {
 # and KAPWR is simply an always-on supply from its own port. VIRTPWR is the output of the header
 # switches and leaves the block for the level above. It must never join VPWR.
 proc strap_connections {columns} {
-  foreach column $columns {
-    set mterm [[strap_iterm [lindex $column 1 0]] getMTerm]
+  set mterms [lmap column $columns {[strap_iterm [lindex $column 1 0]] getMTerm}]
+  if {$::switched ne ""} {
+    lappend mterms [switched_term]
+  }
+  set done {}
+  foreach mterm $mterms {
     set name [$mterm getName]
-    add_global_connection -net $name -inst_pattern {.*} -pin_pattern "^$name\$" -[string tolower [$mterm getSigType]]
+    if {$name ni $done} {
+      add_global_connection -net $name -inst_pattern {.*} -pin_pattern "^$name\$" -[string tolower [$mterm getSigType]]
+      lappend done $name
+    }
   }
 }
 
@@ -157,7 +164,8 @@ proc check_strap_net {x members} {
   }
   set foreign {}
   foreach iterm [$net getITerms] {
-    if {[[$iterm getMTerm] getName] ne $name} {
+    set pin [[$iterm getMTerm] getName]
+    if {$pin ne $name && !($pin eq "VPB" && $::switched ne "" && [in_switched_region [$iterm getInst]])} {
       lappend foreign "[[$iterm getInst] getName]/[[$iterm getMTerm] getName]"
     }
   }
