@@ -6,6 +6,7 @@ from georelax.symbolic import CellError
 
 HEADER = ROOT / "cells" / "header.cell"
 AOBUF = ROOT / "cells" / "aobuf.cell"
+TAPKAPWR = ROOT / "cells" / "tapkapwr.cell"
 
 
 def written(tmp_path, text):
@@ -14,7 +15,7 @@ def written(tmp_path, text):
     return path
 
 
-@pytest.mark.parametrize("source, net", [(HEADER, "VIRTPWR"), (AOBUF, "KAPWR")])
+@pytest.mark.parametrize("source, net", [(HEADER, "VIRTPWR"), (AOBUF, "KAPWR"), (TAPKAPWR, "KAPWR")])
 def test_strap_stands_at_the_centre_of_an_odd_site_count(template_a, template_b, source, net):
     for template in (template_a, template_b):
         cell, rects, width, minimum, _ = build.layout(source, template)
@@ -25,7 +26,7 @@ def test_strap_stands_at_the_centre_of_an_odd_site_count(template_a, template_b,
         assert (strap[0].y0, strap[0].y1) == (0, template.row_height)
 
 
-@pytest.mark.parametrize("source, net", [(HEADER, "VIRTPWR"), (AOBUF, "KAPWR")])
+@pytest.mark.parametrize("source, net", [(HEADER, "VIRTPWR"), (AOBUF, "KAPWR"), (TAPKAPWR, "KAPWR")])
 def test_strap_via_gets_a_second_cut_inside_the_strap(template_a, template_b, source, net):
     _, rects, *_ = build.layout(source, template_b)
     vias = [r for r in rects if r.layer == "via"]

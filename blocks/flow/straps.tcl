@@ -84,10 +84,10 @@ proc stripe_clashes {x} {
 }
 
 # A strap pin gets a net of its own, named as the pin, with a port on its stripe. KAPWR is the
-# always-on supply of the aobuf cells. In a real block their rows would be switched and the nwell
-# tapped to KAPWR. These rows are not switched, so the nwell stays on VPWR through the kit taps
-# and KAPWR is simply an always-on supply from its own port. VIRTPWR is the output of the header
-# switches and leaves the block for the level above. It must never join VPWR.
+# always-on supply of the aobuf cells. Where the block has a switched region, they stand in it and
+# its taps hold the nwell at KAPWR, which also comes in on the taps' straps (switched.tcl);
+# elsewhere their nwell stays on VPWR through the ordinary taps. VIRTPWR is the output of the
+# header switches and leaves the block for the level above. Neither may join VPWR.
 proc strap_connections {columns} {
   set mterms [lmap column $columns {[strap_iterm [lindex $column 1 0]] getMTerm}]
   if {$::switched ne ""} {
