@@ -1,7 +1,7 @@
-# The switched region is a run of rows that share nwell pieces, tapped to an always-on supply by
-# tapcell with the region's own tap as master and with no ordinary tap inside, so that the well
-# never joins VPWR. Its rails stay on VPWR in this block. placement.txt names it with the line
-# "switched MASTER FIRST LAST".
+# switched region
+# The line "switched MASTER FIRST LAST" of placement.txt names rows whose nwell pieces are theirs
+# alone. They are tapped with MASTER only, so that the well never joins VPWR, and their rails stay
+# on VPWR in these blocks.
 
 set switched {}
 foreach line $placement {
