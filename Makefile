@@ -14,7 +14,7 @@ CELLS_A_TIMED := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml --c
 BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
 
-.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck signoff check clean distclean
+.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
 
 all: library block-a block-b characterise
 
@@ -63,7 +63,7 @@ $(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
 	touch $@
 
 $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
-		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py georelax/split.py
+		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py georelax/split.py georelax/compare.py
 	$(PYTHON) -m georelax.characterise --limits $(LIMITS_A) --extracted $(BUILD)/extracted \
 	  --out $(BUILD)/char $(CHAR_CELLS)
 	$(PYTHON) -m georelax.liberty --library georelax_a --limits $(LIMITS_A) --char $(BUILD)/char \
@@ -74,13 +74,17 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
 	$(PYTHON) -m georelax.split --out $(BUILD)/reports/leakage_split_georelax_a.csv \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
+	$(PYTHON) -m georelax.compare --out $(BUILD)/reports/comparison_georelax_a.md --pairs \
+	  georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1 georelax_a__keeper_nand2_1=sky130_fd_sc_hd__nand2_1 \
+	  georelax_a__lpsr_nor2_1=sky130_fd_sc_hd__nor2_1
 	touch $@
 
 # refresh the committed views from a build
 lef-commit: library characterise
 	cp $(BUILD)/lef/georelax_*.lef lef/
 	cp $(BUILD)/doc/templates.md doc/
-	cp $(BUILD)/reports/optimum.csv $(BUILD)/reports/leakage_split_georelax_a.csv reports/
+	cp $(BUILD)/reports/optimum.csv $(BUILD)/reports/leakage_split_georelax_a.csv \
+	  $(BUILD)/reports/comparison_georelax_a.md reports/
 	cp $(BUILD)/lib/georelax_a__*.lib lib/
 	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
 
@@ -94,6 +98,11 @@ test-leakage: $(VENV)/ready
 # the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
 # printed as a report
 yieldcheck: library
+	@$(MAKE) --no-print-directory yieldcheck-built
+
+# the same check on the GDS already built, so a table with a row missing reaches the checker
+# although the drawing would refuse it
+yieldcheck-built:
 	@mkdir -p $(BUILD)/reports
 	@status=0; \
 	for cell in $(CELLS_B_NAMES); do \
