@@ -205,8 +205,8 @@ within 0.06 V of ground, and both loads draw about 9 pA of junction leakage. The
 current stays at its own leakage in every mode, because its sleep devices let VG rise and VP fall
 until the stage turns off. Its spec rows allow 30 pA in each sleep mode, about three times the
 most it draws (11.9 pA, retention 0 at ss) and a hundredth of the plain inverter's current in
-retention 1 at tt. Template B gives the same figures within 7% (at most 12.7 pA, retention 0 at
-ss).
+retention 1 at tt. Template B gives the figures of `lpsr_inv_1` within 7% (at most 12.7 pA,
+retention 0 at ss) and those of the plain inverter within 10%.
 
 ## KAPWR tap
 
@@ -229,8 +229,9 @@ rows. A `tapkapwr_1` and an ordinary tap 14 um apart in one such piece are joine
 both supplies on they are silently one net (design review row 32).
 
 `tapkapwr_1` may therefore stand only in a switched region made of whole nwell pieces, that is of
-whole row pairs over the full row length. The region is tapped by `tapcell` with `tapkapwr_1` as
-its master and holds no ordinary tap, and the VPB pin of every cell in it is on KAPWR.
+whole row pairs over the full row length. The region is tapped by OpenROAD's tapcell tool with
+`tapkapwr_1` as its master and holds no ordinary tap, and the VPB pin of every cell in it is on
+KAPWR.
 
 ### In the every-cell blocks
 
@@ -242,14 +243,14 @@ the `tapcell` command first removes every tap already placed. The four always-on
 in the region in two strap columns, and the VPB pins of every cell in the region are joined to
 KAPWR. A met3 stripe along each row of the region, at the height of the straps, joins them with a
 via stack on each tap, runs through the via stacks of the buffers' KAPWR columns and is a pin of
-the block's KAPWR port. The
-rails of the region stay on VPWR, because the blocks have no switched supply. The flow stops if
-an ordinary tap stands in the region, if a region tap stands outside it, or if a strap meets
-another net.
+the block's KAPWR port. The rails of the region stay on VPWR, because the blocks have no
+switched supply. The flow stops if an ordinary tap stands in the region, if a region tap stands
+outside it, or if a strap meets another net.
 
 Signoff's routed LVS compares every transistor body with the block's netlist, so a well that
-joined KAPWR to VPWR fails as a short. With one `tapvpwrvgnd_1` added to the region of block A
-by hand, it reported "the ports kapwr and vpwr are shorted", and without it both blocks pass.
+joined KAPWR to VPWR fails as a short. Block A routed with one `tapvpwrvgnd_1` placed in the
+region by an edited copy of the flow script gave "the ports kapwr and vpwr are shorted", and
+without it both blocks pass.
 
 ### Bench
 
