@@ -19,6 +19,8 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
 | `header_1` | 3.22 um (7 sites) | 8.758 um2 | 3.22 um (7 sites) | 13.138 um2 | 1.50 | signoff A passes; drawn checks, yield check and bench pass in B |
 | `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | signoff A passes; drawn checks, yield check, logic and bench pass in B |
+| `lpsr_inv_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and benches pass in B; Liberty B open |
+| `tapkapwr_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | drawn checks, bench and the switched region of both blocks pass |
 | `inv_1` | | | 1.38 um (3 sites) | 5.630 um2 | | drawn checks, yield check, logic and routed pass in B; Liberty B open |
 | `inv_2` | | | 1.84 um (4 sites) | 7.507 um2 | | as `inv_1` |
 | `inv_4` | | | 3.22 um (7 sites) | 13.138 um2 | | as `inv_1` |
@@ -40,8 +42,8 @@ yieldcheck` holds every template B cell at zero and prints the counts of templat
 
 `python -m georelax.optimum` solves each cell's constraint graph again with OR-Tools CP-SAT
 (one worker, seed 1, at most 200,000 conflicts, and a solve without proof of optimality fails)
-and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 21
-rows of the report (5 cells in template A, 16 in B) are at the optimum. No source yet leaves an
+and writes `reports/optimum.csv`, with both widths in nm before the round-up to the site. All 25
+rows of the report (7 cells in template A, 18 in B) are at the optimum. No source yet leaves an
 order of shapes open, so the graphs hold no disjunction and the longest path is already optimal
 (review row O1). `make
 bench-optimum` prints the time of both solvers for every cell.
@@ -50,11 +52,12 @@ Block A (`blocks/A`, picture in `doc/block_a.png`) places every template A cell 
 orientations and is routed by OpenROAD on the sky130hd platform. Logic cells stand between kit
 cells. The header and the always-on buffer stand in fixed columns between the tap columns, so
 that their met2 straps line up from row to row, and the block's grid carries VIRTPWR and KAPWR
-on met4 stripes over them as supplies of their own. Block B
-(`blocks/B`, `doc/block_b.png`) does the same for template B on the project's own platform
-(`platforms/georelax_b`), with B fillers beside each cell. Everything that
-is not met yet, and every part of the specification that is not built yet, is a row of
-`signoff/pending`.
+on met4 stripes over them as supplies of their own. Below the ordinary rows a switched region of
+one row pair, tapped only by `tapkapwr_1`, holds always-on buffers whose wells are biased from
+KAPWR, and signoff's routed LVS keeps KAPWR and VPWR apart. Block B (`blocks/B`,
+`doc/block_b.png`) does the same for template B on the project's own platform
+(`platforms/georelax_b`), with B fillers beside each cell. Everything that is not met yet, and
+every part of the specification that is not built yet, is a row of `signoff/pending`.
 
 ## Commands
 
