@@ -14,7 +14,7 @@ space := $(subst ,, )
 
 .PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck signoff check clean distclean
 
-all: library block-a block-b characterise
+all: library block-a block-b block-dense-b characterise
 
 include blocks/flow/flow.mk
 
@@ -102,9 +102,10 @@ yieldcheck: library
 	done; \
 	exit $$status
 
-signoff: library block-a block-b characterise
+signoff: library block-a block-b block-dense-b characterise
 	signoff run signoff/georelax_a.toml
 	signoff run signoff/georelax_b.toml
+	signoff run signoff/georelax_b_dense.toml
 
 check: test yieldcheck signoff
 

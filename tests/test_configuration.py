@@ -6,18 +6,23 @@ from conftest import ROOT
 from georelax.characterise import GMIN
 from georelax.names import names
 
-CONFIGURATIONS = {"a": ROOT / "signoff" / "georelax_a.toml", "b": ROOT / "signoff" / "georelax_b.toml"}
+# configuration and the template whose cells it lists
+CONFIGURATIONS = {
+    "georelax_a": "a",
+    "georelax_b": "b",
+    "georelax_b_dense": "b",
+}
 
 
-def configuration(template):
-    return tomllib.loads(CONFIGURATIONS[template].read_text())
+def configuration(name):
+    return tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
 
 
-@pytest.mark.parametrize("template", ["a", "b"])
-def test_signoff_simulates_at_the_characterisation_gmin(template):
-    assert configuration(template)["spice"]["options"] == f"gmin={GMIN:g}"
+@pytest.mark.parametrize("name", CONFIGURATIONS)
+def test_signoff_simulates_at_the_characterisation_gmin(name):
+    assert configuration(name)["spice"]["options"] == f"gmin={GMIN:g}"
 
 
-@pytest.mark.parametrize("template", ["a", "b"])
-def test_signoff_lists_exactly_the_template_cells(template):
-    assert configuration(template)["library"]["cells"] == names(ROOT / "templates" / f"{template}.toml")
+@pytest.mark.parametrize("name", CONFIGURATIONS)
+def test_signoff_lists_exactly_the_template_cells(name):
+    assert configuration(name)["library"]["cells"] == names(ROOT / "templates" / f"{CONFIGURATIONS[name]}.toml")

@@ -72,3 +72,23 @@ proc tap_count {} {
   }
   return $count
 }
+
+# cell area over core area, without and with the taps
+proc report_utilisation {} {
+  set block [ord::get_db_block]
+  set core [$block getCoreArea]
+  set total [expr {double([$core dx]) * [$core dy]}]
+  set cells 0.0
+  set taps 0.0
+  foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    set area [expr {double([$master getWidth]) * [$master getHeight]}]
+    switch [$master getType] {
+      CORE_WELLTAP { set taps [expr {$taps + $area}] }
+      CORE_SPACER {}
+      default { set cells [expr {$cells + $area}] }
+    }
+  }
+  puts [format "utilisation: %.1f%% of the core in cells, %.1f%% with taps" \
+    [expr {100 * $cells / $total}] [expr {100 * ($cells + $taps) / $total}]]
+}

@@ -2,7 +2,7 @@
 BUILD ?= build
 FLOW := blocks/flow
 FLOW_SCRIPTS := $(wildcard $(FLOW)/*.tcl)
-BLOCKS := A B
+BLOCKS := A B dense_b
 
 include $(foreach block,$(BLOCKS),blocks/$(block)/config.mk)
 include $(sort $(foreach block,$(BLOCKS),platforms/$(BLOCK_$(block)_PLATFORM)/config.mk))
@@ -15,6 +15,19 @@ define generate_block
 	  --lef $($(BLOCK_$(1)_PLATFORM)_LEFS) $(BLOCK_$(1)_LEFS) \
 	  --left $(BLOCK_$(1)_LEFT) --right $(BLOCK_$(1)_RIGHT) \
 	  --module $(BLOCK_$(1)_TOP) --out $(BLOCK_$(1)_DIR) $(BLOCK_$(1)_CELLS)
+endef
+
+# netlist of a synthesized block $(1), with every sleep pin on a port, and its core
+define synthesize_block
+	mkdir -p $(BLOCK_$(1)_DIR)
+	TOP=$(BLOCK_$(1)_TOP) RTL="$(BLOCK_$(1)_RTL)" MAP=$(BLOCK_$(1)_MAP) MODULE_MAPS="$(BLOCK_$(1)_MODULE_MAPS)" \
+	  CELL_MODELS="$(foreach name,$(BLOCK_$(1)_VIEWS),$(BUILD)/verilog/$(name).v)" \
+	  MAPPED=$(BLOCK_$(1)_DIR)/mapped.v yosys -c $(FLOW)/synth.tcl > $(BLOCK_$(1)_DIR)/synth.log 2>&1 \
+	  || { tail -n 20 $(BLOCK_$(1)_DIR)/synth.log; echo "block $(1): synthesis failed, see $(BLOCK_$(1)_DIR)/synth.log"; exit 1; }
+	$(PYTHON) -m georelax.sleepjoin $(BLOCK_$(1)_DIR)/mapped.v --out $(BLOCK_$(1)_DIR)/$(BLOCK_$(1)_TOP).v
+	$(PYTHON) $(FLOW)/core.py $(BLOCK_$(1)_DIR)/$(BLOCK_$(1)_TOP).v --template $(BLOCK_$(1)_TEMPLATE) \
+	  --lef $($(BLOCK_$(1)_PLATFORM)_LEFS) $(BLOCK_$(1)_LEFS) --utilisation $(BLOCK_$(1)_UTILISATION) \
+	  --density $(BLOCK_$(1)_DENSITY) --out $(BLOCK_$(1)_DIR)
 endef
 
 # 6_final.odb is written with the DEF, and only when routing is clean
@@ -63,14 +76,26 @@ BLOCK_$(1)_SETTINGS := $(BUILD)/block/$(1)/template.tcl
 
 $(2): $$(BLOCK_$(1)_DIR)/6_final.gds
 
-# the cell views come from the library build
-$$(BLOCK_$(1)_LEFS) $$(BLOCK_$(1)_GDS): $$(BLOCK_$(1)_LIBRARY) ;
+# the cell views come from the library build, in one rule for each file, because blocks share them
+BLOCK_$(1)_NEW_VIEWS := $$(filter-out $$(VIEW_FILES),$$(BLOCK_$(1)_LEFS) $$(BLOCK_$(1)_GDS))
+VIEW_FILES += $$(BLOCK_$(1)_NEW_VIEWS)
+ifneq ($$(BLOCK_$(1)_NEW_VIEWS),)
+$$(BLOCK_$(1)_NEW_VIEWS): $$(BLOCK_$(1)_LIBRARY) ;
+endif
 
 $$(BLOCK_$(1)_SETTINGS): $(VENV)/ready $$(BLOCK_$(1)_TEMPLATE) $(SOURCES)
 	$(PYTHON) -m georelax.settings $$(BLOCK_$(1)_TEMPLATE) --out $$@
 
+# an every-cell block is generated, and a block with RTL is synthesized
+ifeq ($$(BLOCK_$(1)_RTL),)
 $$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v: $(FLOW)/generate.py $$(BLOCK_$(1)_TEMPLATE) $$(BLOCK_$(1)_LEFS)
 	$$(call generate_block,$(1))
+else
+$$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v: $$(BLOCK_$(1)_RTL) $$(BLOCK_$(1)_MAP) $$(foreach entry,$$(BLOCK_$(1)_MODULE_MAPS),$$(lastword $$(subst :, ,$$(entry)))) \
+		$(FLOW)/synth.tcl $(FLOW)/core.py $(FLOW)/generate.py georelax/sleepjoin.py $$(BLOCK_$(1)_TEMPLATE) $$(BLOCK_$(1)_LEFS) \
+		$$(BLOCK_$(1)_LIBRARY) blocks/$(1)/config.mk
+	$$(call synthesize_block,$(1))
+endif
 
 $$(BLOCK_$(1)_DIR)/6_final.def: $$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v $$(BLOCK_$(1)_SETTINGS) $(FLOW_SCRIPTS) \
 		$$(wildcard platforms/$$(BLOCK_$(1)_PLATFORM)/*.tcl)
@@ -88,3 +113,4 @@ endef
 
 $(eval $(call block_rules,A,block-a))
 $(eval $(call block_rules,B,block-b))
+$(eval $(call block_rules,dense_b,block-dense-b))

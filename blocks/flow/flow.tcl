@@ -77,9 +77,12 @@ set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox
 set site_dbu [expr {round($site_width * $dbu)}]
 set groups {}
 set columns {}
+set density 0.6
 foreach line [lrange $placement 1 end] {
   if {[regexp {^group (\d+) (\d+) (.+)$} $line -> index start members]} {
     lappend groups [list $index $start $members]
+  } elseif {[regexp {^density (0\.\d+)$} $line -> density]} {
+    continue
   } elseif {[regexp {^column (.+)$} $line -> members]} {
     lappend columns $members
   } else {
@@ -175,12 +178,13 @@ place_pins -hor_layers met3 -ver_layers met2
 # the rest
 set loose [llength [lsearch -all -not [lmap inst [$block getInsts] {$inst isPlaced}] 1]]
 if {$loose > 0} {
-  global_placement -density 0.6
+  global_placement -density $density
 }
 # Fill neighbours (block B) are SPACER cells, for which detailed placement warns DPL-0037. They
 # are FIRM and it does not move them.
 detailed_placement
 check_placement -verbose
+report_utilisation
 
 # power grid
 # The kit platform's grid names its supplies VDD and VSS, and the cells use VPWR and VGND, so the
