@@ -58,6 +58,7 @@ class Room:
         self.rules = template.rules
         self.edge = template.edge
         self.width = width
+        self.template = template
 
     def nm(self, row):
         return self.rules.nm(row) if row else 0
@@ -86,15 +87,37 @@ class Room:
         return True
 
     def grown(self, old, new, layer, enclosure, net):
-        """The shape that joins both cuts on a layer, or None where it has no room."""
+        """Each shape that joins both cuts on a layer and has room, one for each way of meeting
+        the enclosure rows."""
         every, paired = (self.nm(row) for row in enclosure)
         pair = max(paired, every) if enclosure[1] else every
         least = self.nm(WIDTH.get(layer))
+        found = []
         for x_margin, y_margin in ((every, pair), (pair, every)):
             box = _widened(_hull(old, new, x_margin, y_margin), least)
-            if self.clear(box, layer, net):
-                return box
-        return None
+            if box not in found and self.clear(box, layer, net):
+                found.append(box)
+        return found
+
+    def spoiled(self, box):
+        """Length of router met1 track that a met1 box takes from the router beyond what the
+        cell's met1 and the access reservations already take."""
+        reach = self.template.router_width // 2 + self.template.router_space
+        taken = 0
+        for track in self.template.router_tracks():
+            if not (box[1] < track + reach and box[3] > track - reach):
+                continue
+            spans = sorted((r.x0, r.x1) for r in self.rects + self.reserved if r.layer == "met1"
+                           and r.y0 < track + reach and r.y1 > track - reach)
+            left = box[0]
+            for x0, x1 in spans:
+                if x0 > left:
+                    taken += max(0, min(x0, box[2]) - left)
+                left = max(left, x1)
+                if left >= box[2]:
+                    break
+            taken += max(0, box[2] - left)
+        return taken
 
 
 def _candidates(cut, pitch):
@@ -125,6 +148,9 @@ def add_second_cuts(rects, reserved, template, width):
                      and _gap(old, _box(r)) == 0 and r.role in kind.below_roles]
             if not below:
                 continue
+            # The nearest place wins, unless its met1 takes router tracks that a farther one
+            # leaves free. A pad that spoils a track beside its own blocks the router there.
+            best = None
             for new in _candidates(old, size + space):
                 if _gap(new, old) < space:
                     continue
@@ -136,16 +162,24 @@ def add_second_cuts(rects, reserved, template, width):
                     continue
                 if not all(_inside(new, rects, layer, room.nm(row)) for layer, row in kind.keep_in):
                     continue
-                low = room.grown(old, new, kind.below, kind.below_enclosure, cut.net)
-                high = room.grown(old, new, kind.above, kind.above_enclosure, cut.net)
-                if low is None or high is None:
+                lows = room.grown(old, new, kind.below, kind.below_enclosure, cut.net)
+                highs = room.grown(old, new, kind.above, kind.above_enclosure, cut.net)
+                if not lows:
                     continue
-                shapes = [Rect(kind.cut, cut.net, *new, "second"),
-                          Rect(kind.below, cut.net, *low, "second"),
-                          Rect(kind.above, cut.net, *high, "second")]
-                rects.extend(shapes)
-                added.append(shapes[0])
-                break
+                for high in highs if kind.above == "met1" else highs[:1]:
+                    cost = room.spoiled(high) if kind.above == "met1" else 0
+                    if best is None or cost < best[0]:
+                        best = (cost, new, lows[0], high)
+                if best is not None and best[0] == 0:
+                    break
+            if best is None:
+                continue
+            _, new, low, high = best
+            shapes = [Rect(kind.cut, cut.net, *new, "second"),
+                      Rect(kind.below, cut.net, *low, "second"),
+                      Rect(kind.above, cut.net, *high, "second")]
+            rects.extend(shapes)
+            added.append(shapes[0])
     return added
 
 

@@ -59,6 +59,8 @@ class Template:
     poly_grid: int = 0
     router_pitch: int = 0
     router_offset: int = 0
+    router_width: int = 0
+    router_space: int = 0
     tap_distance: int = 0
     strap_width: int = 0
     cells: list = field(default_factory=list)
@@ -66,6 +68,9 @@ class Template:
 
     def router_track(self, y):
         return (y - self.router_offset) % self.router_pitch == 0
+
+    def router_tracks(self):
+        return range(self.router_offset, self.row_height, self.router_pitch)
 
     def track(self, name, cell="?"):
         if name not in self.tracks:
@@ -122,6 +127,8 @@ def load(path, root=None):
             poly_grid=nm(data.get("poly_grid", 0), f"{path}: poly_grid"),
             router_pitch=value(data["router"], "met1_pitch", "router"),
             router_offset=value(data["router"], "met1_offset", "router"),
+            router_width=value(data["router"], "met1_width", "router"),
+            router_space=value(data["router"], "met1_space", "router"),
             tap_distance=value(data, "tap_distance"),
             strap_width=value(data, "strap_width"),
             cells=list(data.get("cells", [])),

@@ -28,6 +28,8 @@ Template A abuts sky130_fd_sc_hd, so its values are read from the kit's own layo
 | gate contact (um): top | 1.245 | 1.955 |  |
 | router met1 tracks (um): met1_pitch | 0.34 | 0.34 | the router's met1 tracks, as in template A: 4.08 um is 12 pitches, so a flipped row maps the tracks onto themselves |
 | router met1 tracks (um): met1_offset | 0.17 | 0.17 |  |
+| router met1 tracks (um): met1_width | 0.14 | 0.14 | the router draws its wires to the kit's technology LEF, and a grown pad that comes nearer a track than this space from such a wire leaves the track unusable |
+| router met1 tracks (um): met1_space | 0.14 | 0.14 |  |
 | named tracks, y (um): 1 | 0.51 | 0.51 | named tracks keep their role from template A (below, in and above the gate band) and stand two router tracks apart where the row allows, so pads on neighbouring names need no room in x |
 | named tracks, y (um): 2 | 0.85 | 1.19 |  |
 | named tracks, y (um): 3 | 1.19 | 1.87 |  |
