@@ -1,3 +1,4 @@
+from georelax.draw import Rect
 from georelax.symbolic import GROUND, POWER, RAILS_AND_WELLS
 
 
@@ -21,6 +22,24 @@ def cell_class(cell):
     if not cell.segments:
         return "CORE SPACER"
     return "CORE"
+
+
+def track_keepouts(rects, template):
+    """Router met1 tracks that pass a met1 shape closer than the router's spacing without meeting
+    it, blocked over the shape's length. Global routing counts only tracks that a shape covers, so
+    without these it offers tracks that detailed routing cannot use."""
+    half = template.router_width // 2
+    found = []
+    for rect in rects:
+        if rect.layer != "met1" or rect.role == "rail":
+            continue
+        for track in template.router_tracks():
+            below = track - half - template.router_space < rect.y1 <= track - half
+            above = track + half <= rect.y0 < track + half + template.router_space
+            keepout = Rect("met1", "", rect.x0, track - half, rect.x1, track + half, "keepout")
+            if (below or above) and keepout not in found:
+                found.append(keepout)
+    return found
 
 
 def write(path, name, rects, cell, template, width, generator):
@@ -77,6 +96,7 @@ def write(path, name, rects, cell, template, width, generator):
             obstruction["li1"].append(rect)
         if rect.layer == "met1" and rect.role != "rail" and rect.net not in cell.pins:
             obstruction["met1"].append(rect)
+    obstruction["met1"] += track_keepouts(rects, template)
     lines.append("  OBS")
     for layer, found in obstruction.items():
         if found:
