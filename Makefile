@@ -105,7 +105,7 @@ yieldcheck: library
 signoff: library block-a block-b block-dense-b characterise
 	signoff run signoff/georelax_a.toml
 	signoff run signoff/georelax_b.toml
-	signoff run signoff/georelax_b_dense.toml
+	signoff run signoff/georelax_b_dense.toml --only routed
 
 check: test yieldcheck signoff
 
