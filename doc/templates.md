@@ -39,6 +39,8 @@ Template A abuts sky130_fd_sc_hd, so its values are read from the kit's own layo
 | named tracks, y (um): bottom | 0.51 | 0.51 |  |
 | named tracks, y (um): middle | 1.19 | 1.87 |  |
 | named tracks, y (um): top | 2.21 | 3.57 |  |
+| named tracks, y (um): sleep_p | 1.87 | 3.57 | two names of the LPSR NOR2, whose Y runs on li1 along track 5: in template B its SLP wire takes the top track and its VP wire and Y's pad take track 5, so no met1 covers Y's li1 there |
+| named tracks, y (um): output_p | 2.21 | 2.89 |  |
 | edge clearance (um): diff | 0.135 | 0.15 | half the yield spacing of each layer, rounded up to the grid, so any two B cells abut |
 | edge clearance (um): poly | 0.105 | 0.125 |  |
 | edge clearance (um): licon | 0.085 | 0.1 |  |
