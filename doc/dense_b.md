@@ -69,7 +69,7 @@ is kept, and `make yieldcheck` holds every B cell at zero.
 | 8 | lpsr_nand2_1, keeper_nand2_1 | VP pads on track 2.89 | 19 | 0 | As in row 1, for VP's pads of 0.31 um on track 2.89. | As in rows 1 and 2. |
 | 9 | lpsr_nand2_1, keeper_nand2_1 | (3.15, 1.85) | 28 | 18 | B's li1 centre lies 0.34 um right of the met2 track at 2.99 um, so a via1 there and the via on B leave 0.02 to 0.035 um of met1 between their pads on the middle track, a notch of one net. | None. The router clears it by iteration 3. |
 
-The other places held 65 violations before and 29 after, none more than 6 times. The track
+The other places held 65 violations before and 29 after, none more than five times. The track
 blockages are written as met1 obstructions of the LEF, for every router track that a cell's met1
 comes within 0.14 um of without covering it, over the length of that shape (template `[router]`
 values). They are not drawn, and each one stands where the kit's rules forbid a wire anyway.
