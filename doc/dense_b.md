@@ -76,9 +76,9 @@ values). They are not drawn, and each one stands where the kit's rules forbid a 
 
 ## Figures
 
-Run of commit ee6957d, whose B cells equal those of later commits, on 8 cores with the
-characterisation of template A running beside it. Detailed routing with 6 threads gives the same
-counts.
+Run of commit 25bfcc7 in a fresh clone by `.ci/run` under `taskset -c 0,1`, so `nproc` gave 2
+cores. A run of commit ee6957d, whose B cells are the same, on 8 cores and one with 6 threads gave
+the same counts, wire length and vias.
 
 | figure | value |
 |---|---|
@@ -87,8 +87,7 @@ counts.
 | utilisation | 65.3% before taps, 68.5% with taps |
 | violations after each iteration | 313, 114, 95, 0 |
 | wire length | 12,530 um, 2,802 vias |
-| detailed routing | 11 min 36 s of CPU, 15 min 5 s elapsed |
-| `make block-dense-b` | 15 min 42 s elapsed |
+| detailed routing | 10 min 51 s elapsed, 11 min 9 s of CPU, 2 cores |
 
 Before the LEF blockages (commit 6efa7dc), the same block ended at zero after 406, 193, 153, 11
-and 0 violations in 9 min 22 s of detailed routing on 8 cores.
+and 0 violations, in 9 min 22 s of detailed routing on 8 cores.
