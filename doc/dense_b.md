@@ -54,7 +54,7 @@ close every gap after detailed placement. Routing uses met1 to met5, detailed ro
 The first run (commit 3e4068b, with the cells as they were) routed the same netlist and core and
 left 828, 539 and 563 violations after iterations 0, 1 and 2, every one on a B cell. They repeat
 at a few places in each cell's own frame. The table gives the places in R0 (um) and the count of
-iteration 2 in that run and in the run of commit ee6957d. The second cut of every contact and mcon
+iteration 2 in that run and in a run of the same netlist and core with the cells of commit 25bfcc7. The second cut of every contact and mcon
 is kept, and `make yieldcheck` holds every B cell at zero.
 
 | # | cell | place | before | after | cause | fix |
@@ -77,8 +77,8 @@ values). They are not drawn, and each one stands where the kit's rules forbid a 
 ## Figures
 
 Run of commit 25bfcc7 in a fresh clone by `.ci/run` under `taskset -c 0,1`, so `nproc` gave 2
-cores. A run of commit ee6957d, whose B cells are the same, on 8 cores and one with 6 threads gave
-the same counts, wire length and vias.
+cores. A run of commit ee6957d, whose B cells are the same, ended the same way on 8 cores, with the
+same wire length and vias.
 
 | figure | value |
 |---|---|
