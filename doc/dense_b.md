@@ -52,10 +52,10 @@ close every gap after detailed placement. Routing uses met1 to met5, detailed ro
 ## Repeated violations
 
 The first run (commit 3e4068b, with the cells as they were) routed the same netlist and core and
-left 828, 539 and 563 violations after iterations 0, 1 and 2, every one on a B cell. They repeat
-at a few places in each cell's own frame. The table gives the places in R0 (um) and the count of
-iteration 2 in that run and in a run of the same netlist and core with the cells of commit 25bfcc7. The second cut of every contact and mcon
-is kept, and `make yieldcheck` holds every B cell at zero.
+left 828, 539 and 563 violations after iterations 0, 1 and 2, every one on a B cell. They repeat at
+a few places in each cell's own frame. The table gives the places in R0 (um) and the count of
+iteration 2 in that run and in a run of the same netlist and core with the cells of commit 25bfcc7.
+The second cut of every contact and mcon is kept, and `make yieldcheck` holds every B cell at zero.
 
 | # | cell | place | before | after | cause | fix |
 |---|---|---|---|---|---|---|
