@@ -16,7 +16,7 @@ space := $(subst ,, )
 
 .PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
 
-all: library block-a block-b characterise
+all: library block-a block-b block-dense-b characterise
 
 include blocks/flow/flow.mk
 
@@ -115,9 +115,10 @@ yieldcheck-built:
 	done; \
 	exit $$status
 
-signoff: library block-a block-b characterise
+signoff: library block-a block-b block-dense-b characterise
 	signoff run signoff/georelax_a.toml
 	signoff run signoff/georelax_b.toml
+	signoff run signoff/georelax_b_dense.toml
 
 check: test yieldcheck signoff
 
