@@ -241,6 +241,27 @@ characterisation. "Not built yet" means that the part does not exist and the row
        nearest the cut, on the grid.
      - ``test_cut_partly_outside_its_enclosing_layer`` (mcon in met1 and li1, licon in diffusion,
        via in met2), ``test_count_names_where_the_second_cut_goes``.
+   * - 31
+     - Plain cells driven by sleeping gates draw far more than the sleep gates save: a plain
+       inverter on an LPSR output in retention 1 at tt draws about 3 nA.
+     - high
+     - ``lpsr_inv_1`` in both templates, so that a sleep domain can be built from LPSR cells
+       only. The netlist check of the design blocks waits for those blocks.
+     - ``benches/sleep_domain.sp`` in both configurations: the LPSR inverter draws 0.040 pA in
+       retention 1 at tt where the plain inverter draws 2988 pA (limit 30 pA for the LPSR load
+       in every sleep mode at tt and ss).
+   * - 32
+     - A KAPWR tap in an ordinary row joins KAPWR to VPWR through the nwell (about 4.7 kOhm
+       beside an ordinary tap 14 um away).
+     - high
+     - ``tapkapwr_1`` stands only in a switched region of whole nwell pieces (one row pair under
+       the ordinary rows of each every-cell block), tapped by ``place_tapcells`` with it as
+       master after the ordinary rows are tapped, and the flow stops on an ordinary tap in the
+       region or a region tap outside it.
+     - signoff routed LVS on blocks A and B (KAPWR and VPWR apart); ``tests/test_switched.py``;
+       ``benches/kapwr_tap.sp`` (VPB settles at KAPWR with VPWR at 0 V, at tt and ss). One
+       ordinary tap placed in the region by an edited copy of the flow made routed LVS report
+       KAPWR and VPWR shorted.
    * - 33
      - The CI budget table was stale and counted about 26 sessions and two blocks.
      - medium
@@ -266,6 +287,19 @@ characterisation. "Not built yet" means that the part does not exist and the row
      - ``test_parts_balance_every_supply_at_a_state_with_a_series_path`` (2%), and
        ``test_junction_part_equals_a_run_without_that_junction`` (10%) at ss;
        ``tests/test_split.py``.
+   * - 36
+     - Template B cells pass every check and do not route at density: 407 B gates at 65% ended
+       detailed routing at 339 violations, all on B cells at a few repeated spots (pads grown
+       for second cuts, the NOR2's SLPB pad and obstructions).
+     - high
+     - A pad grown for a second mcon keeps the paired enclosure along its track and takes the
+       place that leaves most router track free; the LEF blocks a track that a pad comes within
+       the router's spacing of; the B NOR2's sleep wires moved to other tracks. No second cut
+       was given up. The trade is one router track over the NOR2's VG pads (``doc/dense_b.md``).
+     - ``blocks/dense_b`` (328 logic cells and 98 taps at 65.3%, violations 313, 114, 95, 0)
+       and ``signoff run signoff/georelax_b_dense.toml`` on every CI run; the packed pin-access
+       test of every B cell (``tests/test_packed_access.py``). The B cells added after the dense
+       block are not in it yet.
    * - 37
      - No georelax LEF carried ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna check
        could not flag a georelax pin, and a zero antenna count said nothing about the cells.
@@ -282,7 +316,7 @@ characterisation. "Not built yet" means that the part does not exist and the row
      - high
      - A tap cell per template that ties the nwell to a KAPWR met2 strap, used only in switched
        rows, and an ``aobuf_1`` bench with VPWR at 0 V and the nwell biased through that tap.
-     - Not built yet.
+     - ``tapkapwr_1`` in both templates and ``benches/kapwr_tap.sp`` (see row 32).
    * - R2
      - Retention levels taken at the operating point are reached only after microseconds, while
        the models promise nanosecond arcs.

@@ -4,10 +4,11 @@ Block dense_b is the density test of the template B logic cells. It holds a 16-b
 16-bit comparator (`blocks/dense_b/dense_b.v`), mapped onto `georelax_b__lpsr_nand2_1`,
 `georelax_b__lpsr_nor2_1` and `georelax_b__keeper_nand2_1` only, placed at 65% of its core on
 `platforms/georelax_b` with B taps and B fills, and routed by the shared flow in `blocks/flow`.
-`make block-dense-b` builds it, and `signoff run signoff/georelax_b_dense.toml --only routed`
-judges it: DRC and LVS of the routed GDS, and every B row cell used as now drawn. The cell checks
-of the same library are the run of `signoff/georelax_b.toml`, so the dense configuration runs the
-routed check alone.
+`make block-dense-b` builds it, and `signoff run signoff/georelax_b_dense.toml` judges it: DRC and
+LVS of the routed GDS, and every B row cell that the configuration lists used as now drawn. The
+configuration lists the cells that the block places. The cells added to template B after it (the
+B header, always-on buffer, inverters, buffers, tie cell, LPSR inverter and KAPWR tap) are not in
+the block yet, and `signoff/pending` says so.
 
 ## Ports
 
