@@ -56,8 +56,18 @@ on met4 stripes over them as supplies of their own. Below the ordinary rows a sw
 one row pair, tapped only by `tapkapwr_1`, holds always-on buffers whose wells are biased from
 KAPWR, and signoff's routed LVS keeps KAPWR and VPWR apart. Block B (`blocks/B`,
 `doc/block_b.png`) does the same for template B on the project's own platform
-(`platforms/georelax_b`), with B fillers beside each cell. Everything that is not met yet, and
-every part of the specification that is not built yet, is a row of `signoff/pending`.
+(`platforms/georelax_b`), with B fillers beside each cell.
+
+Block dense_b (`blocks/dense_b`, `doc/dense_b.md`) is the density test of template B: a 16-bit
+adder and comparator mapped onto the B NAND2, NOR2 and keeper, with every sleep pin joined by
+`python -m georelax.sleepjoin`, placed at 65% of its core on the B platform and routed. In the
+run of commit 25bfcc7 on 2 cores it held 328 logic cells and 98 taps (65.3% before taps, 68.5%
+with them), detailed routing left 313, 114, 95 and 0 violations after its four iterations, in
+10 min 51 s, and the wire length was 12,530 um. signoff's routed check judges it in a run of its
+own (`signoff/georelax_b_dense.toml`).
+
+Everything that is not met yet, and every part of the specification that is not built yet, is a
+row of `signoff/pending`.
 
 ## Commands
 
@@ -137,6 +147,7 @@ holds them equal to a fresh build.
 | 2026-12-19 | 54ef717 | 2 (`taskset -c 0,1`) | `.ci/run`, with block B, the yield check and its faults | 151 s |
 | 2026-12-19 | 8c79bba | 2 (`taskset -c 0,1`) | `.ci/run`, with the characterisation of template A | 595 s |
 | 2026-12-20 | a8d03a5 | 2 (`taskset -c 0,1`) | `.ci/run`, with held leakage states, the Liberty views and the mapping and path tests | 750 s |
+| 2026-12-20 | 25bfcc7 | 2 (`taskset -c 0,1`) | `.ci/run`, with the dense template B block | 1496 s |
 
 Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
 project's packages, so every run includes the installation of the environment. In the run of
