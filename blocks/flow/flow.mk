@@ -76,23 +76,19 @@ BLOCK_$(1)_SETTINGS := $(BUILD)/block/$(1)/template.tcl
 
 $(2): $$(BLOCK_$(1)_DIR)/6_final.gds
 
-# the cell views come from the library build, in one rule for each file, because blocks share them
-BLOCK_$(1)_NEW_VIEWS := $$(filter-out $$(VIEW_FILES),$$(BLOCK_$(1)_LEFS) $$(BLOCK_$(1)_GDS))
-VIEW_FILES += $$(BLOCK_$(1)_NEW_VIEWS)
-ifneq ($$(BLOCK_$(1)_NEW_VIEWS),)
-$$(BLOCK_$(1)_NEW_VIEWS): $$(BLOCK_$(1)_LIBRARY) ;
-endif
-
+# The cell views come from the library build, whose stamp is touched after every view is
+# written, so the rules below depend on the stamp: a rule for the view files themselves would
+# remake them on every run and route every block twice in make check.
 $$(BLOCK_$(1)_SETTINGS): $(VENV)/ready $$(BLOCK_$(1)_TEMPLATE) $(SOURCES)
 	$(PYTHON) -m georelax.settings $$(BLOCK_$(1)_TEMPLATE) --out $$@
 
 # an every-cell block is generated, and a block with RTL is synthesized
 ifeq ($$(BLOCK_$(1)_RTL),)
-$$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v: $(FLOW)/generate.py $$(BLOCK_$(1)_TEMPLATE) $$(BLOCK_$(1)_LEFS)
+$$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v: $(FLOW)/generate.py $$(BLOCK_$(1)_TEMPLATE) $$(BLOCK_$(1)_LIBRARY)
 	$$(call generate_block,$(1))
 else
 $$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v: $$(BLOCK_$(1)_RTL) $$(BLOCK_$(1)_MAP) $$(foreach entry,$$(BLOCK_$(1)_MODULE_MAPS),$$(lastword $$(subst :, ,$$(entry)))) \
-		$(FLOW)/synth.tcl $(FLOW)/core.py $(FLOW)/generate.py georelax/sleepjoin.py $$(BLOCK_$(1)_TEMPLATE) $$(BLOCK_$(1)_LEFS) \
+		$(FLOW)/synth.tcl $(FLOW)/core.py $(FLOW)/generate.py georelax/sleepjoin.py $$(BLOCK_$(1)_TEMPLATE) \
 		$$(BLOCK_$(1)_LIBRARY) blocks/$(1)/config.mk
 	$$(call synthesize_block,$(1))
 endif
@@ -101,10 +97,10 @@ $$(BLOCK_$(1)_DIR)/6_final.def: $$(BLOCK_$(1)_DIR)/$$(BLOCK_$(1)_TOP).v $$(BLOCK
 		$$(wildcard platforms/$$(BLOCK_$(1)_PLATFORM)/*.tcl)
 	$$(call route_block,$(1))
 
-$$(BLOCK_$(1)_DIR)/klayout.lyt: $$(BLOCK_$(1)_LEFS)
+$$(BLOCK_$(1)_DIR)/klayout.lyt: $$(BLOCK_$(1)_LIBRARY)
 	$$(call layer_table,$(1))
 
-$$(BLOCK_$(1)_DIR)/6_final.gds: $$(BLOCK_$(1)_DIR)/6_final.def $$(BLOCK_$(1)_DIR)/klayout.lyt $$(BLOCK_$(1)_GDS)
+$$(BLOCK_$(1)_DIR)/6_final.gds: $$(BLOCK_$(1)_DIR)/6_final.def $$(BLOCK_$(1)_DIR)/klayout.lyt $$(BLOCK_$(1)_LIBRARY)
 	$$(call merge_gds,$(1))
 
 $(2)-picture: $$(BLOCK_$(1)_DIR)/6_final.gds
