@@ -72,7 +72,7 @@ row of `signoff/pending`.
 ## Commands
 
 ```
-make          # the library, both every-cell blocks and the characterisation of template A, under build/
+make          # the library, the every-cell blocks, the dense B block and the characterisation of template A
 make check    # the tests, the yield check, then signoff run on everything just built
 ```
 
