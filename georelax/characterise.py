@@ -148,11 +148,13 @@ def key(*parts):
 class Session:
     """One ngspice run of one cell at one corner; every figure of the cell comes from it."""
 
-    def __init__(self, description, corner, netlist, folder):
+    def __init__(self, description, corner, netlist, folder, grids=None):
         self.description = description
         self.corner = corner
         self.netlist = Path(netlist)
         self.folder = Path(folder)
+        # a study may run narrower arc grids ({"active" or "retention": (slews, loads)})
+        self.grids = grids or {}
         self.keys = []
         self.plan = {}
         self.edges = {}
@@ -390,8 +392,9 @@ class Session:
         commands = []
         vdd = corner.vdd
         for mode, pin, side, sense in arcs(description):
-            slews = ACTIVE_SLEWS if mode == "active" else RETENTION_SLEWS
-            loads = ACTIVE_LOADS if mode == "active" else RETENTION_LOADS
+            kind = "active" if mode == "active" else "retention"
+            library = (ACTIVE_SLEWS, ACTIVE_LOADS) if kind == "active" else (RETENTION_SLEWS, RETENTION_LOADS)
+            slews, loads = self.grids.get(kind, library)
             arc = key("arc", mode, pin, "".join(f"{p}{v}" for p, v in sorted(side.items())))
             self.plan[arc] = {"mode": mode, "pin": pin, "side": side, "sense": sense,
                               "slews": slews, "loads": loads}
