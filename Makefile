@@ -12,7 +12,7 @@ CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
 BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
 
-.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
+.PHONY: all library venv lef-commit bench-optimum characterise sweep test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
 
 all: library block-a block-b characterise
 
@@ -73,6 +73,18 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	$(PYTHON) -m georelax.split --out $(BUILD)/reports/leakage_split_georelax_a.csv \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
 	touch $@
+
+# sizing sweep of the LPSR sleep devices, its check against a plain deck and doc/study.md; not part
+# of make or make check. A cell joins by its stem, and its kit gate (nand2_1 for lpsr_nand2) must be
+# among CHAR_CELLS
+SWEEP_CELLS := lpsr_nand2 lpsr_nor2
+
+sweep: library characterise
+	rm -rf $(BUILD)/sweep
+	$(PYTHON) -m georelax.sweep --template templates/a.toml --config signoff/georelax_a.toml \
+	  --limits $(LIMITS_A) --char $(BUILD)/char --out $(BUILD)/sweep $(SWEEP_CELLS)
+	$(PYTHON) -m pytest -q -s -p no:cacheprovider tests/check_sweep.py
+	$(PYTHON) -m georelax.study --sweep $(BUILD)/sweep/sweep.json --out doc/study.md
 
 # refresh the committed views from a build
 lef-commit: library characterise
