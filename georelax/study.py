@@ -18,10 +18,10 @@ WHY = {
                             "deep sleep. Its GISL does not scale with its width in these models, so a narrower "
                             "device does not lower the floor, and a second finger adds the GISL of a second "
                             "device.",
-    ("pulldown_p", "junction"): "The source of the pull-down pfet is p+ at VGND in the nwell at VPWR, so its "
-                                "junction is reversed by the full supply, and it shrinks with the width.",
-    ("pullup_n", "junction"): "The drain of the pull-up nfet is n+ at VPWR in the substrate at VGND, and it "
-                              "is already at the least width.",
+    ("pulldown_p", "junction"): "The diffusion of the pull-down pfet at VGND is p+ in the nwell at VPWR, "
+                                "reverse-biased by the full supply, and it shrinks with the width.",
+    ("pullup_n", "junction"): "The diffusion of the pull-up nfet at VPWR is n+ in the substrate at VGND, "
+                              "reverse-biased by the full supply, and the device is already at its least width.",
     ("pullup_p", "channel"): "The pull-up pfet is on in retention 1, so its channel part is the current that "
                              "it passes on to the gate core, whose own leakage lies behind it.",
     ("logic pfet", "junction"): "The junctions of the logic pfets lie in the nwell at VPWR, and no sleep "
@@ -70,7 +70,7 @@ def meets_at(record, kit, step_ns, corner):
 
 
 def floor(records, kit, mode, corner):
-    """The usable variant with the least average in the mode at the corner; of equal ones, the first."""
+    """The usable variant with the least average in the mode at the corner, the first of equal ones."""
     usable = [r for r in records if sweep.usable(r, kit)]
     if not usable:
         return None
@@ -139,7 +139,20 @@ def swept(record):
 
 
 def pw(value):
-    return f"{value * 1e12:.3g}"
+    return f"{value * 1e12:#.3g}".rstrip(".")
+
+
+def ordered(cell):
+    """The present sizes, then one device at a time by width, then the combinations."""
+    roles = list(ROLES)
+
+    def rank(item):
+        index, record = item
+        if record["stage"] == "single":
+            role = record["changed"][0]
+            return (1, roles.index(role), record["widths"][role], index)
+        return (0 if record["stage"] == "present" else 2, 0, 0, index)
+    return [record for _, record in sorted(enumerate(cell["variants"]), key=rank)]
 
 
 def leakage_table(cell, kit, corners):
@@ -148,7 +161,7 @@ def leakage_table(cell, kit, corners):
         head += [f"deep avg {corner}", f"deep worst {corner}", f"ret 1 {corner}", f"ret 0 {corner}"]
     head += ["target met at"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for record in cell["variants"]:
+    for record in ordered(cell):
         row = [swept(record), *[size(record, role) for role in ROLES],
                f"{record['area_um2']:.3f}" if record["area_um2"] else ""]
         if sweep.usable(record, kit):
@@ -171,7 +184,7 @@ def edge_table(cell, kit, corners):
     for corner in corners:
         head += [f"ret 1 fall {corner}", f"ret 0 rise {corner}", f"active {corner}"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for record in cell["variants"]:
+    for record in ordered(cell):
         if not sweep.usable(record, kit):
             continue
         row = [key(record)]
@@ -185,8 +198,10 @@ def edge_table(cell, kit, corners):
     return lines
 
 
-def share_text(parts, count=2):
-    return " and ".join(f"{MECHANISMS[mechanism]} of {label} ({share:.0%})" for label, mechanism, share in parts[:count])
+def share_text(parts, count=2, least=0.05):
+    """The largest part, and the next ones down to a twentieth of the supply power."""
+    shown = [part for index, part in enumerate(parts[:count]) if index == 0 or part[2] >= least]
+    return " and ".join(f"{MECHANISMS[mechanism]} of {label} ({share:.0%})" for label, mechanism, share in shown)
 
 
 def floor_table(cell, kit, corners, chosen):
@@ -274,10 +289,12 @@ def write(report):
     unsimulable = [r for cell in report["cells"].values() for r in cell["variants"]
                    if (r["error"] or "").startswith("not simulable")]
     if unsimulable:
-        out += ["Magic names the model of each extracted device, and it extracts a 0.415 um nfet as "
-                "`nfet_01v8`, which has no bin under 0.42 um, so ngspice stops on it. Such a variant stays in "
-                "the tables as not simulable, and the width one grid step nearer the present one runs in its "
-                "place.", ""]
+        details = sorted({r["error"].split(": ", 1)[1] for r in unsimulable})
+        out += ["Magic names the model of each extracted device, and ngspice stops on a model that has no bin "
+                "at the device's width. In this run Magic gave " + "; ".join(f"`{d.split()[0]}`" + d[len(d.split()[0]):]
+                                                                           for d in details)
+                + ". Such a variant stays in the tables as not simulable, and the width one grid step nearer "
+                "the present one runs in its place.", ""]
     out += points_table(report)
     out += ["",
             "One device is swept at a time with the other three at their present widths. The best width of "
@@ -308,8 +325,8 @@ def write(report):
             "The variant recommended is the one with the least excess, which is the largest ratio of a target "
             "figure to the kit average over both modes and corners, among the variants that have settled and "
             "whose retention edges pass within the step time at both corners. Variants within 1% of the least "
-            "excess are tied, and the least sum of the four ratios wins, then the shortest active delay, then "
-            "the smaller area.", ""]
+            "excess are tied, those of them within 1% of the shortest active delay are tied again, and the "
+            "least sum of the four ratios wins, then the smaller area.", ""]
 
     chosen = {}
     for stem, cell in report["cells"].items():

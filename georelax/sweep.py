@@ -590,14 +590,16 @@ def meets(record, kit, step_ns):
 def choose(records, kit, step_ns):
     """The variant with the least excess over the kit gate among those that have settled and whose
     retention edges pass within the step time. Variants within the leakage report's 1% of the least
-    excess are taken as tied, and the least sum of the ratios wins, then the shortest active delay,
-    then the smaller area."""
+    excess are tied, those of them within 1% of the shortest active delay are tied again, and the
+    least sum of the ratios wins, then the smaller area."""
     candidates = [r for r in records if usable(r, kit) and settled(r["figures"]) and edges_within(r["figures"], step_ns)]
     if not candidates:
         return None
     least = min(excess(r["figures"], kit) for r in candidates)
     tied = [r for r in candidates if excess(r["figures"], kit) <= least * (1 + TIE_FLOOR)]
-    return min(tied, key=lambda r: (sum(ratios(r["figures"], kit).values()), active_delay(r), r["area_um2"], r["name"]))
+    quickest = min(active_delay(r) for r in tied)
+    tied = [r for r in tied if active_delay(r) <= quickest * (1 + TIE_FLOOR)]
+    return min(tied, key=lambda r: (sum(ratios(r["figures"], kit).values()), r["area_um2"], r["name"]))
 
 
 def active_delay(record):

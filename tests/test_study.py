@@ -80,16 +80,16 @@ def report(tmp_path, narrow_deep=(1.2e-12, 4.0e-12)):
 def test_the_page_names_the_run_and_recommends_a_variant_that_meets_the_target(tmp_path):
     text = study.write(report(tmp_path))
     assert "commit abc1234, which ran 6 characterisation sessions in 600 s on 8 cores" in text
-    assert "| `sky130_fd_sc_hd__nand2_1` | 1.45 | 5 | 1000 ns |" in text
-    assert "| `georelax_a__lpsr_nand2_1` | 1.000 | 0.360 | 0.550 | 0.650 | 13.763 | 1.2 / 0.08 | 4 / 4.5 | tt, ss |" in text
+    assert "| `sky130_fd_sc_hd__nand2_1` | 1.45 | 5.00 | 1000 ns |" in text
+    assert "| `georelax_a__lpsr_nand2_1` | 1.000 | 0.360 | 0.550 | 0.650 | 13.763 | 1.20 / 0.0800 | 4.00 / 4.50 | tt, ss |" in text
     assert "1.500 (2 x 0.750)" in text
     assert "meets the target at every corner" in text
 
 
 def test_where_no_variant_meets_the_target_the_floor_and_its_mechanism_are_given(tmp_path):
     text = study.write(report(tmp_path, narrow_deep=(1.2e-12, 5.1e-12)))
-    assert "| `georelax_a__lpsr_nand2_1` | 1.000 | 0.360 | 0.550 | 0.650 | 13.763 | 1.2 / 0.08 | 5.1 / 4.5 | tt |" in text
-    assert "At ss the least deep-sleep average of any variant is 5.1 pW (1.000 / 0.360 / 0.550 / 0.650), 1.0 times" in text
+    assert "| `georelax_a__lpsr_nand2_1` | 1.000 | 0.360 | 0.550 | 0.650 | 13.763 | 1.20 / 0.0800 | 5.10 / 4.50 | tt |" in text
+    assert "At ss the least deep-sleep average of any variant is 5.10 pW (1.000 / 0.360 / 0.550 / 0.650), 1.0 times" in text
     assert "GISL of the pull-down pfet (" in text
     assert "as no variant of the sweep does at both" in text
 

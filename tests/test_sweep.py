@@ -357,6 +357,14 @@ def test_excess_just_past_the_tie_floor_wins_outright(order):
 
 
 @pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("share, winner", [(0.99999, "lower"), (1.00001, "quick")])
+def test_active_delay_just_past_the_tie_floor_wins_before_the_sum_of_ratios(order, share, winner):
+    quick = record("quick", active=0.25)
+    lower = record("lower", retention1=(0.05e-12, 4.0e-12), active=0.25 * 1.01 * share)
+    assert sweep.choose([quick, lower] if order == 0 else [lower, quick], KIT, 1000)["name"] == winner
+
+
+@pytest.mark.parametrize("order", [0, 1])
 def test_tied_variants_go_to_the_shorter_active_delay_then_the_smaller_area(order):
     quick, slow = record("quick", active=0.24), record("slow", active=0.25)
     assert sweep.choose([quick, slow] if order == 0 else [slow, quick], KIT, 1000)["name"] == "quick"
