@@ -15,9 +15,8 @@ MODES = {"deep": "deep sleep", "retention1": "retention 1", "retention0": "reten
 # what lies behind a part that sets a floor, by device and mechanism
 WHY = {
     ("pulldown_p", "gisl"): "The pull-down pfet holds its gate at VDD over the VGND side of its channel in "
-                            "deep sleep. Its GISL does not scale with its width in these models, so a narrower "
-                            "device does not lower the floor, and a second finger adds the GISL of a second "
-                            "device.",
+                            "deep sleep. Its GISL follows the model bin rather than the width, and a second "
+                            "finger adds the GISL of a second device.",
     ("pulldown_p", "junction"): "The diffusion of the pull-down pfet at VGND is p+ in the nwell at VPWR, "
                                 "reverse-biased by the full supply, and it shrinks with the width.",
     ("pullup_n", "junction"): "The diffusion of the pull-up nfet at VPWR is n+ in the substrate at VGND, "
@@ -301,6 +300,10 @@ def write(report):
             "each device other than its present one is then taken by the rule of the recommendation below, "
             "and the bests are combined: all four together, and every set of three, so a cell has at most "
             "five combinations.", ""]
+    out += ["After the sweep, `make sweep` runs `tests/check_sweep.py`. It holds four instances of the "
+            "recommended LPSR NAND2 variant, one for each input vector, in deep sleep for 1 s in a plain deck "
+            "written apart from the characteriser, and their mean supply power must equal the sweep's "
+            "deep-sleep average within 2% at both corners.", ""]
     out += ["| cell | kit gate | present | single-device variants | combinations | variants |",
             "|---|---|---|---|---|---|"]
     for stem, cell in report["cells"].items():
@@ -369,17 +372,20 @@ def write(report):
 
 def floor_text(cell, kit, corners):
     """What carries deep sleep at its floor at each corner."""
+    present = next(r for r in cell["variants"] if r["stage"] == "present")
     lines = []
     for corner in corners:
         least = floor(cell["variants"], kit, "deep", corner)
         if least is None:
             continue
         average = least["figures"][corner]["leakage"]["deep"]["average"]
+        before = present["figures"][corner]["leakage"]["deep"]["average"]
         parts = mechanisms(least["results"][corner], "deep")
         verdict = "below" if average <= kit[corner] else f"{average / kit[corner]:.1f} times"
         lines.append(f"At {corner} the least deep-sleep average of any variant is {pw(average)} pW "
-                     f"({key(least)}), {verdict} the kit gate's {pw(kit[corner])} pW, and its worst state is "
-                     f"carried by {share_text(parts)}.")
+                     f"({key(least)}), {1 - average / before:.0%} below the present {pw(before)} pW and "
+                     f"{verdict} the kit gate's {pw(kit[corner])} pW. Its worst state is carried by "
+                     f"{share_text(parts)}.")
         lines += reason(parts)
         least = floor(cell["variants"], kit, "retention1", corner)
         average = least["figures"][corner]["leakage"]["retention1"]["average"]

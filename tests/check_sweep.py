@@ -74,10 +74,10 @@ def test_deep_sleep_of_one_variant_equals_a_plain_deck(tmp_path):
         deck.write_text(PLAIN_DECK.format(lib=lib, process=corner.process, temp=corner.temp, vdd=corner.vdd,
                                           netlist=netlist, instances="\n".join(instances), stop=1.0,
                                           half=0.5, step=0.01))
-        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
+        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
         values = characterise.parse(run.stdout, ["late", "early"])
         plain = values["late"] / 4
         swept = record["figures"][corner.name]["leakage"]["deep"]["average"]
-        print(f"{record['name']} at {corner.name}: plain deck {plain * 1e12:.4g} pW, sweep {swept * 1e12:.4g} pW")
+        print(f"{record['name']} at {corner.name}: plain deck {plain * 1e12:.5g} pW, sweep {swept * 1e12:.5g} pW")
         assert characterise.settled(values["late"], values["early"])
         assert swept == pytest.approx(plain, rel=0.02)

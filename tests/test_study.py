@@ -89,7 +89,8 @@ def test_the_page_names_the_run_and_recommends_a_variant_that_meets_the_target(t
 def test_where_no_variant_meets_the_target_the_floor_and_its_mechanism_are_given(tmp_path):
     text = study.write(report(tmp_path, narrow_deep=(1.2e-12, 5.1e-12)))
     assert "| `georelax_a__lpsr_nand2_1` | 1.000 | 0.360 | 0.550 | 0.650 | 13.763 | 1.20 / 0.0800 | 5.10 / 4.50 | tt |" in text
-    assert "At ss the least deep-sleep average of any variant is 5.10 pW (1.000 / 0.360 / 0.550 / 0.650), 1.0 times" in text
+    assert ("At ss the least deep-sleep average of any variant is 5.10 pW (1.000 / 0.360 / 0.550 / 0.650), 66% below "
+            "the present 14.9 pW and 1.0 times") in text
     assert "GISL of the pull-down pfet (" in text
     assert "as no variant of the sweep does at both" in text
 
