@@ -14,7 +14,7 @@ CELLS_A_TIMED := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml --c
 BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
 
-.PHONY: all library venv lef-commit bench-optimum characterise test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
+.PHONY: all library venv lef-commit bench-optimum characterise sweep test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
 
 all: library block-a block-b block-dense-b characterise
 
@@ -78,6 +78,18 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	  georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1 georelax_a__keeper_nand2_1=sky130_fd_sc_hd__nand2_1 \
 	  georelax_a__lpsr_nor2_1=sky130_fd_sc_hd__nor2_1
 	touch $@
+
+# sizing sweep of the LPSR sleep devices, its check against a plain deck and doc/study.md; not part
+# of make or make check. A cell joins by its stem, and its kit gate (nand2_1 for lpsr_nand2) must be
+# among CHAR_CELLS
+SWEEP_CELLS := lpsr_nand2 lpsr_nor2
+
+sweep: library characterise
+	rm -rf $(BUILD)/sweep
+	$(PYTHON) -m georelax.sweep --template templates/a.toml --config signoff/georelax_a.toml \
+	  --limits $(LIMITS_A) --char $(BUILD)/char --out $(BUILD)/sweep $(SWEEP_CELLS)
+	$(PYTHON) -m pytest -q -s -p no:cacheprovider tests/check_sweep.py
+	$(PYTHON) -m georelax.study --sweep $(BUILD)/sweep/sweep.json --out doc/study.md
 
 # refresh the committed views from a build
 lef-commit: library characterise
