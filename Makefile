@@ -100,8 +100,11 @@ lef-commit: library characterise
 	cp $(BUILD)/lib/georelax_a__*.lib lib/
 	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
 
+# one pytest worker per core that this process may use (nproc follows taskset)
+TEST_WORKERS ?= $(shell nproc)
+
 test: library characterise
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) tests
 
 # the leakage report's and the split's own tests, which the planted fault least_vector must fail
 test-leakage: $(VENV)/ready

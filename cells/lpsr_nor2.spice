@@ -17,6 +17,6 @@ XN3 Y B VG VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * pull-down leakage control
 XN4 VG SLPB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XP4 VGND SLP VG VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
+XP4 VGND SLP VG VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
 
 .ends
