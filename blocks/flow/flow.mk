@@ -20,14 +20,14 @@ endef
 # netlist of a synthesized block $(1), with every sleep pin on a port, and its core
 define synthesize_block
 	mkdir -p $(BLOCK_$(1)_DIR)
-	TOP=$(BLOCK_$(1)_TOP) RTL="$(BLOCK_$(1)_RTL)" MAP=$(BLOCK_$(1)_MAP) MODULE_MAPS="$(BLOCK_$(1)_MODULE_MAPS)" \
+	TOP=$(BLOCK_$(1)_TOP) RTL="$(BLOCK_$(1)_RTL)" MAP=$(BLOCK_$(1)_MAP) MODULE_MAPS="$(BLOCK_$(1)_MODULE_MAPS)" TIE="$(BLOCK_$(1)_TIE)" \
 	  CELL_MODELS="$(foreach name,$(BLOCK_$(1)_VIEWS),$(BUILD)/verilog/$(name).v)" \
 	  MAPPED=$(BLOCK_$(1)_DIR)/mapped.v yosys -c $(FLOW)/synth.tcl > $(BLOCK_$(1)_DIR)/synth.log 2>&1 \
 	  || { tail -n 20 $(BLOCK_$(1)_DIR)/synth.log; echo "block $(1): synthesis failed, see $(BLOCK_$(1)_DIR)/synth.log"; exit 1; }
 	$(PYTHON) -m georelax.sleepjoin $(BLOCK_$(1)_DIR)/mapped.v --out $(BLOCK_$(1)_DIR)/$(BLOCK_$(1)_TOP).v
 	$(PYTHON) $(FLOW)/core.py $(BLOCK_$(1)_DIR)/$(BLOCK_$(1)_TOP).v --template $(BLOCK_$(1)_TEMPLATE) \
 	  --lef $($(BLOCK_$(1)_PLATFORM)_LEFS) $(BLOCK_$(1)_LEFS) --utilisation $(BLOCK_$(1)_UTILISATION) \
-	  --density $(BLOCK_$(1)_DENSITY) --out $(BLOCK_$(1)_DIR)
+	  --density $(BLOCK_$(1)_DENSITY) $(if $(BLOCK_$(1)_SWITCHED),--switched $(BLOCK_$(1)_SWITCHED)) --out $(BLOCK_$(1)_DIR)
 endef
 
 # 6_final.odb is written with the DEF, and only when routing is clean

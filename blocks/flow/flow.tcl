@@ -178,13 +178,25 @@ foreach group $groups {
 place_pins -hor_layers met3 -ver_layers met2
 
 # the rest
+# A blockage keeps global and detailed placement out of the switched region, whose rows hold the
+# region's own strap cells alone. It goes again before the fills close the region's gaps.
 set loose [llength [lsearch -all -not [lmap inst [$block getInsts] {$inst isPlaced}] 1]]
+set region_blockage ""
+if {$switched ne "" && $loose > 0} {
+  set boxes [lmap row [switched_rows 1] {$row getBBox}]
+  set region_blockage [odb::dbBlockage_create $block \
+    [tcl::mathfunc::min {*}[lmap box $boxes {$box xMin}]] [tcl::mathfunc::min {*}[lmap box $boxes {$box yMin}]] \
+    [tcl::mathfunc::max {*}[lmap box $boxes {$box xMax}]] [tcl::mathfunc::max {*}[lmap box $boxes {$box yMax}]]]
+}
 if {$loose > 0} {
   global_placement -density $density
 }
 # Fill neighbours (block B) are SPACER cells, for which detailed placement warns DPL-0037. They
 # are FIRM and it does not move them.
 detailed_placement
+if {$region_blockage ne ""} {
+  odb::dbBlockage_destroy $region_blockage
+}
 check_placement -verbose
 report_utilisation
 

@@ -34,6 +34,12 @@ if {[info exists ::env(MODULE_MAPS)]} {
 yosys techmap -map [setting MAP]
 yosys flatten
 yosys opt_clean -purge
+
+# every constant comes from a tie cell of its own, so that no input is joined straight to a rail
+if {[info exists ::env(TIE)] && $::env(TIE) ne ""} {
+  lassign $::env(TIE) tie high low
+  yosys hilomap -hicell $tie $high -locell $tie $low
+}
 yosys rename -enumerate -pattern gate_% t:*
 yosys hierarchy -check -top $top
 
