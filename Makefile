@@ -100,7 +100,7 @@ lef-commit: library characterise
 	cp $(BUILD)/lib/georelax_a__*.lib lib/
 	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
 
-test: library characterise
+test: library characterise block-dense-b
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # the leakage report's and the split's own tests, which the planted fault least_vector must fail

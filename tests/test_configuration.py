@@ -12,9 +12,6 @@ CONFIGURATIONS = {
     "georelax_b": "b",
     "georelax_b_dense": "b",
 }
-# the dense block's run judges the routed block alone, so it lists the cells that the block
-# places, which are a part of the library (signoff/pending names the cells it lacks)
-PARTS = {"georelax_b_dense"}
 
 
 def configuration(name):
@@ -29,8 +26,4 @@ def test_signoff_simulates_at_the_characterisation_gmin(name):
 @pytest.mark.parametrize("name", CONFIGURATIONS)
 def test_signoff_lists_exactly_the_template_cells(name):
     listed = configuration(name)["library"]["cells"]
-    library = names(ROOT / "templates" / f"{CONFIGURATIONS[name]}.toml")
-    if name in PARTS:
-        assert listed == [cell for cell in library if cell in listed] and len(listed) >= 3
-    else:
-        assert listed == library
+    assert listed == names(ROOT / "templates" / f"{CONFIGURATIONS[name]}.toml")

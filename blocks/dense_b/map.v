@@ -1,5 +1,5 @@
-// Yosys's simple gates onto the template B logic cells. B has no inverter yet, so an inverter is
-// an LPSR NAND2 with both inputs joined.
+// Yosys's simple gates onto the template B LPSR cells, so that the sleep domain holds LPSR cells
+// only
 module \$_NAND_ (input A, input B, output Y);
   georelax_b__lpsr_nand2_1 _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));
 endmodule
@@ -9,5 +9,5 @@ module \$_NOR_ (input A, input B, output Y);
 endmodule
 
 module \$_NOT_ (input A, output Y);
-  georelax_b__lpsr_nand2_1 _TECHMAP_REPLACE_ (.A(A), .B(A), .Y(Y));
+  georelax_b__lpsr_inv_1 _TECHMAP_REPLACE_ (.A(A), .Y(Y));
 endmodule
