@@ -259,19 +259,24 @@ characterisation. "Not built yet" means that the part does not exist and the row
        inverter on an LPSR output in retention 1 at tt draws about 3 nA.
      - high
      - ``lpsr_inv_1`` in both templates, so that a sleep domain can be built from LPSR cells
-       only. The netlist check of the design blocks waits for those blocks.
+       only. The dense B block's netlist is checked, and the check of the design blocks waits
+       for those blocks.
      - ``benches/sleep_domain.sp`` in both configurations: the LPSR inverter draws 0.040 pA in
        retention 1 at tt where the plain inverter draws 2988 pA (limit 30 pA for the LPSR load
-       in every sleep mode at tt and ss).
+       in every sleep mode at tt and ss); ``test_no_plain_cell_reads_a_sleep_cell_output`` on
+       the routed DEF of ``blocks/dense_b``, whose sleep domain is mapped onto LPSR cells and
+       keepers only.
    * - 32
      - A KAPWR tap in an ordinary row joins KAPWR to VPWR through the nwell (about 4.7 kOhm
        beside an ordinary tap 14 um away).
      - high
      - ``tapkapwr_1`` stands only in a switched region of whole nwell pieces (one row pair under
-       the ordinary rows of each every-cell block), tapped by ``place_tapcells`` with it as
+       the ordinary rows of the every-cell blocks and of the dense B block, which keeps
+       placement out of it), tapped by ``place_tapcells`` with it as
        master after the ordinary rows are tapped, and the flow stops on an ordinary tap in the
        region or a region tap outside it.
-     - signoff routed LVS on blocks A and B (KAPWR and VPWR apart); ``tests/test_switched.py``;
+     - signoff routed LVS on blocks A, B and dense_b (KAPWR and VPWR apart);
+       ``tests/test_switched.py``, ``tests/test_dense_b.py``;
        ``benches/kapwr_tap.sp`` (VPB settles at KAPWR with VPWR at 0 V, at tt and ss). One
        ordinary tap placed in the region by an edited copy of the flow made routed LVS report
        KAPWR and VPWR shorted.
@@ -309,10 +314,11 @@ characterisation. "Not built yet" means that the part does not exist and the row
        place that leaves most router track free; the LEF blocks a track that a pad comes within
        the router's spacing of; the B NOR2's sleep wires moved to other tracks. No second cut
        was given up. The trade is one router track over the NOR2's VG pads (``doc/dense_b.md``).
-     - ``blocks/dense_b`` (328 logic cells and 98 taps at 65.3%, violations 313, 114, 95, 0)
-       and ``signoff run signoff/georelax_b_dense.toml`` on every CI run; the packed pin-access
-       test of every B cell (``tests/test_packed_access.py``). The B cells added after the dense
-       block are not in it yet.
+     - ``blocks/dense_b``, which places every B cell (382 cells and 108 taps at 65.3%,
+       violations 393, 150, 155, 15, 4, 4, 0 at commit 607cba7), and ``signoff run
+       signoff/georelax_b_dense.toml`` on every CI run; the packed pin-access test of every B
+       cell (``tests/test_packed_access.py``);
+       ``test_routed_block_places_every_b_cell_with_a_function``.
    * - 37
      - No georelax LEF carried ANTENNAGATEAREA or ANTENNADIFFAREA, so OpenROAD's antenna check
        could not flag a georelax pin, and a zero antenna count said nothing about the cells.

@@ -58,13 +58,14 @@ KAPWR, and signoff's routed LVS keeps KAPWR and VPWR apart. Block B (`blocks/B`,
 `doc/block_b.png`) does the same for template B on the project's own platform
 (`platforms/georelax_b`), with B fillers beside each cell.
 
-Block dense_b (`blocks/dense_b`, `doc/dense_b.md`) is the density test of template B: a 16-bit
-adder and comparator mapped onto the B NAND2, NOR2 and keeper, with every sleep pin joined by
-`python -m georelax.sleepjoin`, placed at 65% of its core on the B platform and routed. In the
-run of commit 25bfcc7 on 2 cores it held 328 logic cells and 98 taps (65.3% before taps, 68.5%
-with them), detailed routing left 313, 114, 95 and 0 violations after its four iterations, in
-10 min 51 s, and the wire length was 12,530 um. signoff's routed check judges it in a run of its
-own (`signoff/georelax_b_dense.toml`).
+Block dense_b (`blocks/dense_b`, `doc/dense_b.md`) is the density test of template B and places
+every B cell: a 16-bit adder and comparator in a sleep domain of LPSR cells, whose sleep pins are
+joined by `python -m georelax.sleepjoin`, with inverters and a buffer at the input ports, tie
+cells, sixteen headers in two groups and a switched region of always-on buffers. It is placed at
+65% of its core on the B platform and routed. In the run of commit 607cba7 on 2 cores it held 382
+cells and 108 taps (65.3% before taps, 69.3% with them), detailed routing left 393, 150, 155, 15,
+4, 4 and 0 violations, and the wire length was 12,515 um. signoff's routed check judges it in a
+run of its own (`signoff/georelax_b_dense.toml`).
 
 Everything that is not met yet, and every part of the specification that is not built yet, is a
 row of `signoff/pending`.

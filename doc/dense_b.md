@@ -1,14 +1,16 @@
 # Dense block of template B
 
-Block dense_b is the density test of the template B logic cells. It holds a 16-bit adder and a
-16-bit comparator (`blocks/dense_b/dense_b.v`), mapped onto `georelax_b__lpsr_nand2_1`,
-`georelax_b__lpsr_nor2_1` and `georelax_b__keeper_nand2_1` only, placed at 65% of its core on
-`platforms/georelax_b` with B taps and B fills, and routed by the shared flow in `blocks/flow`.
-`make block-dense-b` builds it, and `signoff run signoff/georelax_b_dense.toml` judges it: DRC and
-LVS of the routed GDS, and every B row cell that the configuration lists used as now drawn. The
-configuration lists the cells that the block places. The cells added to template B after it (the
-B header, always-on buffer, inverters, buffers, tie cell, LPSR inverter and KAPWR tap) are not in
-the block yet, and `signoff/pending` says so.
+Block dense_b is the density test of template B, and it places every B cell. A 16-bit adder and
+one slice of a cascadable 16-bit comparator form a sleep domain of LPSR cells
+(`georelax_b__lpsr_nand2_1`, `lpsr_nor2_1` and `lpsr_inv_1`, with `keeper_nand2_1` in the
+comparator). Around it stand the always-on cells: inverters and a buffer at the input ports, tie
+cells for the comparator's cascade inputs, sixteen header switches in two groups, and a switched
+region whose always-on buffers carry the headers' enable and acknowledge. The block is placed at
+65% of its core on `platforms/georelax_b` with B taps, KAPWR taps and B fills, and routed by the
+shared flow in `blocks/flow`. `make block-dense-b` builds it, and `signoff run
+signoff/georelax_b_dense.toml` judges it: DRC and LVS of the routed GDS, and every B cell, all of
+which the configuration lists, used as now drawn. `tests/test_dense_b.py` reads the routed DEF and
+fails when a B cell with a function is missing from it.
 
 ## Ports
 
@@ -20,43 +22,105 @@ the block yet, and `signoff/pending` says so.
 | `cout` | output | 1 | carry out |
 | `lt` | output | 1 | a < b, unsigned |
 | `eq` | output | 1 | a = b |
-| `SLP`, `SLPB` | input | 1 each | sleep controls of every instance, added by `python -m georelax.sleepjoin` |
+| `SLEEP` | input | 1 | header enable, high turns both header groups off |
+| `SLEEP_ACK` | output | 1 | `SLEEP` as the second header group receives it |
+| `SLP`, `SLPB` | input | 1 each | sleep controls of every sleep-domain instance, added by `python -m georelax.sleepjoin` |
+| `VIRTPWR` | supply | | output of the headers, a met4 stripe over the header column, for the level above |
+| `KAPWR` | supply | | always-on supply of the switched region's buffers and nwell |
 
 No bench simulates the block. It serves as a load for routing and LVS.
 
+## Sleep domain
+
+`blocks/dense_b/dense_b.v` holds the adder (`dense_b_add`) and the comparator slice
+(`dense_b_compare`), which Yosys maps onto LPSR cells and keepers, and a sleep-domain output drives
+only sleep-cell inputs and the output ports. A plain cell on an LPSR output in retention would draw nanoamperes
+(Cells, Sleep domain), so the outputs leave the block unbuffered and the level above isolates
+them. The test `test_no_plain_cell_reads_a_sleep_cell_output` holds the routed netlist to this.
+
+The comparator is the lowest slice of a chain, so its cascade inputs are constants (`lt_in` 0 and
+`eq_in` 1). Synthesis gives each constant bit a `tie_1` of its own, and no input is joined straight
+to a rail.
+
+## Always-on cells
+
+The operands enter through `inv_2`, and the adder and comparator take them inverted (`a_n`, `b_n`)
+and undo the inversion in their own RTL, where ABC folds it into the gates. Each operand bit then
+drives three to six sleep-domain inputs. `cin` enters through `buf_1`.
+
+The headers stand in one column and switch VPWR onto VIRTPWR in two groups of eight. The enable
+passes an always-on buffer, drives the first group, and reaches the second group through an
+inverter pair, so that the groups switch one after the other. A second always-on buffer returns it
+as `SLEEP_ACK`. Both always-on buffers stand in the switched region and are supplied from KAPWR.
+
+| net | driver | loads |
+|---|---|---|
+| `a_n`, `b_n` (32) | `inv_2` each | 3 to 6 sleep-domain inputs |
+| carry in | `buf_1` | 3 sleep-domain inputs |
+| cascade inputs (2) | `tie_1` each | 1 sleep-domain input |
+| enable after the region | `aobuf_1` | `buf_4` |
+| first group | `buf_4` | 8 headers and `inv_1` |
+| between | `inv_1` | `inv_4` |
+| second group | `inv_4` | 8 headers and the second `aobuf_1` |
+
+A header's gate is 4.00 um of `pfet_01v8_hvt`, so each group loads its driver with 32 um of gate,
+about five times the 6.6 um input of `inv_4`. The output stage of `buf_4` has the devices of
+`inv_4`.
+
 ## Mapping
 
-Template B has no Liberty yet, so the design is mapped through Yosys's simple gates and not
-through the template A mapping view. `blocks/flow/synth.tcl` runs `synth -noabc` and `abc -g
-cmos2`, which leaves NAND, NOR and NOT gates, and replaces each through a techmap file.
-`blocks/dense_b/map.v` maps NAND onto lpsr_nand2_1, NOR onto lpsr_nor2_1 and NOT onto lpsr_nand2_1
-with both inputs joined, because B has no inverter yet. The comparator module is mapped first with
-`blocks/dense_b/keeper_map.v`, which makes its NAND gates keeper_nand2_1, so that every B logic
-cell is placed. The netlist is then flattened, and `python -m georelax.sleepjoin` joins SLP and
-SLPB of every instance to the two ports.
+Template B has no Liberty yet, so the design is mapped through Yosys's simple gates.
+`blocks/flow/synth.tcl` runs `synth -noabc` and `abc -g cmos2`, which leaves NAND, NOR and NOT
+gates in each module. The comparator is mapped first with `blocks/dense_b/keeper_map.v`, which
+makes its NAND gates `keeper_nand2_1`, and `blocks/dense_b/map.v` maps the rest onto
+`lpsr_nand2_1`, `lpsr_nor2_1` and `lpsr_inv_1`. The netlist is then flattened, every constant is
+mapped onto `tie_1` (`BLOCK_dense_b_TIE` in `blocks/dense_b/config.mk`), and `python -m
+georelax.sleepjoin` joins SLP and SLPB of every sleep instance to the two ports.
 
-| cell | instances |
-|---|---|
-| lpsr_nand2_1 | 125, of which 77 are inverters |
-| keeper_nand2_1 | 48 |
-| lpsr_nor2_1 | 155 |
-| tap_1 | 98, placed by the flow |
+The port inverters, the buffers and the header chain are instantiated in the RTL and pass synthesis
+as black boxes. The headers carry `(* keep *)`, because a cell without an output is removed
+otherwise.
+
+| cell | instances | place |
+|---|---|---|
+| `lpsr_nor2_1` | 138 | sleep domain |
+| `lpsr_inv_1` | 82 | sleep domain |
+| `keeper_nand2_1` | 55 | sleep domain, comparator |
+| `lpsr_nand2_1` | 51 | sleep domain, adder |
+| `inv_2` | 32 | input ports |
+| `header_1` | 16 | header column |
+| `aobuf_1` | 2 | switched region |
+| `tie_1` | 2 | comparator's cascade inputs |
+| `buf_1` | 1 | `cin` |
+| `buf_4`, `inv_1`, `inv_4` | 1 each | header chain |
+| `tap_1` | 94 | placed by the flow |
+| `tapkapwr_1` | 14 | switched region, placed by the flow |
+| `fill_1`, `fill_2`, `fill_4`, `fill_8` | 138, 126, 112, 142 | placed by the flow |
 
 ## Floorplan and routing
 
 `blocks/flow/core.py` sizes a near-square core from the cell area and the utilisation of
-`blocks/dense_b/config.mk` (0.65): 232 sites by 26 rows, 106.72 by 106.08 um. The cells take
-65.3% of it, and 68.5% with the taps. Global placement aims at a density of 0.80, and the B fills
-close every gap after detailed placement. Routing uses met1 to met5, detailed routing runs with
-`-or_seed 1` and as many threads as `nproc` gives, and the flow stops on any violation left.
+`blocks/dense_b/config.mk` (0.65): 238 sites by 27 rows, 109.48 by 110.16 um. The bottom row pair
+is the switched region (`BLOCK_dense_b_SWITCHED`), tapped by `tapkapwr_1` alone. Its two `aobuf_1`
+stand in one strap column, and the headers in another column in 16 of the 25 rows above, evenly
+apart and group by group. Both columns stand between two tap columns, and the flow puts a met4
+stripe over each (KAPWR and VIRTPWR) and a KAPWR met3 stripe along each row of the region.
+
+A placement blockage keeps global and detailed placement out of the region, which holds its taps,
+its buffers and fills only, so the rows above it are filled more densely than the core as a whole.
+Global placement aims at a density of 0.80, and the B fills close every gap after detailed
+placement. Routing uses met1 to met5, detailed routing runs with `-or_seed 1` and as many threads
+as `nproc` gives, and the flow stops on any violation left.
 
 ## Repeated violations
 
-The first run (commit 3e4068b, with the cells as they were) routed the same netlist and core and
-left 828, 539 and 563 violations after iterations 0, 1 and 2, every one on a B cell. They repeat at
-a few places in each cell's own frame. The table gives the places in R0 (um) and the count of
-iteration 2 in that run and in a run of the same netlist and core with the cells of commit 25bfcc7.
-The second cut of every contact and mcon is kept, and `make yieldcheck` holds every B cell at zero.
+The block's first netlist held the B NAND2, NOR2 and keeper only (328 cells, 232 sites by 26
+rows). Its first run (commit 3e4068b, with the cells as they were) left 828, 539 and 563
+violations after iterations 0, 1 and 2, every one on a B cell. They repeat at a few places in each
+cell's own frame. The table gives the places in R0 (um) and the count of iteration 2 in that run
+and in a run of the same netlist and core with the cells of commit 25bfcc7. The fixes are in the
+cell sources and the LEF writer. The second cut of every contact and mcon is kept, and `make
+yieldcheck` holds every B cell at zero.
 
 | # | cell | place | before | after | cause | fix |
 |---|---|---|---|---|---|---|
@@ -75,20 +139,39 @@ blockages are written as met1 obstructions of the LEF, for every router track th
 comes within 0.14 um of without covering it, over the length of that shape (template `[router]`
 values). They are not drawn, and each one stands where the kit's rules forbid a wire anyway.
 
+In the run of commit 607cba7, which places every B cell, iteration 3 left 15 violations and the
+two guide-tile iterations after it left 4, all met1 shorts at one place. A vertical met1 jog of
+the net on A of one `lpsr_inv_1` (placed MX) crossed the SLP wire of the same cell, which runs
+along track 1.19 from 0.755 to 3.965 um, at 2.46 to 2.60 by 1.11 to 1.27 um in the cell's R0
+frame. The stubborn-tile iteration cleared it, so the cell is unchanged. The place was read from
+the per-iteration DRC reports of a second run of the same netlist and placement, made with a local
+copy of the flow whose detailed routing adds `-drc_report_iter_step 1`. That run ended the same
+way, at zero violations.
+
 ## Figures
 
-Run of commit 25bfcc7 in a fresh clone by `.ci/run` under `taskset -c 0,1`, so `nproc` gave 2
-cores. A run of commit ee6957d, whose B cells are the same, ended the same way on 8 cores, with the
-same wire length and vias.
+Run of commit 607cba7 by `taskset -c 6,7 make block-dense-b` after `make library`, so `nproc`
+gave 2 cores. The machine was shared with other work (load average 5 to 7 on its 8 cores), and
+detailed routing got about one core of CPU. The same tree, run once before it was committed, ended
+with the same violation counts, wire length and vias in 13 min 20 s (detailed routing 11 min
+40 s elapsed, 15 min 6 s of CPU).
 
 | figure | value |
 |---|---|
-| cells | 328 logic cells and 98 taps |
-| core | 232 sites by 26 rows (106.72 by 106.08 um) |
-| utilisation | 65.3% before taps, 68.5% with taps |
-| violations after each iteration | 313, 114, 95, 0 |
-| wire length | 12,530 um, 2,802 vias |
-| detailed routing | 10 min 51 s elapsed, 11 min 9 s of CPU, 2 cores |
+| cells | 382 (326 in the sleep domain), 108 taps (94 `tap_1`, 14 `tapkapwr_1`), 518 fills |
+| core | 238 sites by 27 rows (109.48 by 110.16 um) |
+| utilisation | 65.3% before taps, 69.3% with taps, 70.3% outside the switched region |
+| violations after each iteration | 393, 150, 155, 15, then 4 and 4 (met1 shorts) in two guide-tile iterations, 0 after the stubborn-tile iteration |
+| wire length | 12,515 um, 2,921 vias |
+| detailed routing | 16 min 16 s elapsed, 16 min 12 s of CPU |
+| `make block-dense-b` | 17 min 48 s, from synthesis to the merged GDS |
+| signoff routed LVS | 2,672 devices match |
 
-Before the LEF blockages (commit 6efa7dc), the same block ended at zero after 406, 193, 153, 11
-and 0 violations, in 9 min 22 s of detailed routing on 8 cores.
+The utilisation was checked by hand from the instance table and the cells' site counts (4,194 cell
+sites, 258 tap sites and 10 sites of always-on buffers in a core of 6,426 sites, 5,950 of them
+outside the region). The 2,672 devices of routed LVS equal the sum over the instance table of the
+devices in each cell's schematic.
+
+The block of 328 cells that came before, at commit 51c4393 with the narrowed pull-down pfet of the
+LPSR NAND2 and NOR2, routed as in the run of commit 25bfcc7 (313, 114, 95 and 0 violations,
+12,530 um and 2,802 vias).
