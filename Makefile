@@ -103,7 +103,7 @@ lef-commit: library characterise
 # one pytest worker per core that this process may use (nproc follows taskset)
 TEST_WORKERS ?= $(shell nproc)
 
-test: library characterise
+test: library characterise block-dense-b
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) tests
 
 # the leakage report's and the split's own tests, which the planted fault least_vector must fail
