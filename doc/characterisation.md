@@ -112,21 +112,38 @@ miss stands in `signoff/pending` as `georelax:views:path_rise`.
 
 ## Retention swing
 
-The settled output levels of the extracted LPSR gates, as shares of VDD, from the held state of
-every vector of the mode (the sessions of commit 7ee0420):
+In retention 1 the low output of an LPSR gate is held through the pull-down pfet, which passes a
+low only down to about its threshold, and in retention 0 the high output is held through the
+pull-up nfet, which passes a high only up to about VDD less its threshold. The settled levels, as
+shares of VDD, come from the held state of every vector of the mode (the sessions of commit
+f2273fb):
 
 | cell | corner | retention 1, low | retention 0, high |
 |---|---|---|---|
-| lpsr_nand2_1 | tt, 1.80 V, 25 C | 0.218 | 0.828 to 0.863 |
-| lpsr_nand2_1 | ss, 1.60 V, 100 C | 0.037 | 0.766 to 0.949 |
-| lpsr_nor2_1 | tt | 0.203 to 0.209 | 0.817 |
-| lpsr_nor2_1 | ss | 0.034 to 0.073 | 0.761 |
+| lpsr_nand2_1 | tt, 1.80 V, 25 C | 0.212 | 0.827 to 0.863 |
+| lpsr_nand2_1 | ss, 1.60 V, 100 C | 0.029 | 0.766 to 0.949 |
+| lpsr_nor2_1 | tt | 0.196 to 0.203 | 0.817 |
+| lpsr_nor2_1 | ss | 0.027 to 0.051 | 0.761 |
+| lpsr_inv_1 | tt | 0.209 | 0.828 |
+| lpsr_inv_1 | ss | 0.112 | 0.938 |
 
-The edges approach these levels slowly, so the swing stated to signoff is the library's slew
-thresholds: a low output at most 0.4 VDD and a high output at least 0.6 VDD, reached within a
-1000 ns step into signoff's load (`levels` and `step_ns` of both LPSR gates). The slowest probe
-edge, the retention-0 rise of lpsr_nand2_1 at ss into 6 fF, passes 60% about 250 ns after the
-input. Signoff's logic check passes on both gates at tt and ss with this swing.
+The edges reach these levels only after milliseconds. Once past the far slew threshold, the
+output is driven by subthreshold current and gains about 0.015 VDD for each tenfold of time. In
+20 us ngspice transients of each edge of the extracted cells at commit f2273fb into 6 fF, which CI
+does not repeat, a low output reached 0.30 VDD only 14 us after the input at tt, and a high output
+reached 0.70 VDD 16 us after it at ss. A step time of
+that length is out of proportion to every other arc of the library, so the swing stated to
+signoff is the level reached 1 us after the input edge:
+
+| | stated | worst at 1 us (bench `lpsr_swing`, 6 fF) | margin |
+|---|---|---|---|
+| highest low, retention 1 | 0.37 VDD | 0.345 VDD (lpsr_nor2_1, tt) | 0.025 VDD |
+| lowest high, retention 0 | 0.61 VDD | 0.635 VDD (lpsr_nor2_1, ss) | 0.025 VDD |
+
+The `levels` of the three LPSR gates in `signoff/georelax_a.toml` hold this swing with `step_ns =
+1000`, and six spec rows on the bench `lpsr_swing` hold each gate's level 1 us after the edge at tt
+and ss. A block that reads an LPSR output in retention must therefore allow 1 us for the level,
+and the level goes on improving while the block sleeps.
 
 ## Delay against the kit
 
