@@ -52,14 +52,13 @@ bench-optimum: library
 
 # characterisation of template A and the kit gates it is compared with, on the netlists that
 # signoff extract writes; one ngspice session per cell and corner
-CHAR_CELLS := $(CELLS_A_TIMED) sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+CHAR_CELLS := $(CELLS_A_TIMED) sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 sky130_fd_sc_hd__inv_1
 LIMITS_A := signoff/georelax_a.limits.toml
 
 characterise: $(BUILD)/char.stamp
 
-# the kit's inv_1 is extracted for the two-gate path of tests/test_views.py and is not characterised
 $(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
-	signoff extract signoff/georelax_a.toml $(CHAR_CELLS) sky130_fd_sc_hd__inv_1
+	signoff extract signoff/georelax_a.toml $(CHAR_CELLS)
 	touch $@
 
 $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
@@ -76,18 +75,19 @@ $(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
 	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
 	$(PYTHON) -m georelax.compare --out $(BUILD)/reports/comparison_georelax_a.md --pairs \
 	  georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1 georelax_a__keeper_nand2_1=sky130_fd_sc_hd__nand2_1 \
-	  georelax_a__lpsr_nor2_1=sky130_fd_sc_hd__nor2_1
+	  georelax_a__lpsr_nor2_1=sky130_fd_sc_hd__nor2_1 georelax_a__lpsr_inv_1=sky130_fd_sc_hd__inv_1
 	touch $@
 
 # sizing sweep of the LPSR sleep devices, its check against a plain deck and doc/study.md; not part
 # of make or make check. A cell joins by its stem, and its kit gate (nand2_1 for lpsr_nand2) must be
-# among CHAR_CELLS
-SWEEP_CELLS := lpsr_nand2 lpsr_nor2
+# among CHAR_CELLS. SWEEP_WORKERS sessions and extractions run at once (make sweep SWEEP_WORKERS=2)
+SWEEP_CELLS := lpsr_nand2 lpsr_nor2 lpsr_inv
+SWEEP_WORKERS ?= $(shell nproc)
 
 sweep: library characterise
 	rm -rf $(BUILD)/sweep
 	$(PYTHON) -m georelax.sweep --template templates/a.toml --config signoff/georelax_a.toml \
-	  --limits $(LIMITS_A) --char $(BUILD)/char --out $(BUILD)/sweep $(SWEEP_CELLS)
+	  --limits $(LIMITS_A) --char $(BUILD)/char --out $(BUILD)/sweep --workers $(SWEEP_WORKERS) $(SWEEP_CELLS)
 	$(PYTHON) -m pytest -q -s -p no:cacheprovider tests/check_sweep.py
 	$(PYTHON) -m georelax.study --sweep $(BUILD)/sweep/sweep.json --out doc/study.md
 
@@ -103,9 +103,11 @@ lef-commit: library characterise
 test: library characterise
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the leakage report's and the split's own tests, which the planted fault least_vector must fail
+# the tests of every report that names a worst vector (the leakage report, the split, the sweep and
+# the study), which the planted fault least_vector must fail
 test-leakage: $(VENV)/ready
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py tests/test_split.py
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py tests/test_split.py tests/test_sweep.py \
+	  tests/test_study.py
 
 # the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
 # printed as a report

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from georelax import build, characterise, compact, draw, grid, netlist, symbolic, template as template_module
+from georelax import build, characterise, compact, draw, grid, leakage, netlist, symbolic, template as template_module
 from georelax.characterise import SLEW_HIGH, SLEW_LOW, CharacteriseError
 from georelax.leakage import TIE_FLOOR
 from georelax.rules import RuleError
@@ -472,15 +472,23 @@ def leakage_figures(results):
         states = modes.get(mode)
         if not states:
             raise SweepError(f"{results['cell']} at {results['corner']}: no held state in mode {mode}")
-        vector, power, _ = worst(states)
-        found[mode] = {"average": sum(p for _, p, _ in states) / len(states), "worst": power,
-                       "worst_vector": vector, "unsettled": [v for v, _, u in states if u]}
+        found[mode] = {"average": sum(p for _, p, _ in states) / len(states),
+                       "worst": max(p for _, p, _ in states), "worst_vector": worst_vector(results, mode, states),
+                       "unsettled": [v for v, _, u in states if u]}
     return found
 
 
-def worst(states):
-    """The largest state; of equal ones, the first in order."""
-    return max(enumerate(states), key=lambda item: (item[1][1], -item[0]))[1]
+def worst_vector(results, mode, states):
+    """The worst vector by the leakage report's rule, or None where the vectors tie or a state has
+    not settled."""
+    try:
+        held = leakage.states(results, mode)
+        chosen = leakage.extreme(held, worst=True)
+    except CharacteriseError as error:
+        raise SweepError(f"{results['cell']} at {results['corner']}: {error}")
+    if chosen is None:
+        return None
+    return next(states[index][0] for index, state in enumerate(held) if state is chosen)
 
 
 def grid_index(entry, kind):

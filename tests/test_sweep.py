@@ -105,10 +105,11 @@ def rows_of(stem):
     return sweep.read_rows((ROOT / "cells" / f"{stem}.cell").read_text())
 
 
-@pytest.mark.parametrize("stem", ["lpsr_nand2", "lpsr_nor2"])
-def test_present_widths_are_read_from_the_source(stem):
+@pytest.mark.parametrize("stem, pulldown_p", [("lpsr_nand2", 550), ("lpsr_nor2", 550), ("lpsr_inv", 1000)])
+def test_present_widths_are_read_from_the_source(stem, pulldown_p):
     rows, _ = rows_of(stem)
-    assert sweep.present_widths(rows) == {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": 1000, "pulldown_n": 650}
+    assert sweep.present_widths(rows) == {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": pulldown_p,
+                                          "pulldown_n": 650}
 
 
 def gates(cell, row, net, rail):
@@ -117,11 +118,11 @@ def gates(cell, row, net, rail):
             and rail in (tokens[c - 1].net, tokens[c + 1].net)]
 
 
-@pytest.mark.parametrize("stem", ["lpsr_nand2", "lpsr_nor2"])
+@pytest.mark.parametrize("stem", ["lpsr_nand2", "lpsr_nor2", "lpsr_inv"])
 @pytest.mark.parametrize("role, total, expected", [
     ("pullup_p", 420, [420]), ("pullup_p", 1500, [750, 750]),
     ("pullup_n", 540, [540]),
-    ("pulldown_p", 550, [550]), ("pulldown_p", 1010, [505, 505]),
+    ("pulldown_p", 420, [420]), ("pulldown_p", 1000, [1000]), ("pulldown_p", 1010, [505, 505]),
     ("pulldown_n", 420, [420]), ("pulldown_n", 970, [485, 485]),
 ])
 def test_a_resized_source_parses_with_the_device_at_its_width(stem, role, total, expected):
@@ -233,7 +234,7 @@ def session(deep=(2e-12, 3e-12), retention1=(1e-13, 1e-13), retention0=(5e-12, 7
     for mode, powers in (("deep", deep), ("retention1", retention1), ("retention0", retention0)):
         for a, power in enumerate(powers):
             plan[f"leak.g17.{index}"] = {"mode": mode, "levels": {"A": a, "SLP": 1, "SLPB": 0}}
-            values[f"leak.g17.{index}"] = power
+            values[f"leak.g17.{index}"] = values[f"leak.g18.{index}"] = power
             index += 1
     for mode, grid, far_ns in (("active", sweep.GRIDS["active"], 0.2), ("retention1", sweep.GRIDS["retention"], far[0]),
                                ("retention0", sweep.GRIDS["retention"], far[1])):
@@ -259,9 +260,27 @@ def test_figures_of_a_made_up_session():
 
 
 @pytest.mark.parametrize("powers, vector", [((2e-12, 3e-12), "A=1"), ((3e-12, 2e-12), "A=0"),
-                                            ((3e-12, 3e-12), "A=0")])
+                                            ((3e-12, 3e-12), None)])
 def test_the_worst_vector_in_both_orders(powers, vector):
-    assert sweep.figures(session(deep=powers))["leakage"]["deep"]["worst_vector"] == vector
+    deep = sweep.figures(session(deep=powers))["leakage"]["deep"]
+    assert deep["worst_vector"] == vector
+    assert deep["worst"] == 3e-12
+
+
+# the leakage report's tie floor: a lead of 1% of the larger state or less names no vector
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("lead, named", [(0.0101, True), (0.0099, False)])
+def test_a_worst_vector_just_past_the_tie_floor(order, lead, named):
+    powers = (3e-12 * (1 - lead), 3e-12)
+    deep = sweep.figures(session(deep=powers if order == 0 else powers[::-1]))["leakage"]["deep"]
+    assert deep["worst_vector"] == ((f"A={1 - order}") if named else None)
+
+
+def test_a_state_without_its_second_gmin_fails():
+    results = session()
+    del results["values"]["leak.g18.1"]
+    with pytest.raises(SweepError, match="no twin at gmin"):
+        sweep.figures(results)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -274,6 +293,7 @@ def test_the_slowest_edge_in_both_orders(order):
 def test_an_unsettled_state_is_kept_and_named():
     found = sweep.figures(session(misses=["leak.g17.1"]))
     assert found["leakage"]["deep"]["unsettled"] == ["A=1"]
+    assert found["leakage"]["deep"]["worst_vector"] is None
     assert not sweep.settled({"tt": found})
 
 
