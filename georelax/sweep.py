@@ -158,8 +158,8 @@ def regions(row, low, high, window, least, model_of, bins_of):
 
 def points(row, present, least, window, model_of, bins_of):
     """Both ends of every run, so that each bin edge and each change of finger count in the range
-    has a point on either side, and the present width."""
-    high = grid.down(int(present * SPREAD))
+    has a point on either side, and the present width. A device is drawn with two fingers at most."""
+    high = min(grid.down(int(present * SPREAD)), 2 * window)
     runs = regions(row, least, high, window, least, model_of, bins_of)
     if not runs:
         raise SweepError(f"no drawable width between {least / 1000:g} and {high / 1000:g} um")
@@ -207,14 +207,21 @@ def write_rows(text, rows, lines):
 
 
 def find(rows, role):
+    """The columns of a device: one, or two fingers of equal width around a shared diffusion."""
     row, gate, rail = ROLES[role]
     tokens = rows[row]
     found = [column for column, (word, _) in enumerate(tokens)
              if is_gate(word) and word_net(word) == gate
              and rail in (tokens[column - 1][0] if column else "", tokens[column + 1][0] if column + 1 < len(tokens) else "")]
-    if len(found) != 1:
+    if len(found) == 2:
+        first, second = found
+        if second != first + 2 or tokens[first + 1][1] or tokens[second][1]:
+            raise SweepError(f"two {TITLES[role]}s (gate {gate} beside {rail}) that are not fingers of one device")
+        if width_of(tokens[first][0]) != width_of(tokens[second][0]):
+            raise SweepError(f"the two fingers of the {TITLES[role]} differ in width")
+    elif len(found) != 1:
         raise SweepError(f"{len(found)} {TITLES[role]}s (gate {gate} beside {rail}) where one is needed")
-    return found[0]
+    return found
 
 
 def width_of(word):
@@ -222,7 +229,7 @@ def width_of(word):
 
 
 def present_widths(rows):
-    return {role: width_of(rows[ROLES[role][0]][find(rows, role)][0]) for role in ROLES}
+    return {role: sum(width_of(rows[ROLES[role][0]][column][0]) for column in find(rows, role)) for role in ROLES}
 
 
 def segment(tokens, column):
@@ -275,24 +282,47 @@ def fold(rows, row, column):
                      f"second finger of {word_net(gate)}")
 
 
+def unfold(rows, row, columns):
+    """Draw a two-finger device as one finger, removing one gate with the outer diffusion beside
+    it, on a side where the other row holds empty columns."""
+    other = "n" if row == "p" else "p"
+    first, second = columns
+    for start in (second, first - 1):
+        if start < 0 or start + 1 >= len(rows[row]) or any(rows[other][i][0] != "." for i in (start, start + 1)):
+            continue
+        for name in (row, other):
+            broken = rows[name][start][1] or rows[name][start + 1][1]
+            del rows[name][start:start + 2]
+            if broken and start < len(rows[name]):
+                rows[name][start][1] = True
+        return
+    raise SweepError(f"no empty columns in the other row beside the second finger at column {second} of the {row} row")
+
+
 def resize(rows, role, total, window):
     row = ROLES[role][0]
-    column = find(rows, role)
+    columns = find(rows, role)
     fingers = max(1, math.ceil(total / window))
     if fingers > 2:
         raise SweepError(f"{TITLES[role]} of {total / 1000:g} um needs {fingers} fingers")
     width = total // fingers
     tokens = rows[row]
-    first, last = segment(tokens, column)
-    others = [c for c in range(first, last + 1) if c != column and is_gate(tokens[c][0])]
-    if others and (fingers > 1 or width != width_of(tokens[others[0]][0])):
-        if any(c > column for c in others):
-            split(rows, row, column + 1)
-        if any(c < column for c in others):
-            split(rows, row, column - 1)
-            column += 1
-    if fingers == 2:
-        fold(rows, row, column)
+    if len(columns) == 2:
+        # a device that is folded already has a diffusion of its own
+        if fingers == 1:
+            unfold(rows, row, columns)
+    else:
+        column = columns[0]
+        first, last = segment(tokens, column)
+        others = [c for c in range(first, last + 1) if c != column and is_gate(tokens[c][0])]
+        if others and (fingers > 1 or width != width_of(tokens[others[0]][0])):
+            if any(c > column for c in others):
+                split(rows, row, column + 1)
+            if any(c < column for c in others):
+                split(rows, row, column - 1)
+                column += 1
+        if fingers == 2:
+            fold(rows, row, column)
     for index, (word, _) in enumerate(rows[row]):
         match = symbolic.GATE.match(word)
         if match and match.group(1) == ROLES[role][1] and role_at(rows, row, index) == role:
@@ -319,15 +349,19 @@ def schematic(text, widths, present, window, model_of):
         found = [i for i, line in enumerate(lines)
                  if line[:1] in "xX" and len(line.split()) > 5 and line.split()[2] == gate
                  and rail in (line.split()[1], line.split()[3]) and kind in line.split()[5]]
-        if len(found) != 1:
-            raise SweepError(f"the schematic has {len(found)} {TITLES[role]}s where one is needed")
+        if len(found) not in (1, 2):
+            raise SweepError(f"the schematic has {len(found)} {TITLES[role]}s where one or two fingers are needed")
+        names = [lines[index].split()[0] for index in found]
         words = lines[found[0]].split()
         fingers = max(1, math.ceil(total / window[row]))
         width = total // fingers
         words[5] = model_of(row, width)
         words = [f"w={width / 1000:g}" if word.startswith("w=") else word for word in words]
-        lines[found[0]:found[0] + 1] = [" ".join([words[0] if fingers == 1 else f"{words[0]}_{i}", *words[1:]])
-                                        for i in range(fingers)]
+        if len(names) != fingers:
+            names = [names[0]] if fingers == 1 else [f"{names[0]}_{i}" for i in range(fingers)]
+        for index in reversed(found):
+            del lines[index]
+        lines[found[0]:found[0]] = [" ".join([name, *words[1:]]) for name in names]
     return "\n".join(lines) + "\n"
 
 

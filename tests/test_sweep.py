@@ -105,11 +105,15 @@ def rows_of(stem):
     return sweep.read_rows((ROOT / "cells" / f"{stem}.cell").read_text())
 
 
-@pytest.mark.parametrize("stem, pulldown_p", [("lpsr_nand2", 550), ("lpsr_nor2", 550), ("lpsr_inv", 1000)])
-def test_present_widths_are_read_from_the_source(stem, pulldown_p):
+DRAWN = {"lpsr_nand2": {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": 550, "pulldown_n": 650},
+         "lpsr_nor2": {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": 550, "pulldown_n": 650},
+         "lpsr_inv": {"pullup_p": 1500, "pullup_n": 385, "pulldown_p": 550, "pulldown_n": 650}}
+
+
+@pytest.mark.parametrize("stem", DRAWN)
+def test_present_widths_are_read_from_the_source(stem):
     rows, _ = rows_of(stem)
-    assert sweep.present_widths(rows) == {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": pulldown_p,
-                                          "pulldown_n": 650}
+    assert sweep.present_widths(rows) == DRAWN[stem]
 
 
 def gates(cell, row, net, rail):
@@ -132,9 +136,10 @@ def test_a_resized_source_parses_with_the_device_at_its_width(stem, role, total,
     cell = symbolic.parse_text(sweep.write_rows(text, rows, lines))
     row, net, rail = sweep.ROLES[role]
     assert gates(cell, row, net, rail) == expected
+    present = symbolic.parse_text(text)
     for other, (other_row, other_net, other_rail) in sweep.ROLES.items():
         if other != role:
-            assert len(gates(cell, other_row, other_net, other_rail)) == 1
+            assert gates(cell, other_row, other_net, other_rail) == gates(present, other_row, other_net, other_rail)
     logic = {t.width for r in ("p", "n") for t in cell.rows[r] if t.kind == "gate" and t.net in ("A", "B")}
     assert logic == {1000, 650}
 
@@ -157,6 +162,81 @@ def test_a_folded_variant_builds(tmp_path, template_a):
     assert sorted(d[5] for d in devices if d[2] == "SLPB" and "VGND" in (d[1], d[3])) == [NFET, NFET]
     assert [d[6] for d in devices if d[2] == "SLP" and "VPWR" in (d[1], d[3])] == ["w=0.750", "w=0.750"]
     assert width > 5060
+
+
+INVERTER_BEFORE = {"p": "VGND SLP/0.55 VG . VP A/1.00< Y | VP SLP/1 VPWR . .",
+                   "n": ". . VGND SLPB/0.65 VG A/0.65< Y . . VPWR SLPB/0.385 VP"}
+
+
+def row_text(tokens):
+    return " ".join(("| " if broken else "") + word for word, broken in tokens)
+
+
+def test_a_folded_device_unfolds_to_one_finger():
+    rows, _ = rows_of("lpsr_inv")
+    assert sweep.find(rows, "pullup_p") == [8, 10]
+    sweep.resize(rows, "pullup_p", 1000, 1000)
+    assert {row: row_text(tokens) for row, tokens in rows.items()} == INVERTER_BEFORE
+    sweep.resize(rows, "pullup_p", 1500, 1000)
+    assert sweep.present_widths(rows)["pullup_p"] == 1500 and len(sweep.find(rows, "pullup_p")) == 2
+
+
+def test_a_folded_variant_of_the_inverter_builds_at_one_finger(tmp_path, template_a):
+    text = (ROOT / "cells" / "lpsr_inv.cell").read_text()
+    rows, lines = sweep.read_rows(text)
+    sweep.resize(rows, "pullup_p", 1000, 1000)
+    source = tmp_path / "lpsr_inv.cell"
+    source.write_text(sweep.write_rows(text, rows, lines))
+    present = DRAWN["lpsr_inv"]
+    widths = {**present, "pullup_p": 1000}
+    source.with_suffix(".spice").write_text(sweep.schematic((ROOT / "cells" / "lpsr_inv.spice").read_text(),
+                                                            widths, present, {"p": 1000, "n": 650}, model_of))
+    source.with_suffix(".v").write_text((ROOT / "cells" / "lpsr_inv.v").read_text())
+    name, width, _ = build.build_cell(str(source), template_a, tmp_path / "out")
+    devices = [line.split() for line in (tmp_path / "out" / "netlist" / f"{name}.spice").read_text().splitlines()
+               if line.startswith("X")]
+    assert [d[6] for d in devices if d[2] == "SLP" and "VPWR" in (d[1], d[3])] == ["w=1.000"]
+    assert width == 5060
+
+
+def test_fingers_that_are_not_one_device_fail():
+    rows, _ = rows_of("lpsr_inv")
+    rows["p"][10][0] = "SLP/0.70"
+    with pytest.raises(SweepError, match="two fingers of the pull-up pfet differ in width"):
+        sweep.find(rows, "pullup_p")
+    rows, _ = rows_of("lpsr_inv")
+    rows["p"][9][1] = True
+    with pytest.raises(SweepError, match="that are not fingers of one device"):
+        sweep.find(rows, "pullup_p")
+    rows, _ = rows_of("lpsr_inv")
+    rows["p"][12][0], rows["p"][13][0] = "SLP/0.75", "VPWR"
+    rows["n"][12][0], rows["n"][13][0] = ".", "."
+    with pytest.raises(SweepError, match="3 pull-up pfets"):
+        sweep.find(rows, "pullup_p")
+
+
+def test_a_folded_device_without_room_to_unfold_fails():
+    rows, _ = rows_of("lpsr_inv")
+    rows["n"][7][0] = rows["n"][11][0] = "VGND"
+    with pytest.raises(SweepError, match="no empty columns in the other row"):
+        sweep.resize(rows, "pullup_p", 1000, 1000)
+
+
+@pytest.mark.parametrize("total, lines", [
+    (1000, ["XP1A VP SLP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"]),
+    (1100, ["XP1A VP SLP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15",
+            "XP1B VP SLP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15"]),
+])
+def test_the_schematic_of_a_folded_device(total, lines):
+    text = (ROOT / "cells" / "lpsr_inv.spice").read_text()
+    present = DRAWN["lpsr_inv"]
+    found = sweep.schematic(text, {**present, "pullup_p": total}, present, {"p": 1000, "n": 650}, model_of)
+    assert [line for line in found.splitlines() if line.startswith("XP1")] == lines
+
+
+def test_points_stop_at_two_fingers():
+    # 1.5 times 1.50 um would need a third finger, so the range ends at two fingers of the window
+    assert sweep.points("p", 1500, 420, 1000, model_of, BINS.__getitem__)[-4:] == [1100, 1500, 1990, 2000]
 
 
 def test_a_device_that_is_not_unique_fails():
@@ -288,6 +368,28 @@ def test_the_slowest_edge_in_both_orders(order):
     edges = [{"pin": "A", "far_ns": 80.0, "delay_ns": 9.0}, {"pin": "B", "far_ns": 75.0, "delay_ns": 10.0}]
     edges = edges if order == 0 else edges[::-1]
     assert sweep.slowest(edges)["pin"] == "A"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_longest_active_delay_in_both_orders(order):
+    results = session()
+    arc = results["plan"].pop("arc.active.A.B1")
+    old = {name: results["values"].pop(name) for name in list(results["values"]) if name.startswith("arc.active.")}
+    delays = (0.1e-9, 0.3e-9) if order == 0 else (0.3e-9, 0.1e-9)
+    for pin, delay in zip("AB", delays):
+        results["plan"][f"arc.active.{pin}.1"] = {**arc, "pin": pin}
+        for name, value in old.items():
+            results["values"][name.replace("arc.active.A.B1", f"arc.active.{pin}.1")] = \
+                delay if name.endswith(".delay") else value
+    active = sweep.figures(results)["edges"]["active"]
+    assert active["delay_ns"] == pytest.approx(0.3) and active["pin"] == "AB"[1 - order]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_active_delay_of_a_variant_is_the_longer_corner_in_both_orders(order):
+    found = record()
+    found["figures"]["tt" if order == 0 else "ss"]["edges"]["active"]["delay_ns"] = 0.4
+    assert sweep.active_delay(found) == 0.4
 
 
 def test_an_unsettled_state_is_kept_and_named():
