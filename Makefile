@@ -89,7 +89,8 @@ sweep: library characterise
 	$(PYTHON) -m georelax.sweep --template templates/a.toml --config signoff/georelax_a.toml \
 	  --limits $(LIMITS_A) --char $(BUILD)/char --out $(BUILD)/sweep --workers $(SWEEP_WORKERS) $(SWEEP_CELLS)
 	$(PYTHON) -m pytest -q -s -p no:cacheprovider tests/check_sweep.py
-	$(PYTHON) -m georelax.study --sweep $(BUILD)/sweep/sweep.json --out doc/study.md
+	$(PYTHON) -m georelax.study --sweep $(BUILD)/sweep/sweep.json --check $(BUILD)/sweep/plain_deck.json \
+	  --out doc/study.md
 
 # refresh the committed views from a build
 lef-commit: library characterise

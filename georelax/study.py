@@ -5,12 +5,23 @@ from pathlib import Path
 
 from georelax import split, sweep
 from georelax.characterise import CharacteriseError
-from georelax.sweep import ROLES, TITLES, SweepError
+from georelax.leakage import TIE_FLOOR
+from georelax.sweep import RETENTION_EDGES, ROLES, TITLES, SweepError
 
 GENERATOR = "python -m georelax.study"
 MECHANISMS = {"channel": "channel current", "gidl": "GIDL", "gisl": "GISL", "junction": "junction leakage",
               "gate": "gate current", "substrate": "substrate current"}
 MODES = {"deep": "deep sleep", "retention1": "retention 1", "retention0": "retention 0"}
+HOLDING = ("retention1", "retention0")
+
+# why the modes differ, by what carries deep sleep
+MODE_WHY = {
+    ("pulldown_p", "gisl"): "This current flows only while SLP holds the gate of the pull-down pfet at VDD. Retention 1 "
+                            "takes SLP low and is free of it, while retention 0 keeps SLP high.",
+    ("pulldown_p", "junction"): "The full supply reverse-biases this junction in every mode, so the three modes lie "
+                                "close together.",
+}
+EDGES = {"retention1": "the retention-1 fall", "retention0": "the retention-0 rise"}
 
 # what lies behind a part that sets a floor, by device and mechanism
 WHY = {
@@ -97,14 +108,27 @@ def role_of(device):
     return None
 
 
+def worst_state(results_path, mode):
+    """A variant's session, and the index and vector of the mode's worst held state by the leakage
+    report's rule, with whether the vectors tie (the largest is then taken)."""
+    path = Path(results_path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no session results")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SweepError(f"{path}: does not parse: {error}")
+    index, entry, tie = split.worst(results, mode)
+    vector = " ".join(f"{pin}={level}" for pin, level in sorted(entry["levels"].items())
+                      if pin not in ("SLP", "SLPB"))
+    return results, index, vector, tie
+
+
 def mechanisms(results_path, mode):
     """Shares of the supply power of the mode's worst held state by device and mechanism, largest
     first, with the sleep devices by their role and the fingers of one device together."""
     path = Path(results_path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no session results")
-    results = json.loads(path.read_text())
-    index, _, _ = split.worst(results, mode)
+    results, index, _, _ = worst_state(path, mode)
     parts = split.Split(results, index)
     found = {}
     for (name, mechanism), value in parts.power_parts().items():
@@ -206,7 +230,7 @@ def share_text(parts, count=2, least=0.05):
 def floor_table(cell, kit, corners, chosen):
     """For each corner and target mode, the least average of any variant and what carries the worst
     state of the mode there, and the same for the variant recommended."""
-    head = ["corner", "mode", "variant", "average (pW)", "largest parts of the worst state"]
+    head = ["corner", "mode", "variant", "average (pW)", "worst state", "largest parts of the worst state"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     present = next(r for r in cell["variants"] if r["stage"] == "present")
     for corner in corners:
@@ -221,12 +245,190 @@ def floor_table(cell, kit, corners, chosen):
                 average = record["figures"][corner]["leakage"][mode]["average"]
                 parts = mechanisms(record["results"][corner], mode)
                 lines.append(f"| {corner} | {MODES[mode]} | {label}, {key(record)} | {pw(average)} | "
-                             f"{share_text(parts)} |")
+                             f"{state_text(record['results'][corner], mode)} | {share_text(parts)} |")
     return lines
+
+
+def state_text(results_path, mode):
+    _, _, vector, tie = worst_state(results_path, mode)
+    return f"{vector} (tied)" if tie else vector
 
 
 def recommendation(cell, kit):
     return sweep.choose(cell["variants"], kit, cell["step_ns"])
+
+
+def checked_variant(cell, kit):
+    """The variant of the plain-deck check: the recommendation, or the narrowest pull-down pfet
+    where the recommendation keeps the present sizes."""
+    record = recommendation(cell, kit)
+    if record is None or record["stage"] == "present":
+        singles = [r for r in cell["variants"] if r["changed"] == ["pulldown_p"] and sweep.usable(r, kit)]
+        if not singles:
+            raise SweepError(f"{cell['name']}: no pull-down pfet variant to check")
+        record = min(singles, key=lambda r: r["widths"]["pulldown_p"])
+    return record
+
+
+def load_check(path, report):
+    """The record of tests/check_sweep.py, which must be of the variant that this run checks."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no record of the plain-deck check (run make sweep)")
+    try:
+        check = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SweepError(f"{path}: does not parse: {error}")
+    cell = report["cells"].get(check.get("cell") if isinstance(check, dict) else None)
+    if cell is None:
+        raise SweepError(f"{path}: names no cell of the sweep")
+    record = checked_variant(cell, kit_averages(cell))
+    if check.get("variant") != record["name"]:
+        raise SweepError(f"{path}: checks {check.get('variant')}, and this run checks {record['name']}")
+    for corner in report["corners"]:
+        figures = check.get("corners", {}).get(corner)
+        if not figures or "plain" not in figures or "swept" not in figures:
+            raise SweepError(f"{path}: no figures at {corner}")
+        if figures["swept"] != record["figures"][corner]["leakage"]["deep"]["average"]:
+            raise SweepError(f"{path}: the sweep figure at {corner} is not that of this run")
+    return check
+
+
+def drawn(stem, cell, folder):
+    """The variant of the run at the sizes that the cell's source holds now."""
+    path = Path(folder) / f"{stem}.cell"
+    if not path.is_file():
+        raise SweepError(f"{path}: missing")
+    rows, _ = sweep.read_rows(path.read_text())
+    widths = sweep.present_widths(rows)
+    for record in cell["variants"]:
+        if record["widths"] == widths:
+            return record
+    raise SweepError(f"{path}: no variant of the run has the drawn sizes "
+                     + " / ".join(f"{widths[role] / 1000:.3f}" for role in ROLES))
+
+
+# the sleep mode of a block
+
+def mode_figures(records, kit, corner):
+    """Mean leakage of each mode over the drawn gates at the corner, the slowest retention edge of
+    each retention mode, and whether it passes within every gate's step time."""
+    for record in records:
+        if not sweep.usable(record["variant"], kit[record["stem"]]):
+            raise SweepError(f"{record['name']}: the drawn sizes have no figures ({record['variant']['error']})")
+        leakage = record["variant"]["figures"][corner]["leakage"]
+        for mode in MODES:
+            if leakage[mode]["unsettled"]:
+                raise SweepError(f"{record['name']} at {corner}: {MODES[mode]} has unsettled states at the drawn "
+                                 "sizes")
+    means = {mode: sum(r["variant"]["figures"][corner]["leakage"][mode]["average"] for r in records) / len(records)
+             for mode in MODES}
+    edges, passes = {}, {}
+    for mode, out in RETENTION_EDGES.items():
+        times = [(r["variant"]["figures"][corner]["edges"][f"{mode}_{out}"]["far_ns"], r["step_ns"]) for r in records]
+        edges[mode] = max(time for time, _ in times)
+        passes[mode] = all(time <= step for time, step in times)
+    return means, edges, passes
+
+
+def sleep_mode(means, edges, passes):
+    """The retention mode that holds the state at the least mean leakage among those whose edges
+    pass within the step time. Modes within the tie floor of the least go to the faster edge."""
+    eligible = [mode for mode in HOLDING if passes[mode]]
+    if not eligible:
+        return None
+    least = min(means[mode] for mode in eligible)
+    tied = [mode for mode in eligible if means[mode] <= least * (1 + TIE_FLOOR)]
+    return min(tied, key=lambda mode: (edges[mode], HOLDING.index(mode)))
+
+
+def holding_cost(means, mode):
+    """What holding the state costs over deep sleep, in W a gate; None where the retention mode is
+    within the tie floor of deep sleep or below it."""
+    cost = means[mode] - means["deep"]
+    return cost if cost > TIE_FLOOR * means["deep"] else None
+
+
+def carrier(drawn_records, corner, mode):
+    """The device and mechanism with the largest share of the worst state, summed over the drawn
+    gates; of equal ones, the first by name."""
+    shares = {}
+    for record in drawn_records:
+        for label, mechanism, share in mechanisms(record["variant"]["results"][corner], mode):
+            shares[(label, mechanism)] = shares.get((label, mechanism), 0.0) + share
+    return min(shares.items(), key=lambda item: (-item[1], item[0]))[0]
+
+
+def sleep_mode_section(report, drawn_records, kits, corners):
+    out = ["## Sleep mode", "",
+           "A block switches every sleep gate between modes with its SLP and SLPB nets, so it sleeps in one mode. "
+           "Deep sleep loses the state, because every output is left to leakage, while retention 1 and "
+           "retention 0 keep the logic function, so a block that must hold its state sleeps in a retention "
+           "mode. An input change during retention reaches the output through the retention edge of the mode, "
+           "which must pass its far threshold within the step time. The figures below are those of the sizes "
+           "drawn now, which are read from the cell sources when this page is written, and each is the mean "
+           "over the vectors of the mode.", ""]
+    head = ["cell", "drawn sizes (um)", "corner", "mode", "average (pW)", "worst state", "edge past the far threshold (ns)",
+            "largest parts of the worst state"]
+    out += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for record in drawn_records:
+        variant = record["variant"]
+        for corner in corners:
+            for mode in MODES:
+                edge = ""
+                if mode in RETENTION_EDGES:
+                    edge = f"{variant['figures'][corner]['edges'][f'{mode}_{RETENTION_EDGES[mode]}']['far_ns']:.3g}"
+                parts = mechanisms(variant["results"][corner], mode)
+                out.append(f"| `{record['name']}` | {key(variant)} | {corner} | {MODES[mode]} | "
+                           f"{pw(variant['figures'][corner]['leakage'][mode]['average'])} | "
+                           f"{state_text(variant['results'][corner], mode)} | {edge} | {share_text(parts)} |")
+    out += ["", "The mode for a block is the retention mode with the least mean over the drawn gates whose "
+            "slowest edge passes within the step time, and of two modes within 1% of each other the one with "
+            "the faster edge. Holding the state costs the difference between that mode and deep sleep, and "
+            "nothing where the retention mode is within 1% of deep sleep or below it.", ""]
+    head = ["corner", *[f"{MODES[mode]} (pW a gate)" for mode in MODES],
+            *[f"slowest {EDGES[mode].removeprefix('the ')} (ns)" for mode in HOLDING], "mode to use",
+            "cost of holding state (pW a gate)"]
+    out += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    text = []
+    for corner in corners:
+        means, edges, passes = mode_figures(drawn_records, kits, corner)
+        chosen = sleep_mode(means, edges, passes)
+        row = [corner, *[pw(means[mode]) for mode in MODES],
+               *[f"{edges[mode]:.3g}" + ("" if passes[mode] else " (late)") for mode in HOLDING]]
+        if chosen is None:
+            out.append("| " + " | ".join(row + ["deep sleep, and no state is held", ""]) + " |")
+            text.append(f"At {corner} no retention mode passes its edges within the step time, so a block can "
+                        "only sleep in deep sleep and loses its state.")
+            continue
+        cost = holding_cost(means, chosen)
+        other = next(mode for mode in HOLDING if mode != chosen)
+        if cost is None:
+            out.append("| " + " | ".join(row + [MODES[chosen], "none"]) + " |")
+            sentence = (f"At {corner} {MODES[chosen]} draws {pw(means[chosen])} pW a gate against "
+                        f"{pw(means['deep'])} pW in deep sleep, so a block sleeps in {MODES[chosen]} and keeps its "
+                        f"state, and deep sleep saves nothing.")
+        else:
+            out.append("| " + " | ".join(row + [f"{MODES[chosen]} to hold the state, deep sleep otherwise",
+                                                pw(cost)]) + " |")
+            sentence = (f"At {corner} {MODES[chosen]} draws {pw(means[chosen])} pW a gate against "
+                        f"{pw(means['deep'])} pW in deep sleep, so a block that must keep its state sleeps in "
+                        f"{MODES[chosen]} at {pw(cost)} pW a gate more ({means[chosen] / means['deep']:.2g} times "
+                        f"deep sleep), and a block that may lose it sleeps in deep sleep.")
+        label, mechanism = carrier(drawn_records, corner, "deep")
+        sentence += f" Deep sleep at {corner} is carried mostly by {MECHANISMS[mechanism]} of {label}."
+        role = next((r for r in ROLES if label == f"the {TITLES[r]}"), None)
+        if (role, mechanism) in MODE_WHY:
+            sentence += " " + MODE_WHY[(role, mechanism)]
+        sentence += (f" {MODES[other].capitalize()} draws {pw(means[other])} pW a gate"
+                     + ("" if passes[other] else f", and {EDGES[other]} passes its far threshold only after "
+                        f"{edges[other]:.3g} ns") + f". {EDGES[chosen].capitalize()} passes its far threshold "
+                     f"within {edges[chosen]:.3g} ns in every drawn gate, inside the step time of "
+                     f"{min(r['step_ns'] for r in drawn_records):g} ns.")
+        text.append(sentence)
+    for paragraph in text:
+        out += ["", paragraph]
+    return out + [""]
 
 
 def points_table(report):
@@ -241,7 +443,7 @@ def points_table(report):
     return lines
 
 
-def write(report):
+def write(report, check, cells="cells"):
     corners = report["corners"]
     commit = report["commit"] + (" with local changes" if report["dirty"] else "")
     slews, loads = report["grids"]["active"]
@@ -253,11 +455,14 @@ def write(report):
            "between VG and VGND. Their widths were swept on the extracted template A cells, and every "
            "variant was judged against the kit's gate of the same function on the same bench. This page is "
            f"written by `{GENERATOR}` from the run of `make sweep` at commit {commit}, which ran "
-           f"{report['sessions']} characterisation sessions in {report['seconds']:.0f} s on {report['cores']} "
-           f"cores, with {report['workers']} workers and one ngspice thread each.", ""]
+           f"{report['sessions']} characterisation sessions in {report['seconds']:.0f} s "
+           f"({report['seconds'] / 60:.0f} min) on {report['cores']} cores, with {report['workers']} workers "
+           "and one ngspice thread each. The time is that of `python -m georelax.sweep` alone, from its start "
+           "to its report.", ""]
 
     out += ["## Variants", "",
-            "A variant is the committed source with the widths of the sleep devices replaced. "
+            "A variant is the committed source with the widths of the sleep devices replaced, and the present "
+            "sizes are those of the sources at the commit of the run. "
             "`python -m georelax.sweep` writes the source and its schematic under `build/sweep/CELL/VARIANT`, "
             "draws the cell with the retargeter, extracts it with `signoff extract` and a configuration of "
             "its own in the same folder, checks the width of each sleep device in the extracted netlist, and "
@@ -269,7 +474,7 @@ def write(report):
             "runs at the same point, counts from the input's 50% point and is resolved to 1 ns. The active "
             "delay is the longest over the active arcs and both edges.", "",
             "Each device runs from its least width (0.42 um, and 0.36 um for the special nfet of the pull-up) "
-            f"to {report['spread']:g} times its present width. The width bins at l = 0.15 um are read from the "
+            f"to {report['spread']:g} times its present width, and to two fingers at most. The width bins at l = 0.15 um are read from the "
             "model files that the kit's combined library includes for each corner, and they are the same at "
             "both corners:", ""]
     out += ["| model | bins (um) |", "|---|---|"]
@@ -300,10 +505,17 @@ def write(report):
             "each device other than its present one is then taken by the rule of the recommendation below, "
             "and the bests are combined: all four together, and every set of three, so a cell has at most "
             "five combinations.", ""]
-    out += ["After the sweep, `make sweep` runs `tests/check_sweep.py`. It holds four instances of the "
-            "recommended LPSR NAND2 variant, one for each input vector, in deep sleep for 1 s in a plain deck "
+    checked = report["cells"][check["cell"]]
+    record = checked_variant(checked, kit_averages(checked))
+    plain = " and ".join(f"{check['corners'][corner]['plain'] * 1e12:.4g}" for corner in corners)
+    swept = " and ".join(f"{check['corners'][corner]['swept'] * 1e12:.4g}" for corner in corners)
+    out += ["After the sweep, `make sweep` runs `tests/check_sweep.py`. It holds four instances of one "
+            f"variant of `{checked['name']}`, one for each input vector, in deep sleep for 1 s in a plain deck "
             "written apart from the characteriser, and their mean supply power must equal the sweep's "
-            "deep-sleep average within 2% at both corners.", ""]
+            "deep-sleep average within 2% at both corners. The variant is the recommendation, or the narrowest "
+            "pull-down pfet where the recommendation keeps the present sizes. In this run it was "
+            f"{key(record)}, and the plain deck gave {plain} pW at {' and '.join(corners)} against the "
+            f"sweep's {swept} pW.", ""]
     out += ["| cell | kit gate | present | single-device variants | combinations | variants |",
             "|---|---|---|---|---|---|"]
     for stem, cell in report["cells"].items():
@@ -313,7 +525,7 @@ def write(report):
 
     out += ["", "## Target", "",
             "A variant meets the target at a corner when its average leakage in deep sleep and in retention "
-            "1 is at or below the kit gate's average over its four vectors at that corner, every held state "
+            "1 is at or below the kit gate's average over its vectors at that corner, every held state "
             "has settled, and the retention-1 fall and the retention-0 rise pass their far thresholds (40 and "
             "60% of VDD) within the step time of the cell in `signoff/georelax_a.toml`. The kit averages come "
             "from the sessions of `make characterise`:", ""]
@@ -366,8 +578,11 @@ def write(report):
         met = [corner for corner in corners if meets_at(record, kit, cell["step_ns"], corner)]
         row.append(", ".join(met) or "neither")
         out.append("| " + " | ".join(row) + " |")
-    out += [""] + recommendation_text(report, chosen, kits, corners)
-    return "\n".join(out) + "\n"
+    drawn_records = [{"stem": stem, "name": cell["name"], "step_ns": cell["step_ns"],
+                      "variant": drawn(stem, cell, cells)} for stem, cell in report["cells"].items()]
+    out += [""] + recommendation_text(report, chosen, kits, corners, drawn_records)
+    out += [""] + sleep_mode_section(report, drawn_records, kits, corners)
+    return "\n".join(out).rstrip("\n") + "\n"
 
 
 def floor_text(cell, kit, corners):
@@ -383,7 +598,7 @@ def floor_text(cell, kit, corners):
         parts = mechanisms(least["results"][corner], "deep")
         verdict = "below" if average <= kit[corner] else f"{average / kit[corner]:.1f} times"
         lines.append(f"At {corner} the least deep-sleep average of any variant is {pw(average)} pW "
-                     f"({key(least)}), {1 - average / before:.0%} below the present {pw(before)} pW and "
+                     f"({key(least)}), {relation(average, before)} the present {pw(before)} pW and "
                      f"{verdict} the kit gate's {pw(kit[corner])} pW. Its worst state is carried by "
                      f"{share_text(parts)}.")
         lines += reason(parts)
@@ -397,11 +612,18 @@ def floor_text(cell, kit, corners):
     return [" ".join(lines)] if lines else []
 
 
-def recommendation_text(report, chosen, kits, corners):
+def relation(value, before):
+    drop = 1 - value / before
+    return f"{drop:.0%} below" if drop >= TIE_FLOOR else "within 1% of"
+
+
+def recommendation_text(report, chosen, kits, corners, drawn_records):
     lines = []
     for stem, cell in report["cells"].items():
         record = chosen[stem]
+        now = next(r["variant"] for r in drawn_records if r["stem"] == stem)
         if record is None:
+            lines.append(f"The sizes of `{cell['name']}` drawn now are {key(now)}.")
             continue
         met = [corner for corner in corners if meets_at(record, kits[stem], cell["step_ns"], corner)]
         present = next(r for r in cell["variants"] if r["stage"] == "present")
@@ -418,16 +640,23 @@ def recommendation_text(report, chosen, kits, corners):
         if not meeting:
             verdict += ", as no variant of the sweep does at both"
         lines.append(f"For `{cell['name']}` the recommendation changes {change}, and {verdict}.")
+        if now["widths"] == record["widths"]:
+            lines.append("Its sizes are drawn now.")
+        else:
+            lines.append(f"The sizes drawn now are {key(now)}.")
     return [" ".join(lines)] if lines else []
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--sweep", default="build/sweep/sweep.json")
+    parser.add_argument("--check", default="build/sweep/plain_deck.json", help="record of tests/check_sweep.py")
+    parser.add_argument("--cells", default="cells", help="folder of the cell sources, for the sizes drawn now")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = write(load(args.sweep))
+        report = load(args.sweep)
+        text = write(report, load_check(args.check, report), args.cells)
     except (SweepError, CharacteriseError, OSError, KeyError, ValueError) as error:
         print(f"study: error: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ from conftest import ROOT
 from georelax import characterise, study
 
 SWEEP = ROOT / "build" / "sweep" / "sweep.json"
+RECORD = ROOT / "build" / "sweep" / "plain_deck.json"
 
 PLAIN_DECK = """plain deck: four LPSR gates held in deep sleep, one for each input vector
 .lib "{lib}" {process}
@@ -37,15 +38,8 @@ echo RESULT early $&early
 
 
 def chosen_variant(report):
-    """The variant recommended for the LPSR NAND2, or its narrowest pull-down pfet where the
-    recommendation keeps the present sizes."""
     cell = report["cells"]["lpsr_nand2"]
-    kit = study.kit_averages(cell)
-    record = study.recommendation(cell, kit)
-    if record is None or record["stage"] == "present":
-        singles = [r for r in cell["variants"] if r["changed"] == ["pulldown_p"] and not r["error"]]
-        record = min(singles, key=lambda r: r["widths"]["pulldown_p"])
-    return cell, record
+    return cell, study.checked_variant(cell, study.kit_averages(cell))
 
 
 def test_deep_sleep_of_one_variant_equals_a_plain_deck(tmp_path):
@@ -68,6 +62,8 @@ def test_deep_sleep_of_one_variant_equals_a_plain_deck(tmp_path):
             nets = {"A": "HIGH" if a else "VGND", "B": "HIGH" if b else "VGND", "Y": f"y{a}{b}"}
             instances.append(f"x{a}{b} {' '.join(nets.get(port, port) for port in ports)} {cell['name']}")
             instances.append(f"c{a}{b} y{a}{b} 0 1f")
+    RECORD.unlink(missing_ok=True)
+    found = {}
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     for corner in characterise.corners(ROOT / "signoff" / "georelax_a.limits.toml"):
         deck = tmp_path / f"plain_{corner.name}.sp"
@@ -81,3 +77,7 @@ def test_deep_sleep_of_one_variant_equals_a_plain_deck(tmp_path):
         print(f"{record['name']} at {corner.name}: plain deck {plain * 1e12:.5g} pW, sweep {swept * 1e12:.5g} pW")
         assert characterise.settled(values["late"], values["early"])
         assert swept == pytest.approx(plain, rel=0.02)
+        found[corner.name] = {"plain": plain, "swept": swept}
+
+    # the study page quotes these figures, and only after both corners have passed
+    RECORD.write_text(json.dumps({"cell": "lpsr_nand2", "variant": record["name"], "corners": found}, indent=1))
