@@ -617,6 +617,18 @@ def relation(value, before):
     return f"{drop:.0%} below" if drop >= TIE_FLOOR else "within 1% of"
 
 
+# why a recommendation of the sweep is not drawn; the figures are those of signoff's runs on template A
+WITHDRAWN = ("A pull-down pfet of 0.55 um, the recommendation of the earlier runs, was drawn in the NAND2 "
+             "and NOR2 at commit 51c4393 and in the inverter at c9f06cf, and taken back. With it, signoff's "
+             "arcs check on template A failed every retention-1 fall slew at ss into the larger loads, with the "
+             "Liberty 5.6 to 11.6% slower than signoff's ngspice run (119.2 against 107.5 ns for the NAND2 at "
+             "80 ps into 6 fF). The Liberty figure was repeated within 0.1% by four runs of that point with "
+             "time steps down to 20 ps. The narrow pfet brings the output through 40% of VDD in its "
+             "subthreshold tail, where the output moves 16 mV in about 30 ns, so 3 mV of threshold moves the "
+             "slew by 5%. A table entry that sensitive cannot be held to 5%, so the sizes drawn before the sweep "
+             "stay, and the saving of about 5% in deep sleep is given up.")
+
+
 def recommendation_text(report, chosen, kits, corners, drawn_records):
     lines = []
     for stem, cell in report["cells"].items():
@@ -644,7 +656,10 @@ def recommendation_text(report, chosen, kits, corners, drawn_records):
             lines.append("Its sizes are drawn now.")
         else:
             lines.append(f"The sizes drawn now are {key(now)}.")
-    return [" ".join(lines)] if lines else []
+    out = [" ".join(lines)] if lines else []
+    if any(chosen[r["stem"]] and r["variant"]["widths"] != chosen[r["stem"]]["widths"] for r in drawn_records):
+        out += ["", WITHDRAWN]
+    return out
 
 
 def main(argv=None):

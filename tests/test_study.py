@@ -339,6 +339,12 @@ def test_the_page_says_whether_the_recommendation_is_drawn(tmp_path):
     assert "The sizes drawn now are 1.000 / 0.360 / 1.000 / 0.650." in page(tmp_path, data, 1000)
 
 
+def test_the_page_says_why_a_recommendation_is_not_drawn_only_where_it_is_not(tmp_path):
+    data = report(tmp_path)
+    assert study.WITHDRAWN not in page(tmp_path, data, 550)
+    assert study.WITHDRAWN in page(tmp_path, data, 1000)
+
+
 # the sleep mode of a block
 
 MEANS = {"deep": 2.6e-12, "retention1": 0.08e-12, "retention0": 6.5e-12}
