@@ -29,6 +29,14 @@ ARC_MODES = {"lpsr": ("active", "retention1", "retention0"), "keeper": ("active"
 # a probe edge, before the grid, must pass the far slew threshold within this time
 PROBE_NS = {"active": 20.0, "retention1": 4000.0, "retention0": 4000.0}
 
+# retention swing of the LPSR gates: the slow edge of every retention arc (a falling output in
+# retention 1, a rising one in retention 0), from the opposite output, into the largest load of
+# the retention grid, sampled at these times after the input's 50% point
+SWING_SLEW = 0.08
+SWING_LOAD = 0.006
+SWING_NS = (10, 30, 100, 300, 1000, 3000, 10000, 30000, 100000, 1000000, 30000000)
+SWING_EDGES = {"retention1": "fall", "retention0": "rise"}
+
 # held states: the mode is entered from active mode, and the operating point starts from the
 # node voltages at the end of the entry (and, as a check, a tenth of the way through it)
 ENTRY_S = 0.03
@@ -43,9 +51,10 @@ CHECK_AGREEMENT = 0.05
 # BSIM4 instance quantities of every device at a held state, for the leakage split
 DEVICE_QUANTITIES = ("id", "vds", "ibd", "ibs", "igidl", "igisl", "igs", "igd", "igb", "igcs", "igcd", "isub")
 
-# what ngspice prints when Newton fails from the start point and it falls back to another method
+# what ngspice prints when Newton fails from the start point and it falls back to another method,
+# and any error of a control line: a failed measure or let leaves the vector of the run before
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op|singular matrix|timestep too small|"
-                      r"iteration limit|simulation\(s\) aborted|no convergence", re.I)
+                      r"iteration limit|simulation\(s\) aborted|no convergence|^\s*error\b", re.I)
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
@@ -213,6 +222,7 @@ class Session:
         lines += self.check_commands()
         lines += self.capacitance_commands()
         lines += self.arc_commands()
+        lines += self.swing_commands()
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -333,7 +343,9 @@ class Session:
             commands += self.entry(mode, levels, ENTRY_S)
             early = []
             for i, node in enumerate(self.nodes):
-                early += [f"meas tran held find v({node}) at={EARLY_S:g}", f"let early_{i} = held"]
+                # a vector made by let lives in the plot of this transient and is gone once the
+                # operating points below open their own plots, so the value is kept as a variable
+                early += [f"meas tran held find v({node}) at={EARLY_S:g}", f'set early_{i} = "$&held"']
             commands += early + self.hold()
             commands += self.operating_point(name, levels)
             if description.output:
@@ -342,7 +354,7 @@ class Session:
             commands += self.device_commands(index)
             commands += self.operating_point(key("leak", "g18", index), levels, GMIN_CHECK)
             for i, node in enumerate(self.nodes):
-                commands += [f"alterparam hold_{i}=$&early_{i}"]
+                commands += [f"alterparam hold_{i}=$early_{i}"]
             commands += self.operating_point(key("leak", "early", index), levels)
         return commands
 
@@ -449,6 +461,36 @@ class Session:
                     self.edges[name] = out
         return commands
 
+    def swing_commands(self):
+        """The output after the slow edge of every retention arc, at the times of SWING_NS."""
+        description = self.description
+        if description.sleep != "lpsr":
+            return []
+        commands = []
+        output = description.output.lower()
+        ramp = SWING_SLEW / (SLEW_HIGH - SLEW_LOW)
+        middle = 1 + ramp / 2
+        stop = middle + SWING_NS[-1]
+        for mode, pin, side, sense in arcs(description):
+            if mode not in SWING_EDGES:
+                continue
+            out = SWING_EDGES[mode]
+            direction = out if sense == "positive_unate" else ("fall" if out == "rise" else "rise")
+            levels = {**side, pin: 0 if direction == "rise" else 1}
+            after = {**side, pin: 1 if direction == "rise" else 0}
+            name = key("swing", mode, pin, "".join(f"{p}{v}" for p, v in sorted(side.items())))
+            self.plan[name] = {"mode": mode, "pin": pin, "side": side, "edge": out, "after": after,
+                               "slew": SWING_SLEW, "load": SWING_LOAD, "times_ns": list(SWING_NS)}
+            # times in seconds, because ngspice reads 3e+07n as no number; Gear integration, as
+            # in the entries, so that steps of milliseconds stay stable on the floating nodes
+            commands += self.set_levels(levels, after)
+            commands += [f"alterparam ramp={ramp:g}n", f"alterparam cl={SWING_LOAD:g}p", "alterparam t1=1n",
+                         "reset", "option method=gear", f"tran {stop * 1e-9 / 4000:g} {stop * 1e-9:g}"]
+            for index, at in enumerate(SWING_NS):
+                commands += [f"meas tran sample find v({output}) at={(middle + at) * 1e-9:g}"]
+                commands += self.result(key(name, index), "sample")
+        return commands
+
     # run
     def run(self):
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -467,7 +509,7 @@ class Session:
             raise CharacteriseError(f"{self.description.name} at {self.corner.name}: ngspice wrote no "
                                     f"log ({completed.stderr.strip()[-200:]})")
         text = log.read_text(errors="replace")
-        fallback(text, f"{log}")
+        unreached = fallback(text, f"{log}")
         values = parse(text, self.keys, f"{log}")
         if completed.returncode != 0:
             raise CharacteriseError(f"{log}: ngspice exited with {completed.returncode}")
@@ -475,7 +517,7 @@ class Session:
             passed(values[f"{name}.final"], self.corner.vdd, out, f"{self.description.name} {name}")
         results = {"cell": self.description.name, "corner": self.corner.name, "vdd": self.corner.vdd,
                    "plan": self.plan, "values": values, "devices": self.devices(),
-                   "supplies": self.supply_names}
+                   "supplies": self.supply_names, "unreached": unreached}
         results["misses"] = held_misses(results)
         (self.folder / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
         return results
@@ -499,12 +541,17 @@ def held_misses(results):
     from earlier in the entry, and a check state whose long transient is still drifting or does
     not agree with its operating point."""
     plan, values = results["plan"], results["values"]
+    unreached = set(results.get("unreached", []))
     misses = []
     for name, entry in plan.items():
         if not name.startswith("leak.g17."):
             continue
         early = values[name.replace("g17", "early")]
-        if not settled(values[name], early):
+        if name.replace("g17", "early") in unreached:
+            misses.append({"state": name, "label": label(entry["mode"], entry["levels"]),
+                           "reason": "unsettled: from the voltages a tenth of the way into the entry the "
+                                     "operating point is reached only by a fallback"})
+        elif not settled(values[name], early):
             misses.append({"state": name, "label": label(entry["mode"], entry["levels"]),
                            "reason": f"unsettled: {values[name]:.4g} W from the end of the entry, "
                                      f"{early:.4g} W from a tenth of the way"})
@@ -526,13 +573,21 @@ def held_misses(results):
 
 def fallback(text, where="ngspice output"):
     """An operating point that Newton did not reach from its start point is no answer, even where
-    ngspice goes on and prints one; the state or figure before the note is named."""
-    last = "the start of the session"
+    ngspice goes on and prints one, and an error leaves a stale figure; the state or figure before
+    the note is named. The early solve of a held state is a check of the state: where it needs a
+    fallback, the state is returned as not shown settled, and the session goes on."""
+    last, state, unreached = "the start of the session", None, []
     for line in text.splitlines():
         if line.startswith(("STATE ", "RESULT ")) and len(line.split()) > 1:
             last = line.split()[1]
+            state = last if line.startswith("STATE ") else None
         elif FALLBACK.search(line):
+            if state and state.startswith("leak.early.") and not line.strip().lower().startswith("error"):
+                if state not in unreached:
+                    unreached.append(state)
+                continue
             raise CharacteriseError(f"{where}: after {last}: {line.strip()}")
+    return unreached
 
 
 def passed(final, vdd, direction, where):

@@ -48,7 +48,7 @@ def test_delay_and_slew_of_a_made_up_waveform_equal_the_hand_calculation(tmp_pat
 def test_output_that_never_crosses_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "ACTIVE_SLEWS", (0.1,))
     monkeypatch.setattr(characterise, "ACTIVE_LOADS", (0.01,))
-    with pytest.raises(CharacteriseError, match=r"after arc\.active\.A\.\.rise\.probe: tran simulation\(s\) aborted"):
+    with pytest.raises(CharacteriseError, match=r"measure  probe_far  when\(WHEN\) : out of interval"):
         fake_session(tmp_path, "weak_buffer_1").run()
 
 
@@ -199,6 +199,42 @@ def test_an_operating_point_reached_by_a_fallback_fails(note):
     with pytest.raises(CharacteriseError, match="after leak.g17.1"):
         characterise.fallback(log)
     characterise.fallback("RESULT leak.g17.0 1e-12\nSTATE leak.g17.1\nRESULT leak.g17.1 2e-12\n")
+
+
+@pytest.mark.parametrize("note", ["Error: measure  sample  find(AT) : out of interval",
+                                  "Error: &early_0: no such variable.",
+                                  "Error: Wrong format in line 'alterparam hold_0='"])
+def test_an_error_of_a_control_line_fails(note):
+    # a failed measure keeps the vector of the run before, which would be echoed as this figure
+    log = f"RESULT swing.retention1.A.B1.0 0.5\n{note}\nRESULT swing.retention1.A.B1.1 0.5\n"
+    with pytest.raises(CharacteriseError, match="after swing.retention1.A.B1.0"):
+        characterise.fallback(log)
+
+
+def test_an_early_solve_that_needs_a_fallback_leaves_its_state_unsettled():
+    log = ("STATE leak.g17.0\nRESULT leak.g17.0 1e-12\nSTATE leak.early.0\nNote: Starting dynamic gmin stepping\n"
+           "RESULT leak.early.0 1e-12\n")
+    unreached = characterise.fallback(log)
+    assert unreached == ["leak.early.0"]
+    results = made_up_results(1e-12, 1e-12)
+    assert characterise.held_misses(results) == []
+    results["unreached"] = unreached
+    [miss] = characterise.held_misses(results)
+    assert miss["state"] == "leak.g17.0" and "only by a fallback" in miss["reason"]
+    # the state's own solve may not fall back, and an error is never a check of the state
+    with pytest.raises(CharacteriseError, match="after leak.g17.0"):
+        characterise.fallback("STATE leak.g17.0\nNote: Starting dynamic gmin stepping\n")
+    with pytest.raises(CharacteriseError, match="after leak.early.0"):
+        characterise.fallback("STATE leak.early.0\nError: &early_0: no such variable.\n")
+
+
+def test_the_early_start_point_outlives_the_operating_points(tmp_path):
+    # the voltages 3 ms into the entry are kept as variables, since the entry's plot is no longer
+    # the current one when the early operating point is solved
+    session = fake_session(tmp_path, "rc_buffer_1")
+    deck = session.deck()
+    assert 'set early_0 = "$&held"' in deck and "alterparam hold_0=$early_0" in deck
+    assert "$&early_" not in deck
 
 
 def test_free_nodes_are_the_output_and_the_internal_nodes(tmp_path):
