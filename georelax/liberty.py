@@ -90,6 +90,9 @@ class Cell:
             when = condition(self.levels(entry["levels"]))
             lines += ["    leakage_power () {"] + ([f'      when : "{when}";'] if when else [])
             lines += [f"      value : {number(self.value(name) * 1e9)};", "    }"]
+        # a cell whose every state is unsettled states no leakage at all
+        if not states:
+            return lines, None
         average = sum(self.value(name) for name, _ in states) / len(states)
         return lines, average
 
@@ -141,10 +144,12 @@ class Cell:
         power = description.power
         lines = [f'  cell ("{description.name}") {{', f"    area : {number(self.area)};"]
         leakage, average = self.leakage_groups()
-        lines += [f"    cell_leakage_power : {number(average * 1e9)};"]
-        # only LPSR gates go to mapping and resizing: in the active mode a keeper NAND2 looks
-        # like an LPSR NAND2 and the always-on buffer like a kit buffer, and the header has no logic
-        if self.view != "full" and description.sleep != "lpsr":
+        if average is not None:
+            lines += [f"    cell_leakage_power : {number(average * 1e9)};"]
+        # in the active mode a keeper NAND2 looks like an LPSR NAND2 and the always-on buffer
+        # like a plain buffer, so mapping and resizing must not pick them; the header has no logic
+        if self.view != "full" and (description.sleep == "keeper" or description.power != "VPWR"
+                                    or description.switch):
             lines.append("    dont_use : true;")
         if description.power != "VPWR":
             lines.append('    always_on : "true";')
