@@ -8,8 +8,9 @@ SOURCES := $(wildcard georelax/*.py) $(wildcard rules/*.toml) $(wildcard cells/*
 BENCHES := $(wildcard benches/*.sp)
 CELLS_A_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml)
 CELLS_B_NAMES := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml)
-# the A cells that cells/functions.toml describes; taps have no function and no Liberty
+# the cells that cells/functions.toml describes; taps have no function and no Liberty
 CELLS_A_TIMED := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/a.toml --characterised)
+CELLS_B_TIMED := $(shell $(SYSTEM_PYTHON) -m georelax.names templates/b.toml --characterised)
 # cells that the benches instantiate, renamed for each library
 BENCH_CELLS := $(sort $(patsubst georelax_a__%,%,$(CELLS_A_NAMES)) $(patsubst georelax_b__%,%,$(CELLS_B_NAMES)))
 space := $(subst ,, )
@@ -50,34 +51,61 @@ $(BUILD)/reports/optimum.csv: $(foreach t,$(LIBRARIES),$(BUILD)/$(t).stamp)
 bench-optimum: library
 	$(PYTHON) -m georelax.optimum --bench $(foreach t,$(LIBRARIES),templates/$(t).toml)
 
-# characterisation of template A and the kit gates it is compared with, on the netlists that
-# signoff extract writes; one ngspice session per cell and corner
+# characterisation on the netlists that signoff extract writes, one ngspice session per cell and
+# corner; the kit gates run with template A, and every template is compared with them from those
+# sessions. CHAR_WORKERS limits the sessions at a time (default: every core this make may use)
 CHAR_CELLS := $(CELLS_A_TIMED) sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+CHAR_CELLS_B := $(CELLS_B_TIMED)
 LIMITS_A := signoff/georelax_a.limits.toml
+CHAR_WORKERS ?=
+KIT_PAIRS := lpsr_nand2_1=sky130_fd_sc_hd__nand2_1 keeper_nand2_1=sky130_fd_sc_hd__nand2_1 \
+  lpsr_nor2_1=sky130_fd_sc_hd__nor2_1
+# cells with a function in both templates, for the cost of template B
+CELLS_BOTH_TIMED := $(filter $(patsubst georelax_a__%,%,$(CELLS_A_TIMED)),$(patsubst georelax_b__%,%,$(CELLS_B_TIMED)))
 
-characterise: $(BUILD)/char.stamp
+# sessions, timed cells and extracted cells of each template; the kit's inv_1 is extracted for the
+# two-gate path of tests/test_views.py and is not characterised
+char_cells_a = $(CHAR_CELLS)
+char_cells_b = $(CHAR_CELLS_B)
+timed_a = $(CELLS_A_TIMED)
+timed_b = $(CELLS_B_TIMED)
+extract_a = $(CHAR_CELLS) sky130_fd_sc_hd__inv_1
+extract_b = $(CHAR_CELLS_B)
+CHAR_SOURCES := cells/functions.toml georelax/characterise.py georelax/liberty.py georelax/specify.py \
+  georelax/leakage.py georelax/split.py georelax/swing.py
 
-# the kit's inv_1 is extracted for the two-gate path of tests/test_views.py and is not characterised
-$(BUILD)/extracted.stamp: $(BUILD)/a.stamp signoff/georelax_a.toml
-	signoff extract signoff/georelax_a.toml $(CHAR_CELLS) sky130_fd_sc_hd__inv_1
+characterise: $(foreach t,$(LIBRARIES),$(BUILD)/char_$(t).stamp $(BUILD)/reports/comparison_georelax_$(t).md) \
+  $(BUILD)/reports/cost_georelax_b.md
+
+$(BUILD)/extracted_%.stamp: $(BUILD)/%.stamp signoff/georelax_%.toml
+	signoff extract signoff/georelax_$*.toml $(extract_$*)
 	touch $@
 
-$(BUILD)/char.stamp: $(BUILD)/extracted.stamp cells/functions.toml $(LIMITS_A) \
-		georelax/characterise.py georelax/liberty.py georelax/specify.py georelax/leakage.py georelax/split.py georelax/compare.py
-	$(PYTHON) -m georelax.characterise --limits $(LIMITS_A) --extracted $(BUILD)/extracted \
-	  --out $(BUILD)/char $(CHAR_CELLS)
-	$(PYTHON) -m georelax.liberty --library georelax_a --limits $(LIMITS_A) --char $(BUILD)/char \
-	  --lef $(foreach n,$(CELLS_A_TIMED),$(BUILD)/lef/$(n).lef) --out $(BUILD)/lib $(CELLS_A_TIMED)
-	$(PYTHON) -m georelax.specify --liberty $(BUILD)/lib/georelax_a__tt_025C_1v80.lib \
+$(BUILD)/char_%.stamp: $(BUILD)/extracted_%.stamp signoff/georelax_%.limits.toml $(CHAR_SOURCES)
+	$(PYTHON) -m georelax.characterise --limits signoff/georelax_$*.limits.toml --extracted $(BUILD)/extracted \
+	  --out $(BUILD)/char $(if $(CHAR_WORKERS),--workers $(CHAR_WORKERS)) $(char_cells_$*)
+	$(PYTHON) -m georelax.liberty --library georelax_$* --limits signoff/georelax_$*.limits.toml \
+	  --char $(BUILD)/char --lef $(foreach n,$(timed_$*),$(BUILD)/lef/$(n).lef) --out $(BUILD)/lib $(timed_$*)
+	$(PYTHON) -m georelax.specify --liberty $(BUILD)/lib/georelax_$*__tt_025C_1v80.lib \
 	  --out $(BUILD)/verilog_timed
-	$(PYTHON) -m georelax.leakage --out $(BUILD)/reports/leakage_georelax_a.csv \
-	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
-	$(PYTHON) -m georelax.split --out $(BUILD)/reports/leakage_split_georelax_a.csv \
-	  $(foreach c,$(CHAR_CELLS),$(BUILD)/char/*/$(c)/results.json)
-	$(PYTHON) -m georelax.compare --out $(BUILD)/reports/comparison_georelax_a.md --pairs \
-	  georelax_a__lpsr_nand2_1=sky130_fd_sc_hd__nand2_1 georelax_a__keeper_nand2_1=sky130_fd_sc_hd__nand2_1 \
-	  georelax_a__lpsr_nor2_1=sky130_fd_sc_hd__nor2_1
+	$(PYTHON) -m georelax.leakage --out $(BUILD)/reports/leakage_georelax_$*.csv \
+	  $(foreach c,$(char_cells_$*),$(BUILD)/char/*/$(c)/results.json)
+	$(PYTHON) -m georelax.split --out $(BUILD)/reports/leakage_split_georelax_$*.csv \
+	  $(foreach c,$(char_cells_$*),$(BUILD)/char/*/$(c)/results.json)
+	$(PYTHON) -m georelax.swing --out $(BUILD)/reports/swing_georelax_$*.csv \
+	  $(foreach c,$(filter georelax_$*__lpsr_%,$(timed_$*)),$(BUILD)/char/*/$(c)/results.json)
 	touch $@
+
+# the extraction stamps are kept, so that make does not extract again on the next run
+.SECONDARY: $(foreach t,$(LIBRARIES),$(BUILD)/extracted_$(t).stamp)
+
+# the sleep gates of a template against the kit gates, whose sessions are template A's
+$(BUILD)/reports/comparison_georelax_%.md: $(BUILD)/char_a.stamp $(BUILD)/char_%.stamp georelax/compare.py
+	$(PYTHON) -m georelax.compare --out $@ --pairs $(foreach p,$(KIT_PAIRS),georelax_$*__$(p))
+
+$(BUILD)/reports/cost_georelax_b.md: $(BUILD)/char_a.stamp $(BUILD)/char_b.stamp georelax/compare.py
+	$(PYTHON) -m georelax.compare --out $@ --title "template A" --wide \
+	  --pairs $(foreach c,$(CELLS_BOTH_TIMED),georelax_b__$(c)=georelax_a__$(c))
 
 # sizing sweep of the LPSR sleep devices, its check against a plain deck and doc/study.md; not part
 # of make or make check. A cell joins by its stem, and its kit gate (nand2_1 for lpsr_nand2) must be
@@ -95,10 +123,12 @@ sweep: library characterise
 lef-commit: library characterise
 	cp $(BUILD)/lef/georelax_*.lef lef/
 	cp $(BUILD)/doc/templates.md doc/
-	cp $(BUILD)/reports/optimum.csv $(BUILD)/reports/leakage_split_georelax_a.csv \
-	  $(BUILD)/reports/comparison_georelax_a.md reports/
-	cp $(BUILD)/lib/georelax_a__*.lib lib/
-	cp $(BUILD)/verilog_timed/georelax_a__*.v verilog/
+	cp $(BUILD)/reports/optimum.csv reports/
+	cp $(foreach t,$(LIBRARIES),$(BUILD)/reports/leakage_split_georelax_$(t).csv \
+	  $(BUILD)/reports/comparison_georelax_$(t).md) $(BUILD)/reports/cost_georelax_b.md \
+	  $(BUILD)/reports/swing_georelax_b.csv reports/
+	cp $(foreach t,$(LIBRARIES),$(BUILD)/lib/georelax_$(t)__*.lib) lib/
+	cp $(foreach t,$(LIBRARIES),$(BUILD)/verilog_timed/georelax_$(t)__*.v) verilog/
 
 test: library characterise
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -390,11 +390,25 @@ characterisation. "Not built yet" means that the part does not exist and the row
      - The template B sleepy keeper does not hold Y high in deep sleep at ss, 100 C: its lowest
        high Y is 0.48 VDD 10 s after the entry, where template A keeps 0.895 VDD.
      - medium
-     - None yet, and the cause is not traced: the leakage split needs template B's
-       characterisation. The row ``georelax_b:spec:keeper_holds_high`` stands in
-       ``signoff/pending``.
+     - None yet. The leakage split of the held state (A=0 B=1, ss) shows no current in the nfet
+       keeper, whose gate (Y) and source (VP) are at the same voltage, so Y is held by junction
+       leakage alone: the p+ junctions on Y and VP pull it up, the n+ junctions of Y and n1 and
+       the off nfet of A pull it down. The yield spacing makes the n1 diffusion 24% and Y's nfet
+       drain 13% larger than in template A, and the balance falls from 0.895 to 0.485 VDD. The
+       row ``georelax_b:spec:keeper_holds_high`` stands in ``signoff/pending``.
      - ``benches/keeper_retention.sp`` (``keeper_holds_high``, ``keeper_holds_low``) in both
-       signoff configurations.
+       signoff configurations; ``test_the_n_stack_junctions_set_the_high_level_of_the_b_keeper``
+       (the B netlist with the n-stack junctions of template A holds 0.92 VDD).
+   * - B3
+     - The retention-1 fall of the template B LPSR NAND2 and NOR2 at ss passes 40% of VDD on a
+       slow tail, where the output moves by about 0.2 mV per ns into 6 fF, so a few mV move the
+       40% crossing by 10 ns: the tables give a slew of 124.7 ns and signoff's arcs check reads
+       112.4 ns (bound 5%).
+     - medium
+     - None yet. Every delay and every other slew of template B passes. The eleven slew items
+       stand in ``signoff/pending`` as a design miss of the pull-down sleep pfet (0.55 um since
+       commit 51c4393).
+     - signoff arcs on template B at ss.
    * - Y1
      - With free growth, the count rule accepts a second mcon 1.2 um from the first, joined by a
        met1 jog across the cell (nine such mcons on ``georelax_b__lpsr_nand2_1``). The drawing would
@@ -452,3 +466,24 @@ characterisation. "Not built yet" means that the part does not exist and the row
        states move by up to 2.9% and the header's on state is unresolved.
      - ``test_every_check_operating_point_runs_at_the_check_gmin``;
        ``build/reports/leakage_georelax_a.csv`` (``moved_pct``) on every CI run.
+   * - C2
+     - The solve of a held state from the voltages 3 ms into its entry never ran: the voltages
+       were vectors of the entry's plot, which is no longer the current plot when the operating
+       points are solved, so ``alterparam hold_N=$&early_N`` failed with "no such variable", the
+       state was solved again from the end of the entry, and every state passed as settled.
+     - high
+     - The voltages are kept as control variables (``set early_N``). An early solve that needs a
+       fallback leaves its state not shown settled, a miss that ``signoff/pending`` must list.
+       With the fix, no state of either template moves by more than 0.6% between the two start
+       points, and one state of the B keeper is listed.
+     - ``test_the_early_start_point_outlives_the_operating_points``; every session of ``make
+       characterise``, whose log may hold no error (row C3).
+   * - C3
+     - A failed ``meas`` keeps the vector of the run before, and the session echoed it as a new
+       figure: swing samples past the end of a transient stopped at ``3e+07n``, which ngspice
+       does not read as 30 ms, all came out equal to the last sample that existed.
+     - high
+     - Every ``Error`` line of a session log stops the session and names the figure before it.
+       The swing transients give their times in seconds.
+     - ``test_an_error_of_a_control_line_fails``, ``test_output_that_never_crosses_fails`` (which
+       now stops at the failed measure).

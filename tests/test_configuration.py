@@ -34,3 +34,23 @@ def test_signoff_lists_exactly_the_template_cells(name):
         assert listed == [cell for cell in library if cell in listed] and len(listed) >= 3
     else:
         assert listed == library
+
+
+@pytest.mark.parametrize("name", ["georelax_b", "georelax_b_dense"])
+def test_every_corner_of_template_b_names_its_liberty(name):
+    limits = tomllib.loads((ROOT / "signoff" / "georelax_b.limits.toml").read_text())
+    corners = {corner["name"]: corner["lib"] for corner in configuration(name)["corner"]}
+    assert set(corners) == {corner["name"] for corner in limits["corner"]}
+    assert corners == {"tt": ["lib/georelax_b__tt_025C_1v80.lib"], "ss": ["lib/georelax_b__ss_100C_1v60.lib"]}
+    for libs in corners.values():
+        assert all((ROOT / lib).is_file() for lib in libs)
+
+
+def test_every_committed_view_of_template_b_is_rebuilt():
+    rows = {row["committed"]: row["built"] for row in configuration("georelax_b")["rebuilt"]}
+    committed = sorted((ROOT / "lib").glob("georelax_b__*")) + sorted((ROOT / "verilog").glob("georelax_b__*")) + \
+        sorted((ROOT / "reports").glob("*georelax_b*"))
+    assert committed
+    for path in committed:
+        relative = path.relative_to(ROOT)
+        assert any(relative.match(pattern) for pattern in rows), relative

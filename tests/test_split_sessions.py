@@ -10,8 +10,8 @@ from georelax import characterise, split
 CELL = "georelax_a__lpsr_nand2_1"
 
 
-def session(corner):
-    path = ROOT / "build" / "char" / corner / CELL / "results.json"
+def session(corner, cell=CELL):
+    path = ROOT / "build" / "char" / corner / cell / "results.json"
     assert path.exists(), "run make characterise first"
     return json.loads(path.read_text())
 
@@ -23,10 +23,11 @@ def state(results, mode, levels):
     raise AssertionError(f"no state {mode} {levels}")
 
 
-def test_parts_balance_every_supply_at_a_state_with_a_series_path():
+@pytest.mark.parametrize("cell", [CELL, "georelax_b__lpsr_nand2_1"])
+def test_parts_balance_every_supply_at_a_state_with_a_series_path(cell):
     # active, A = B = 1: the pull-up pfets' GIDL runs on through the pull-down stack and the
     # sleep devices, so a sum over devices counts it several times
-    results = session("tt")
+    results = session("tt", cell)
     index = state(results, "active", {"A": 1, "B": 1, "SLP": 0, "SLPB": 1})
     found = split.Split(results, index)
     checked = 0

@@ -50,9 +50,9 @@ def kit_liberty(corner):
     return needed(path)
 
 
-def view(corner, kind=""):
+def view(corner, kind="", library=LIBRARY):
     suffix = liberty.VIEWS[kind] if kind else ""
-    return needed(BUILT / f"{liberty.library_name(LIBRARY, corner)}{suffix}.lib")
+    return needed(BUILT / f"{liberty.library_name(library, corner)}{suffix}.lib")
 
 
 def needed(path):
@@ -107,10 +107,11 @@ def read(path):
     return parse(Path(path).read_text())
 
 
+@pytest.mark.parametrize("library", ["georelax_a", "georelax_b"])
 @pytest.mark.parametrize("kind", ["active", "mapping"])
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_view_holds_exactly_the_active_part_of_the_full_file(corner, kind):
-    full, shown = read(view(corner)), read(view(corner, kind))
+def test_view_holds_exactly_the_active_part_of_the_full_file(corner, kind, library):
+    full, shown = read(view(corner, library=library)), read(view(corner, kind, library))
     assert differences(full, shown, kind) == []
     cells = {cell.name: cell for cell in shown.children("cell")}
     arcs = [timing for cell in cells.values() for pin in cell.children("pin")

@@ -14,14 +14,14 @@ The cells built so far, with the widths and areas that the build and signoff's l
 
 | cell | width A | area A | width B | area B | B to A area | status |
 |---|---|---|---|---|---|---|
-| `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
-| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
-| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; Liberty B open |
+| `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; characterised in B |
+| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; characterised in B |
+| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; characterised in B |
 | `header_1` | 3.22 um (7 sites) | 8.758 um2 | 3.22 um (7 sites) | 13.138 um2 | 1.50 | signoff A passes; drawn checks, yield check and bench pass in B |
 | `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | signoff A passes; drawn checks, yield check, logic and bench pass in B |
-| `lpsr_inv_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and benches pass in B; Liberty B open |
+| `lpsr_inv_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and benches pass in B; characterised in B |
 | `tapkapwr_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | drawn checks, bench and the switched region of both blocks pass |
-| `inv_1` | | | 1.38 um (3 sites) | 5.630 um2 | | drawn checks, yield check, logic and routed pass in B; Liberty B open |
+| `inv_1` | | | 1.38 um (3 sites) | 5.630 um2 | | drawn checks, yield check, logic and routed pass in B; characterised in B |
 | `inv_2` | | | 1.84 um (4 sites) | 7.507 um2 | | as `inv_1` |
 | `inv_4` | | | 3.22 um (7 sites) | 13.138 um2 | | as `inv_1` |
 | `buf_1` | | | 2.30 um (5 sites) | 9.384 um2 | | as `inv_1` |
@@ -31,7 +31,7 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks and yield check pass |
 
 `doc/cells.md` describes the cells, the sizing of the header switch and the figures of the two
-benches. Template A is characterised at tt and ss on the netlists of `signoff extract`
+benches. Both templates are characterised at tt and ss on the netlists of `signoff extract`
 (`make characterise`, `doc/characterisation.md`), with Liberty in `lib/` and Verilog models with
 specify delays in `verilog/`. `signoff run signoff/georelax_a.toml` ends SIGNOFF PASS.
 
@@ -72,7 +72,7 @@ row of `signoff/pending`.
 ## Commands
 
 ```
-make          # the library, the every-cell blocks, the dense B block and the characterisation of template A
+make          # the library, the every-cell blocks, the dense B block and the characterisation of both templates
 make check    # the tests, the yield check, then signoff run on everything just built
 ```
 
