@@ -401,7 +401,7 @@ characterisation. "Not built yet" means that the part does not exist and the row
        (the B netlist with the n-stack junctions of template A holds 0.92 VDD).
    * - B3
      - The retention-1 fall of the template B LPSR NAND2 and NOR2 at ss passes 40% of VDD on a
-       slow tail, where the output moves by about 0.2 mV per ns into 6 fF, so a few mV move the
+       slow tail, where the output moves by about 0.5 mV per ns into 6 fF, so a few mV move the
        40% crossing by 10 ns: the tables give a slew of 124.7 ns and signoff's arcs check reads
        112.4 ns (bound 5%).
      - medium

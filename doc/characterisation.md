@@ -249,3 +249,125 @@ the session's load) and compares its delay and slew with the closed form of a fi
 low-pass driven by a ramp, within 0.5%. It also compares one active delay and one retention-1
 delay of the extracted LPSR NAND2 with a deck written by hand apart from the characteriser, within
 2%. Signoff's arcs check simulates every table again at one grid point.
+
+## Template B
+
+`make characterise` runs the twelve template B cells that `cells/functions.toml` describes
+through the same sessions as template A, on the netlists of `signoff extract
+signoff/georelax_b.toml`: one session per cell and corner, 24 in all. The kit gates are not run
+again. `reports/comparison_georelax_b.md` compares the B sleep gates with the kit gates of the
+template A sessions, and `reports/cost_georelax_b.md` compares every cell of both templates with
+its template A twin. Both templates go through one recipe of the Makefile, and `make lef-commit`
+refreshes the committed B views.
+
+| file | holds |
+|---|---|
+| `lib/georelax_b__tt_025C_1v80.lib`, `lib/georelax_b__ss_100C_1v60.lib` | the full files, which signoff judges |
+| `lib/georelax_b__CORNER_active.lib`, `lib/georelax_b__CORNER_mapping.lib` | the active and mapping views |
+| `verilog/georelax_b__*.v` | models with specify delays from the tt tables |
+| `reports/leakage_split_georelax_b.csv` | device and mechanism of each mode's worst held state |
+| `reports/swing_georelax_b.csv` | the retention edges of the LPSR gates (see Retention swing) |
+| `reports/comparison_georelax_b.md`, `reports/cost_georelax_b.md` | against the kit gates and against template A |
+
+In both views the inverters, buffers and tie cell carry no `dont_use`, so synthesis and the
+resizer may use them. As in template A, the keeper, the always-on buffer and the header do.
+
+The figures of this section come from the sessions of commit 94093de, run with two workers
+(`make characterise CHAR_WORKERS=2`) on a machine shared with other work:
+
+| step | sessions | wall time |
+|---|---|---|
+| template A and the kit gates | 16 | 6 min 37 s |
+| template B | 24 | 8 min 4 s |
+
+Each time runs from the start of the extraction to the last report of the template, and the whole
+`make characterise` took 14 min 51 s. No grid was cut for template B.
+
+Every session of that run solved its held states from both start points (the check of review
+row C2, which until commit a8988e9 started both solves from the end of the entry). No state of
+either template moves by more than 0.6% between the two. Two held states of template B are not
+shown settled and stand in `signoff/pending`, so Liberty has no leakage group for them:
+
+| cell | corner | state | reason |
+|---|---|---|---|
+| keeper_nand2_1 | tt | retention 0, A=0 B=0 | from the voltages 3 ms into the entry, the operating point needs gmin stepping (0.01900 against 0.01901 pW) |
+| tie_1 | tt and ss | its only state | 1.2e-17 W, which is the gmin current of HI, while the 10 s transient wanders between -3.4e-17 and 5.4e-17 W |
+
+The tie cell therefore has no `cell_leakage_power`.
+
+### Retention swing
+
+The settled output levels of the extracted B LPSR gates, as shares of VDD, from the held state of
+every vector of the mode:
+
+| cell | corner | retention 1, low | retention 0, high |
+|---|---|---|---|
+| lpsr_nand2_1 | tt, 1.80 V, 25 C | 0.212 | 0.828 to 0.863 |
+| lpsr_nand2_1 | ss, 1.60 V, 100 C | 0.027 | 0.768 to 0.958 |
+| lpsr_nor2_1 | tt | 0.196 to 0.203 | 0.817 |
+| lpsr_nor2_1 | ss | 0.025 to 0.053 | 0.757 |
+| lpsr_inv_1 | tt | 0.209 | 0.828 |
+| lpsr_inv_1 | ss | 0.086 | 0.944 |
+
+Each session of an LPSR gate also runs the slow edge of every retention arc (the falling output in
+retention 1, the rising one in retention 0) from the opposite output, at an input slew of 0.08 ns
+into 6 fF, the largest load of the retention grid, and samples the output up to 30 ms after the
+input. `python -m georelax.swing` writes the samples to `reports/swing_georelax_b.csv` and stops
+where the 30 ms sample differs from the held level of the same vector by more than 0.01 VDD, so
+the two simulations of each settled level agree. Past the first 100 ns the edges move by only
+about 0.04 VDD per decade of time. The slowest edge of all arcs at each sample:
+
+| edge | corner | 100 ns | 1 us | 3 us | 30 us | 1 ms | 30 ms |
+|---|---|---|---|---|---|---|---|
+| retention 1, highest low | tt | 0.390 | 0.336 | 0.314 | 0.278 | 0.233 | 0.212 |
+| retention 1, highest low | ss | 0.402 | 0.331 | 0.306 | 0.255 | 0.168 | 0.086 |
+| retention 0, lowest high | tt | 0.666 | 0.703 | 0.720 | 0.756 | 0.801 | 0.817 |
+| retention 0, lowest high | ss | 0.522 | 0.648 | 0.671 | 0.721 | 0.757 | 0.757 |
+
+The swing stated to signoff for the three B LPSR gates is a low output at most 0.35 VDD and a
+high output at least 0.65 VDD, within a step of 5000 ns (`levels` and `step_ns` in
+`signoff/georelax_b.toml` and `signoff/georelax_b_dense.toml`). The stated low lies 0.138 VDD
+above the highest settled low (lpsr_nand2_1 at tt), and the stated high 0.107 VDD below the
+lowest settled high (lpsr_nor2_1 at ss). Every edge passes both levels 3 us after the input, at
+both corners, into 6 fF. `tests/test_swing.py` holds the configurations to the report with a
+margin of 0.1 VDD to the settled levels, and signoff's logic check passes on the three gates at
+tt and ss with this swing.
+
+### Retention-1 slews at ss
+
+At ss the retention-1 fall of the B LPSR NAND2 and NOR2 passes 40% of VDD on a slow tail, where
+the output moves by about 0.5 mV per ns into 6 fF. The 40 to 60% slew then turns on a few mV of
+the tail. The tables give 124.7 ns at 6 fF and 68.6 ns at 0.5 fF. Signoff's arcs check reads
+112.4 and 61.7 ns, 11% less, against its bound of 5%, while a replay of the check's own deck in
+ngspice, with the crossings read by linear interpolation, gives 123.1 and 67.8 ns. The delays of
+these arcs and every other slew of template B pass. The eleven slew items stand in
+`signoff/pending` as a design miss of the pull-down sleep pfet, which is 0.55 um wide since commit
+51c4393.
+
+### Sleepy keeper
+
+The B keeper does not hold Y high in deep sleep at ss: signoff's bench reads 0.48 VDD 10 s after
+the entry, against a limit of 0.6 VDD, and the held state with A=0 B=1 sits at 0.485 VDD. Its
+leakage split shows no current in the nfet keeper, because the keeper's gate (Y) and source (VP)
+are at the same voltage. Y is therefore held by junction leakage alone. The p+ junctions on Y and
+VP, inside the VPWR nwell, pull it up. The n+ junctions of Y and n1 and the off nfet of A pull it
+down. In template A the balance lies at 0.895 VDD. The yield spacing of template B makes the n1
+diffusion between the stacked nfets 24% larger (0.166 against 0.133 um2) and the drain of Y's
+nfet 13% larger (0.195 against 0.172 um2), and the balance falls to 0.485 VDD. The same B netlist
+with the junction areas and perimeters of template A on these two nfets holds 0.92 VDD
+(`tests/test_keeper_cause.py`). The miss stands in `signoff/pending` as
+`georelax_b:spec:keeper_holds_high`. At tt the B keeper holds 0.945 VDD.
+
+### Cost of template B
+
+`reports/cost_georelax_b.md` gives every figure of a B cell as a ratio to its template A twin.
+Area costs most. The row is 4.08 um high against 2.72 um, a factor of 1.5 on every cell, and the
+yield spacings widen the compacted LPSR NAND2 from 4.775 to 5.210 um, past the 11 sites of
+template A, so the two-input gates and the LPSR inverter take 12 sites and cost 1.64. The header
+and the always-on buffer keep their site counts and cost 1.50. The second cuts and the wider
+enclosures lengthen the diffusions: the summed source and drain area of the extracted LPSR NAND2
+is 12% larger on its nfets and 16% larger on its pfets. Junction leakage sets the leakage at ss,
+100 C, where the B cells leak 2 to 12% more in every mode, while at tt, where GISL and channel
+current set it, they stay within 1% of template A (the keeper's deep sleep, 10% lower on average,
+is the exception). The larger junctions and wires also raise the internal energy of A by 8 to 16%
+and the active delay by 2 to 5%.
