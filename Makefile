@@ -69,7 +69,7 @@ char_cells_a = $(CHAR_CELLS)
 char_cells_b = $(CHAR_CELLS_B)
 timed_a = $(CELLS_A_TIMED)
 timed_b = $(CELLS_B_TIMED)
-extract_a = $(CHAR_CELLS) sky130_fd_sc_hd__inv_1
+extract_a = $(sort $(CHAR_CELLS) sky130_fd_sc_hd__inv_1)
 extract_b = $(CHAR_CELLS_B)
 CHAR_SOURCES := cells/functions.toml georelax/characterise.py georelax/liberty.py georelax/specify.py \
   georelax/leakage.py georelax/split.py georelax/swing.py
@@ -98,6 +98,9 @@ $(BUILD)/char_%.stamp: $(BUILD)/extracted_%.stamp signoff/georelax_%.limits.toml
 
 # the extraction stamps are kept, so that make does not extract again on the next run
 .SECONDARY: $(foreach t,$(LIBRARIES),$(BUILD)/extracted_$(t).stamp)
+
+# one template at a time, so that make -j runs no more than CHAR_WORKERS sessions
+$(BUILD)/char_b.stamp: | $(BUILD)/char_a.stamp
 
 # the sleep gates of a template against the kit gates, whose sessions are template A's
 $(BUILD)/reports/comparison_georelax_%.md: $(BUILD)/char_a.stamp $(BUILD)/char_%.stamp georelax/compare.py
