@@ -170,6 +170,18 @@ def test_garbled_liberty_fails(text):
         parse(text)
 
 
+def test_a_cell_whose_every_state_is_unsettled_states_no_leakage():
+    table = {"tie_1": {"output": "HI", "function": "1", "inputs": [], "check": {}}}
+    results = {"cell": "georelax_b__tie_1", "vdd": 1.8, "plan": {"leak.g17.0": {"mode": None, "levels": {}}},
+               "values": {"leak.g17.0": 1.2e-17}, "misses": [{"state": "leak.g17.0"}]}
+    cell = liberty.Cell(results, characterise.describe("georelax_b__tie_1", table), 7.5)
+    assert cell.leakage_groups() == ([], None)
+    assert not any("cell_leakage_power" in line for line in cell.lines())
+    results["misses"] = []
+    lines, average = cell.leakage_groups()
+    assert average == 1.2e-17 and "      value : 1.2e-08;" in lines
+
+
 def test_writer_refuses_an_unknown_view():
     with pytest.raises(CharacteriseError, match="no view"):
         liberty.Cell({"values": {}, "plan": {}, "vdd": 1.8}, None, 1.0, "retention")
