@@ -67,7 +67,7 @@ def held_high(tmp_path, netlist_text):
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     deck = tmp_path / "keeper.sp"
     deck.write_text(DECK.format(lib=lib, netlist=netlist))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
     return characterise.parse(run.stdout, ["share"])["share"]
 
 

@@ -172,7 +172,7 @@ def test_swing_samples_equal_a_hand_built_deck(tmp_path, corner):
     deck = tmp_path / "hand.sp"
     deck.write_text(HAND_DECK.format(lib=lib, corner=corner, temp=corners[corner].temp, vdd=corners[corner].vdd,
                                      netlist=netlist))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
     hand = characterise.parse(run.stdout, ["early", "late"])
     assert samples[entry["times_ns"].index(1000)] == pytest.approx(hand["early"], abs=0.01)
     assert samples[entry["times_ns"].index(30000000)] == pytest.approx(hand["late"], abs=0.01)
