@@ -50,9 +50,9 @@ def kit_liberty(corner):
     return needed(path)
 
 
-def view(corner, kind=""):
+def view(corner, kind="", library=LIBRARY):
     suffix = liberty.VIEWS[kind] if kind else ""
-    return needed(BUILT / f"{liberty.library_name(LIBRARY, corner)}{suffix}.lib")
+    return needed(BUILT / f"{liberty.library_name(library, corner)}{suffix}.lib")
 
 
 def needed(path):
@@ -107,10 +107,11 @@ def read(path):
     return parse(Path(path).read_text())
 
 
+@pytest.mark.parametrize("library", ["georelax_a", "georelax_b"])
 @pytest.mark.parametrize("kind", ["active", "mapping"])
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
-def test_view_holds_exactly_the_active_part_of_the_full_file(corner, kind):
-    full, shown = read(view(corner)), read(view(corner, kind))
+def test_view_holds_exactly_the_active_part_of_the_full_file(corner, kind, library):
+    full, shown = read(view(corner, library=library)), read(view(corner, kind, library))
     assert differences(full, shown, kind) == []
     cells = {cell.name: cell for cell in shown.children("cell")}
     arcs = [timing for cell in cells.values() for pin in cell.children("pin")
@@ -167,6 +168,18 @@ def test_dropped_active_arc_and_leakage_state_are_caught():
 def test_garbled_liberty_fails(text):
     with pytest.raises(LibertyError):
         parse(text)
+
+
+def test_a_cell_whose_every_state_is_unsettled_states_no_leakage():
+    table = {"tie_1": {"output": "HI", "function": "1", "inputs": [], "check": {}}}
+    results = {"cell": "georelax_b__tie_1", "vdd": 1.8, "plan": {"leak.g17.0": {"mode": None, "levels": {}}},
+               "values": {"leak.g17.0": 1.2e-17}, "misses": [{"state": "leak.g17.0"}]}
+    cell = liberty.Cell(results, characterise.describe("georelax_b__tie_1", table), 7.5)
+    assert cell.leakage_groups() == ([], None)
+    assert not any("cell_leakage_power" in line for line in cell.lines())
+    results["misses"] = []
+    lines, average = cell.leakage_groups()
+    assert average == 1.2e-17 and "      value : 1.2e-08;" in lines
 
 
 def test_writer_refuses_an_unknown_view():
