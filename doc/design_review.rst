@@ -407,14 +407,14 @@ characterisation. "Not built yet" means that the part does not exist and the row
        signoff configurations; ``test_the_n_stack_junctions_set_the_high_level_of_the_b_keeper``
        (the B netlist with the n-stack junctions of template A holds 0.92 VDD).
    * - B3
-     - The retention-1 fall of the template B LPSR NAND2 and NOR2 at ss passes 40% of VDD on a
+     - With the pull-down sleep pfet at 0.55 um, the retention-1 fall of the template B LPSR NAND2
+       and NOR2 at ss passes 40% of VDD on a
        slow tail, where the output moves by about 0.5 mV per ns into 6 fF, so a few mV move the
        40% crossing by 10 ns: the tables give a slew of 124.7 ns and signoff's arcs check reads
        112.4 ns (bound 5%).
      - medium
-     - None yet. Every delay and every other slew of template B passes. The eleven slew items
-       stand in ``signoff/pending`` as a design miss of the pull-down sleep pfet (0.55 um since
-       commit 51c4393).
+     - The pull-down sleep pfet is back at 1.00 um in both templates (row C4), where the tail
+       is steeper at 40% of VDD.
      - signoff arcs on template B at ss.
    * - Y1
      - With free growth, the count rule accepts a second mcon 1.2 um from the first, joined by a

@@ -352,14 +352,13 @@ tt and ss with this swing.
 
 ### Retention-1 slews at ss
 
-At ss the retention-1 fall of the B LPSR NAND2 and NOR2 passes 40% of VDD on a slow tail, where
-the output moves by about 0.5 mV per ns into 6 fF. The 40 to 60% slew then turns on a few mV of
-the tail. The tables give 124.7 ns at 6 fF and 68.6 ns at 0.5 fF. Signoff's arcs check reads
-112.4 and 61.7 ns, 11% less, against its bound of 5%, while a replay of the check's own deck in
-ngspice, with the crossings read by linear interpolation, gives 123.1 and 67.8 ns. The delays of
-these arcs and every other slew of template B pass. The eleven slew items stand in
-`signoff/pending` as a design miss of the pull-down sleep pfet, which is 0.55 um wide since commit
-51c4393.
+With the pull-down sleep pfet at 0.55 um (commit 51c4393), the retention-1 fall of the B LPSR
+NAND2 and NOR2 at ss passed 40% of VDD on a slow tail, where the output moved by about 0.5 mV per
+ns into 6 fF, and the 40 to 60% slew turned on a few mV of the tail. The tables gave 124.7 ns at 6
+fF and 68.6 ns at 0.5 fF, and signoff's arcs check read 112.4 and 61.7 ns, 11% less, against its
+bound of 5%. A replay of the check's own deck in ngspice, with the crossings read by linear
+interpolation, gave 123.1 and 67.8 ns. Template A failed the same items, and the pfet is back at
+1.00 um in both templates (review row C4).
 
 ### Sleepy keeper
 
