@@ -130,7 +130,7 @@ lef-commit: library characterise
 	cp $(BUILD)/reports/optimum.csv reports/
 	cp $(foreach t,$(LIBRARIES),$(BUILD)/reports/leakage_split_georelax_$(t).csv \
 	  $(BUILD)/reports/comparison_georelax_$(t).md) $(BUILD)/reports/cost_georelax_b.md \
-	  $(BUILD)/reports/swing_georelax_b.csv reports/
+	  $(foreach t,$(LIBRARIES),$(BUILD)/reports/swing_georelax_$(t).csv) reports/
 	cp $(foreach t,$(LIBRARIES),$(BUILD)/lib/georelax_$(t)__*.lib) lib/
 	cp $(foreach t,$(LIBRARIES),$(BUILD)/verilog_timed/georelax_$(t)__*.v) verilog/
 

@@ -39,10 +39,11 @@ def test_every_corner_of_template_b_names_its_liberty(name):
         assert all((ROOT / lib).is_file() for lib in libs)
 
 
-def test_every_committed_view_of_template_b_is_rebuilt():
-    rows = {row["committed"]: row["built"] for row in configuration("georelax_b")["rebuilt"]}
-    committed = sorted((ROOT / "lib").glob("georelax_b__*")) + sorted((ROOT / "verilog").glob("georelax_b__*")) + \
-        sorted((ROOT / "reports").glob("*georelax_b*"))
+@pytest.mark.parametrize("name", ["georelax_a", "georelax_b"])
+def test_every_committed_view_of_a_template_is_rebuilt(name):
+    rows = {row["committed"]: row["built"] for row in configuration(name)["rebuilt"]}
+    committed = sorted((ROOT / "lib").glob(f"{name}__*")) + sorted((ROOT / "verilog").glob(f"{name}__*")) + \
+        sorted((ROOT / "reports").glob(f"*{name}*"))
     assert committed
     for path in committed:
         relative = path.relative_to(ROOT)
