@@ -19,7 +19,7 @@ module georelax_a__lpsr_nor2_1 (Y, A, B, SLP, SLPB
     if (~B && ~SLP && SLPB) (A => Y) = (0.33, 0.14);
     if (~A && ~SLP && SLPB) (B => Y) = (0.29, 0.12);
     if (~B && SLP && SLPB) (A => Y) = (6.60, 0.08);
-    if (~A && SLP && SLPB) (B => Y) = (2.25, 0.06);
+    if (~A && SLP && SLPB) (B => Y) = (2.24, 0.06);
     if (~B && ~SLP && ~SLPB) (A => Y) = (0.21, 5.37);
     if (~A && ~SLP && ~SLPB) (B => Y) = (0.17, 3.24);
   endspecify

@@ -20,8 +20,8 @@ module georelax_b__lpsr_nor2_1 (Y, A, B, SLP, SLPB
     if (~A && ~SLP && SLPB) (B => Y) = (0.29, 0.12);
     if (~B && SLP && SLPB) (A => Y) = (7.11, 0.08);
     if (~A && SLP && SLPB) (B => Y) = (2.45, 0.07);
-    if (~B && ~SLP && ~SLPB) (A => Y) = (0.22, 7.10);
-    if (~A && ~SLP && ~SLPB) (B => Y) = (0.17, 4.31);
+    if (~B && ~SLP && ~SLPB) (A => Y) = (0.21, 5.57);
+    if (~A && ~SLP && ~SLPB) (B => Y) = (0.17, 3.32);
   endspecify
 endmodule
 `endcelldefine

@@ -4,6 +4,11 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 
 | cell | figure | tt | ss | tt, to kit | ss, to kit |
 |---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | leakage, average | 1.456 pW | 5.184 pW |  |  |
+| sky130_fd_sc_hd__inv_1 | leakage, worst | 2.708 pW | 6.552 pW |  |  |
+| sky130_fd_sc_hd__inv_1 | active delay, A | 129.4 ps | 168.2 ps |  |  |
+| sky130_fd_sc_hd__inv_1 | rise plus fall energy, A | 5.583 fJ | 4.724 fJ |  |  |
+| sky130_fd_sc_hd__inv_1 | area | 3.754 um2 | 3.754 um2 |  |  |
 | sky130_fd_sc_hd__nand2_1 | leakage, average | 1.448 pW | 5.001 pW |  |  |
 | sky130_fd_sc_hd__nand2_1 | leakage, worst | 5.414 pW | 6.835 pW |  |  |
 | sky130_fd_sc_hd__nand2_1 | active delay, A | 145.3 ps | 190.5 ps |  |  |
@@ -31,14 +36,14 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_a__keeper_nand2_1 | retention1 leakage, worst | 4.1 pW | 14.93 pW | 0.76 | 2.18 |
 | georelax_a__keeper_nand2_1 | retention0 leakage, average | 1.383 pW | 13.09 pW | 0.95 | 2.62 |
 | georelax_a__keeper_nand2_1 | retention0 leakage, worst | 5.403 pW | 13.93 pW | 1.00 | 2.04 |
-| georelax_a__keeper_nand2_1 | deep leakage, average | 2.428 pW | 12.79 pW | 1.68 | 2.56 |
-| georelax_a__keeper_nand2_1 | deep leakage, worst | 3.594 pW | 14 pW | 0.66 | 2.05 |
+| georelax_a__keeper_nand2_1 | deep leakage, average | 2.429 pW | 12.79 pW | 1.68 | 2.56 |
+| georelax_a__keeper_nand2_1 | deep leakage, worst | 3.595 pW | 14 pW | 0.66 | 2.05 |
 | georelax_a__keeper_nand2_1 | active delay, A | 217.4 ps | 300.3 ps | 1.50 | 1.58 |
 | georelax_a__keeper_nand2_1 | rise plus fall energy, A | 16.49 fJ | 13.59 fJ | 2.41 | 2.34 |
 | georelax_a__keeper_nand2_1 | area | 13.76 um2 | 13.76 um2 | 3.67 | 3.67 |
 | georelax_a__lpsr_nor2_1 | active leakage, average | 1.491 pW | 16.98 pW | 1.00 | 3.12 |
 | georelax_a__lpsr_nor2_1 | active leakage, worst | 2.713 pW | 22.59 pW | 1.00 | 2.17 |
-| georelax_a__lpsr_nor2_1 | retention1 leakage, average | 0.102 pW | 15.08 pW | 0.07 | 2.77 |
+| georelax_a__lpsr_nor2_1 | retention1 leakage, average | 0.1019 pW | 15.08 pW | 0.07 | 2.77 |
 | georelax_a__lpsr_nor2_1 | retention1 leakage, worst | 0.1388 pW | 16.37 pW | 0.05 | 1.57 |
 | georelax_a__lpsr_nor2_1 | retention0 leakage, average | 6.858 pW | 16.87 pW | 4.62 | 3.10 |
 | georelax_a__lpsr_nor2_1 | retention0 leakage, worst | 8.103 pW | 20.63 pW | 2.99 | 1.98 |
@@ -47,3 +52,14 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_a__lpsr_nor2_1 | active delay, A | 232.2 ps | 324.6 ps | 1.36 | 1.41 |
 | georelax_a__lpsr_nor2_1 | rise plus fall energy, A | 12.77 fJ | 10.84 fJ | 1.22 | 1.24 |
 | georelax_a__lpsr_nor2_1 | area | 13.76 um2 | 13.76 um2 | 3.67 | 3.67 |
+| georelax_a__lpsr_inv_1 | active leakage, average | 1.462 pW | 16.34 pW | 1.00 | 3.15 |
+| georelax_a__lpsr_inv_1 | active leakage, worst | 2.713 pW | 17.76 pW | 1.00 | 2.71 |
+| georelax_a__lpsr_inv_1 | retention1 leakage, average | 0.08089 pW | 14.14 pW | 0.06 | 2.73 |
+| georelax_a__lpsr_inv_1 | retention1 leakage, worst | 0.1388 pW | 14.52 pW | 0.05 | 2.22 |
+| georelax_a__lpsr_inv_1 | retention0 leakage, average | 6.83 pW | 16.79 pW | 4.69 | 3.24 |
+| georelax_a__lpsr_inv_1 | retention0 leakage, worst | 8.103 pW | 18.18 pW | 2.99 | 2.78 |
+| georelax_a__lpsr_inv_1 | deep leakage, average | 2.75 pW | 14.53 pW | 1.89 | 2.80 |
+| georelax_a__lpsr_inv_1 | deep leakage, worst | 2.752 pW | 14.77 pW | 1.02 | 2.25 |
+| georelax_a__lpsr_inv_1 | active delay, A | 167.8 ps | 224.9 ps | 1.30 | 1.34 |
+| georelax_a__lpsr_inv_1 | rise plus fall energy, A | 5.992 fJ | 5.148 fJ | 1.07 | 1.09 |
+| georelax_a__lpsr_inv_1 | area | 13.76 um2 | 13.76 um2 | 3.67 | 3.67 |

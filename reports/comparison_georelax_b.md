@@ -4,6 +4,11 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 
 | cell | figure | tt | ss | tt, to kit | ss, to kit |
 |---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | leakage, average | 1.456 pW | 5.184 pW |  |  |
+| sky130_fd_sc_hd__inv_1 | leakage, worst | 2.708 pW | 6.552 pW |  |  |
+| sky130_fd_sc_hd__inv_1 | active delay, A | 129.4 ps | 168.2 ps |  |  |
+| sky130_fd_sc_hd__inv_1 | rise plus fall energy, A | 5.583 fJ | 4.724 fJ |  |  |
+| sky130_fd_sc_hd__inv_1 | area | 3.754 um2 | 3.754 um2 |  |  |
 | sky130_fd_sc_hd__nand2_1 | leakage, average | 1.448 pW | 5.001 pW |  |  |
 | sky130_fd_sc_hd__nand2_1 | leakage, worst | 5.414 pW | 6.835 pW |  |  |
 | sky130_fd_sc_hd__nand2_1 | active delay, A | 145.3 ps | 190.5 ps |  |  |
@@ -14,16 +19,16 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | sky130_fd_sc_hd__nor2_1 | active delay, A | 170.4 ps | 230.2 ps |  |  |
 | sky130_fd_sc_hd__nor2_1 | rise plus fall energy, A | 10.46 fJ | 8.722 fJ |  |  |
 | sky130_fd_sc_hd__nor2_1 | area | 3.754 um2 | 3.754 um2 |  |  |
-| georelax_b__lpsr_nand2_1 | active leakage, average | 1.454 pW | 15.55 pW | 1.00 | 3.11 |
-| georelax_b__lpsr_nand2_1 | active leakage, worst | 5.419 pW | 18.03 pW | 1.00 | 2.64 |
-| georelax_b__lpsr_nand2_1 | retention1 leakage, average | 0.07931 pW | 14.08 pW | 0.05 | 2.81 |
-| georelax_b__lpsr_nand2_1 | retention1 leakage, worst | 0.254 pW | 15.48 pW | 0.05 | 2.27 |
-| georelax_b__lpsr_nand2_1 | retention0 leakage, average | 6.524 pW | 16.32 pW | 4.50 | 3.26 |
-| georelax_b__lpsr_nand2_1 | retention0 leakage, worst | 10.49 pW | 19.1 pW | 1.94 | 2.79 |
-| georelax_b__lpsr_nand2_1 | deep leakage, average | 2.596 pW | 14.87 pW | 1.79 | 2.97 |
-| georelax_b__lpsr_nand2_1 | deep leakage, worst | 2.601 pW | 16.35 pW | 0.48 | 2.39 |
-| georelax_b__lpsr_nand2_1 | active delay, A | 198.8 ps | 273.7 ps | 1.37 | 1.44 |
-| georelax_b__lpsr_nand2_1 | rise plus fall energy, A | 11.38 fJ | 9.61 fJ | 1.66 | 1.66 |
+| georelax_b__lpsr_nand2_1 | active leakage, average | 1.455 pW | 17.16 pW | 1.00 | 3.43 |
+| georelax_b__lpsr_nand2_1 | active leakage, worst | 5.42 pW | 19.64 pW | 1.00 | 2.87 |
+| georelax_b__lpsr_nand2_1 | retention1 leakage, average | 0.07377 pW | 15.51 pW | 0.05 | 3.10 |
+| georelax_b__lpsr_nand2_1 | retention1 leakage, worst | 0.2305 pW | 16.78 pW | 0.04 | 2.46 |
+| georelax_b__lpsr_nand2_1 | retention0 leakage, average | 6.833 pW | 17.44 pW | 4.72 | 3.49 |
+| georelax_b__lpsr_nand2_1 | retention0 leakage, worst | 10.8 pW | 20.22 pW | 2.00 | 2.96 |
+| georelax_b__lpsr_nand2_1 | deep leakage, average | 2.751 pW | 15.92 pW | 1.90 | 3.18 |
+| georelax_b__lpsr_nand2_1 | deep leakage, worst | 2.756 pW | 17.32 pW | 0.51 | 2.53 |
+| georelax_b__lpsr_nand2_1 | active delay, A | 198.8 ps | 273.6 ps | 1.37 | 1.44 |
+| georelax_b__lpsr_nand2_1 | rise plus fall energy, A | 11.38 fJ | 9.609 fJ | 1.66 | 1.66 |
 | georelax_b__lpsr_nand2_1 | area | 22.52 um2 | 22.52 um2 | 6.00 | 6.00 |
 | georelax_b__keeper_nand2_1 | active leakage, average | 7.525 pW | 16.81 pW | 5.20 | 3.36 |
 | georelax_b__keeper_nand2_1 | active leakage, worst | 8.305 pW | 19.76 pW | 1.53 | 2.89 |
@@ -36,14 +41,25 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_b__keeper_nand2_1 | active delay, A | 227.4 ps | 315.7 ps | 1.57 | 1.66 |
 | georelax_b__keeper_nand2_1 | rise plus fall energy, A | 19.18 fJ | 15.79 fJ | 2.81 | 2.72 |
 | georelax_b__keeper_nand2_1 | area | 22.52 um2 | 22.52 um2 | 6.00 | 6.00 |
-| georelax_b__lpsr_nor2_1 | active leakage, average | 1.491 pW | 16.82 pW | 1.00 | 3.09 |
-| georelax_b__lpsr_nor2_1 | active leakage, worst | 2.713 pW | 22.9 pW | 1.00 | 2.20 |
-| georelax_b__lpsr_nor2_1 | retention1 leakage, average | 0.1098 pW | 15.01 pW | 0.07 | 2.75 |
-| georelax_b__lpsr_nor2_1 | retention1 leakage, worst | 0.153 pW | 16.38 pW | 0.06 | 1.57 |
-| georelax_b__lpsr_nor2_1 | retention0 leakage, average | 6.549 pW | 17.17 pW | 4.41 | 3.15 |
-| georelax_b__lpsr_nor2_1 | retention0 leakage, worst | 7.794 pW | 21.38 pW | 2.88 | 2.05 |
-| georelax_b__lpsr_nor2_1 | deep leakage, average | 2.598 pW | 15.74 pW | 1.75 | 2.89 |
-| georelax_b__lpsr_nor2_1 | deep leakage, worst | 2.599 pW | 16.8 pW | 0.96 | 1.61 |
-| georelax_b__lpsr_nor2_1 | active delay, A | 238 ps | 333.7 ps | 1.40 | 1.45 |
+| georelax_b__lpsr_nor2_1 | active leakage, average | 1.492 pW | 18.43 pW | 1.00 | 3.38 |
+| georelax_b__lpsr_nor2_1 | active leakage, worst | 2.714 pW | 24.51 pW | 1.00 | 2.35 |
+| georelax_b__lpsr_nor2_1 | retention1 leakage, average | 0.1026 pW | 16.49 pW | 0.07 | 3.03 |
+| georelax_b__lpsr_nor2_1 | retention1 leakage, worst | 0.1395 pW | 17.99 pW | 0.05 | 1.72 |
+| georelax_b__lpsr_nor2_1 | retention0 leakage, average | 6.859 pW | 18.28 pW | 4.62 | 3.35 |
+| georelax_b__lpsr_nor2_1 | retention0 leakage, worst | 8.103 pW | 22.5 pW | 2.99 | 2.16 |
+| georelax_b__lpsr_nor2_1 | deep leakage, average | 2.753 pW | 16.84 pW | 1.85 | 3.09 |
+| georelax_b__lpsr_nor2_1 | deep leakage, worst | 2.754 pW | 18 pW | 1.02 | 1.73 |
+| georelax_b__lpsr_nor2_1 | active delay, A | 238 ps | 333.5 ps | 1.40 | 1.45 |
 | georelax_b__lpsr_nor2_1 | rise plus fall energy, A | 13.85 fJ | 11.77 fJ | 1.32 | 1.35 |
 | georelax_b__lpsr_nor2_1 | area | 22.52 um2 | 22.52 um2 | 6.00 | 6.00 |
+| georelax_b__lpsr_inv_1 | active leakage, average | 1.462 pW | 17.16 pW | 1.00 | 3.31 |
+| georelax_b__lpsr_inv_1 | active leakage, worst | 2.714 pW | 18.65 pW | 1.00 | 2.85 |
+| georelax_b__lpsr_inv_1 | retention1 leakage, average | 0.08143 pW | 15.04 pW | 0.06 | 2.90 |
+| georelax_b__lpsr_inv_1 | retention1 leakage, worst | 0.1393 pW | 15.34 pW | 0.05 | 2.34 |
+| georelax_b__lpsr_inv_1 | retention0 leakage, average | 6.83 pW | 17.65 pW | 4.69 | 3.40 |
+| georelax_b__lpsr_inv_1 | retention0 leakage, worst | 8.104 pW | 19.11 pW | 2.99 | 2.92 |
+| georelax_b__lpsr_inv_1 | deep leakage, average | 2.751 pW | 15.44 pW | 1.89 | 2.98 |
+| georelax_b__lpsr_inv_1 | deep leakage, worst | 2.753 pW | 15.62 pW | 1.02 | 2.38 |
+| georelax_b__lpsr_inv_1 | active delay, A | 170.8 ps | 229.3 ps | 1.32 | 1.36 |
+| georelax_b__lpsr_inv_1 | rise plus fall energy, A | 6.907 fJ | 5.924 fJ | 1.24 | 1.25 |
+| georelax_b__lpsr_inv_1 | area | 22.52 um2 | 22.52 um2 | 6.00 | 6.00 |

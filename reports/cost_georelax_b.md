@@ -4,8 +4,8 @@ Each figure of a cell divided by the same figure of its reference (template A): 
 
 | cell | area | active average, tt | active average, ss | active worst, tt | active worst, ss | retention1 average, tt | retention1 average, ss | retention1 worst, tt | retention1 worst, ss | retention0 average, tt | retention0 average, ss | retention0 worst, tt | retention0 worst, ss | deep average, tt | deep average, ss | deep worst, tt | deep worst, ss | delay, tt | delay, ss | energy, tt | energy, ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| georelax_b__lpsr_nand2_1 | 1.64 | 1.00 | 1.06 | 1.00 | 1.07 | 1.01 | 1.08 | 1.00 | 1.09 | 1.00 | 1.06 | 1.00 | 1.07 | 1.00 | 1.07 | 1.00 | 1.09 | 1.02 | 1.02 | 1.11 | 1.11 |
-| georelax_b__lpsr_nor2_1 | 1.64 | 1.00 | 1.09 | 1.00 | 1.09 | 1.01 | 1.10 | 1.00 | 1.11 | 1.00 | 1.09 | 1.00 | 1.10 | 1.00 | 1.10 | 1.00 | 1.10 | 1.02 | 1.03 | 1.08 | 1.09 |
+| georelax_b__lpsr_nand2_1 | 1.64 | 1.00 | 1.06 | 1.00 | 1.07 | 1.01 | 1.07 | 1.00 | 1.08 | 1.00 | 1.06 | 1.00 | 1.06 | 1.00 | 1.07 | 1.00 | 1.08 | 1.02 | 1.02 | 1.11 | 1.11 |
+| georelax_b__lpsr_nor2_1 | 1.64 | 1.00 | 1.09 | 1.00 | 1.08 | 1.01 | 1.09 | 1.00 | 1.10 | 1.00 | 1.08 | 1.00 | 1.09 | 1.00 | 1.09 | 1.00 | 1.09 | 1.02 | 1.03 | 1.08 | 1.09 |
 | georelax_b__keeper_nand2_1 | 1.64 | 1.00 | 1.11 | 1.00 | 1.11 | 1.00 | 1.12 | 1.00 | 1.12 | 1.00 | 1.11 | 1.00 | 1.10 | 0.90 | 1.11 | 0.98 | 1.08 | 1.05 | 1.05 | 1.16 | 1.16 |
 | georelax_b__header_1 | 1.50 | 1.00 | 1.06 | 1.00 | 1.06 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
 | georelax_b__aobuf_1 | 1.50 | 1.00 | 1.02 | 1.00 | 1.03 |  |  |  |  |  |  |  |  |  |  |  |  | 1.05 | 1.04 | 1.11 | 1.11 |
