@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from georelax import build, netlist, sweep, symbolic
 from georelax.sweep import SweepError
 
@@ -105,9 +105,17 @@ def rows_of(stem):
     return sweep.read_rows((ROOT / "cells" / f"{stem}.cell").read_text())
 
 
-DRAWN = {"lpsr_nand2": {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": 550, "pulldown_n": 650},
-         "lpsr_nor2": {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": 550, "pulldown_n": 650},
-         "lpsr_inv": {"pullup_p": 1500, "pullup_n": 385, "pulldown_p": 550, "pulldown_n": 650}}
+# an inverter with the pull-up pfet drawn as two fingers, the sweep's recommendation of one run
+FOLDED = CASES / "lpsr_inv_folded"
+
+
+def folded_rows():
+    return sweep.read_rows(FOLDED.with_suffix(".cell").read_text())
+
+
+PRESENT = {"pullup_p": 1000, "pullup_n": 360, "pulldown_p": 1000, "pulldown_n": 650}
+DRAWN = {"lpsr_nand2": PRESENT, "lpsr_nor2": PRESENT, "lpsr_inv": PRESENT}
+FOLDED_WIDTHS = {"pullup_p": 1500, "pullup_n": 385, "pulldown_p": 550, "pulldown_n": 650}
 
 
 @pytest.mark.parametrize("stem", DRAWN)
@@ -173,7 +181,7 @@ def row_text(tokens):
 
 
 def test_a_folded_device_unfolds_to_one_finger():
-    rows, _ = rows_of("lpsr_inv")
+    rows, _ = folded_rows()
     assert sweep.find(rows, "pullup_p") == [8, 10]
     sweep.resize(rows, "pullup_p", 1000, 1000)
     assert {row: row_text(tokens) for row, tokens in rows.items()} == INVERTER_BEFORE
@@ -182,16 +190,16 @@ def test_a_folded_device_unfolds_to_one_finger():
 
 
 def test_a_folded_variant_of_the_inverter_builds_at_one_finger(tmp_path, template_a):
-    text = (ROOT / "cells" / "lpsr_inv.cell").read_text()
+    text = FOLDED.with_suffix(".cell").read_text()
     rows, lines = sweep.read_rows(text)
     sweep.resize(rows, "pullup_p", 1000, 1000)
     source = tmp_path / "lpsr_inv.cell"
     source.write_text(sweep.write_rows(text, rows, lines))
-    present = DRAWN["lpsr_inv"]
+    present = FOLDED_WIDTHS
     widths = {**present, "pullup_p": 1000}
-    source.with_suffix(".spice").write_text(sweep.schematic((ROOT / "cells" / "lpsr_inv.spice").read_text(),
+    source.with_suffix(".spice").write_text(sweep.schematic(FOLDED.with_suffix(".spice").read_text(),
                                                             widths, present, {"p": 1000, "n": 650}, model_of))
-    source.with_suffix(".v").write_text((ROOT / "cells" / "lpsr_inv.v").read_text())
+    source.with_suffix(".v").write_text(FOLDED.with_suffix(".v").read_text())
     name, width, _ = build.build_cell(str(source), template_a, tmp_path / "out")
     devices = [line.split() for line in (tmp_path / "out" / "netlist" / f"{name}.spice").read_text().splitlines()
                if line.startswith("X")]
@@ -200,15 +208,15 @@ def test_a_folded_variant_of_the_inverter_builds_at_one_finger(tmp_path, templat
 
 
 def test_fingers_that_are_not_one_device_fail():
-    rows, _ = rows_of("lpsr_inv")
+    rows, _ = folded_rows()
     rows["p"][10][0] = "SLP/0.70"
     with pytest.raises(SweepError, match="two fingers of the pull-up pfet differ in width"):
         sweep.find(rows, "pullup_p")
-    rows, _ = rows_of("lpsr_inv")
+    rows, _ = folded_rows()
     rows["p"][9][1] = True
     with pytest.raises(SweepError, match="that are not fingers of one device"):
         sweep.find(rows, "pullup_p")
-    rows, _ = rows_of("lpsr_inv")
+    rows, _ = folded_rows()
     rows["p"][12][0], rows["p"][13][0] = "SLP/0.75", "VPWR"
     rows["n"][12][0], rows["n"][13][0] = ".", "."
     with pytest.raises(SweepError, match="3 pull-up pfets"):
@@ -216,7 +224,7 @@ def test_fingers_that_are_not_one_device_fail():
 
 
 def test_a_folded_device_without_room_to_unfold_fails():
-    rows, _ = rows_of("lpsr_inv")
+    rows, _ = folded_rows()
     rows["n"][7][0] = rows["n"][11][0] = "VGND"
     with pytest.raises(SweepError, match="no empty columns in the other row"):
         sweep.resize(rows, "pullup_p", 1000, 1000)
@@ -228,8 +236,8 @@ def test_a_folded_device_without_room_to_unfold_fails():
             "XP1B VP SLP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15"]),
 ])
 def test_the_schematic_of_a_folded_device(total, lines):
-    text = (ROOT / "cells" / "lpsr_inv.spice").read_text()
-    present = DRAWN["lpsr_inv"]
+    text = FOLDED.with_suffix(".spice").read_text()
+    present = FOLDED_WIDTHS
     found = sweep.schematic(text, {**present, "pullup_p": total}, present, {"p": 1000, "n": 650}, model_of)
     assert [line for line in found.splitlines() if line.startswith("XP1")] == lines
 
