@@ -14,26 +14,28 @@ The cells built so far, with the widths and areas that the build and signoff's l
 
 | cell | width A | area A | width B | area B | B to A area | status |
 |---|---|---|---|---|---|---|
-| `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; characterised in B |
-| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; characterised in B |
-| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and routed pass in B; characterised in B |
-| `header_1` | 3.22 um (7 sites) | 8.758 um2 | 3.22 um (7 sites) | 13.138 um2 | 1.50 | signoff A passes; drawn checks, yield check and bench pass in B |
-| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | signoff A passes; drawn checks, yield check, logic and bench pass in B |
-| `lpsr_inv_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; drawn checks, yield check, logic and benches pass in B; characterised in B |
+| `lpsr_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; every signoff B item passes |
+| `lpsr_nor2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; every signoff B item passes |
+| `keeper_nand2_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; every signoff B item passes but its high level in deep sleep at ss |
+| `header_1` | 3.22 um (7 sites) | 8.758 um2 | 3.22 um (7 sites) | 13.138 um2 | 1.50 | signoff A passes; every signoff B item passes |
+| `aobuf_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | signoff A passes; every signoff B item passes |
+| `lpsr_inv_1` | 5.06 um (11 sites) | 13.763 um2 | 5.52 um (12 sites) | 22.522 um2 | 1.64 | signoff A passes; every signoff B item passes |
 | `tapkapwr_1` | 2.30 um (5 sites) | 6.256 um2 | 2.30 um (5 sites) | 9.384 um2 | 1.50 | drawn checks, bench and the switched region of both blocks pass |
-| `inv_1` | | | 1.38 um (3 sites) | 5.630 um2 | | drawn checks, yield check, logic and routed pass in B; characterised in B |
+| `inv_1` | | | 1.38 um (3 sites) | 5.630 um2 | | every signoff B item passes |
 | `inv_2` | | | 1.84 um (4 sites) | 7.507 um2 | | as `inv_1` |
 | `inv_4` | | | 3.22 um (7 sites) | 13.138 um2 | | as `inv_1` |
 | `buf_1` | | | 2.30 um (5 sites) | 9.384 um2 | | as `inv_1` |
 | `buf_4` | | | 4.14 um (9 sites) | 16.891 um2 | | as `inv_1` |
-| `tie_1` | | | 1.84 um (4 sites) | 7.507 um2 | | drawn checks, yield check and logic pass in B |
+| `tie_1` | | | 1.84 um (4 sites) | 7.507 um2 | | every signoff B item passes; its one held state is not shown settled |
 | `tap_1` | kit tap | | 0.92 um (2 sites) | 3.754 um2 | | drawn checks and yield check pass |
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks and yield check pass |
 
 `doc/cells.md` describes the cells, the sizing of the header switch and the figures of the two
 benches. Both templates are characterised at tt and ss on the netlists of `signoff extract`
 (`make characterise`, `doc/characterisation.md`), with Liberty in `lib/` and Verilog models with
-specify delays in `verilog/`. `signoff run signoff/georelax_a.toml` ends SIGNOFF PASS.
+specify delays in `verilog/`. `signoff run signoff/georelax_a.toml` ends SIGNOFF PASS, and `signoff run
+signoff/georelax_b.toml` ends SIGNOFF OPEN, open only on the B keeper's high level in deep sleep at ss
+(`signoff/pending`).
 
 In template B every contact and mcon gets a second cut beside it wherever one fits, with li1,
 met1 pads and poly pads grown into free room and nothing moved. `python -m georelax.yieldcheck`
