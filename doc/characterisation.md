@@ -289,8 +289,9 @@ refreshes the committed B views.
 In both views the inverters, buffers and tie cell carry no `dont_use`, so synthesis and the
 resizer may use them. As in template A, the keeper, the always-on buffer and the header do.
 
-The figures of this section come from the sessions of commit 94093de, run with two workers
-(`make characterise CHAR_WORKERS=2`) on a machine shared with other work:
+The figures of this section come from the sessions of commit e242977. The times below are those
+of the run of commit 94093de, with two workers (`make characterise CHAR_WORKERS=2`) on a machine
+shared with other work:
 
 | step | sessions | wall time |
 |---|---|---|
@@ -315,14 +316,14 @@ The tie cell therefore has no `cell_leakage_power`.
 ### Retention swing
 
 The settled output levels of the extracted B LPSR gates, as shares of VDD, from the held state of
-every vector of the mode:
+every vector of the mode (the sessions of commit e242977):
 
 | cell | corner | retention 1, low | retention 0, high |
 |---|---|---|---|
-| lpsr_nand2_1 | tt, 1.80 V, 25 C | 0.212 | 0.828 to 0.863 |
-| lpsr_nand2_1 | ss, 1.60 V, 100 C | 0.027 | 0.768 to 0.958 |
-| lpsr_nor2_1 | tt | 0.196 to 0.203 | 0.817 |
-| lpsr_nor2_1 | ss | 0.025 to 0.053 | 0.757 |
+| lpsr_nand2_1 | tt, 1.80 V, 25 C | 0.218 | 0.828 to 0.863 |
+| lpsr_nand2_1 | ss, 1.60 V, 100 C | 0.034 | 0.768 to 0.958 |
+| lpsr_nor2_1 | tt | 0.203 to 0.209 | 0.817 |
+| lpsr_nor2_1 | ss | 0.031 to 0.074 | 0.757 |
 | lpsr_inv_1 | tt | 0.209 | 0.828 |
 | lpsr_inv_1 | ss | 0.086 | 0.944 |
 
@@ -336,14 +337,14 @@ about 0.04 VDD per decade of time. The slowest edge of all arcs at each sample:
 
 | edge | corner | 100 ns | 1 us | 3 us | 30 us | 1 ms | 30 ms |
 |---|---|---|---|---|---|---|---|
-| retention 1, highest low | tt | 0.390 | 0.336 | 0.314 | 0.278 | 0.233 | 0.212 |
-| retention 1, highest low | ss | 0.402 | 0.331 | 0.306 | 0.255 | 0.168 | 0.086 |
+| retention 1, highest low | tt | 0.384 | 0.337 | 0.317 | 0.281 | 0.237 | 0.218 |
+| retention 1, highest low | ss | 0.382 | 0.320 | 0.297 | 0.248 | 0.170 | 0.086 |
 | retention 0, lowest high | tt | 0.666 | 0.703 | 0.720 | 0.756 | 0.801 | 0.817 |
 | retention 0, lowest high | ss | 0.522 | 0.648 | 0.671 | 0.721 | 0.757 | 0.757 |
 
 The swing stated to signoff for the three B LPSR gates is a low output at most 0.35 VDD and a
 high output at least 0.65 VDD, within a step of 5000 ns (`levels` and `step_ns` in
-`signoff/georelax_b.toml` and `signoff/georelax_b_dense.toml`). The stated low lies 0.138 VDD
+`signoff/georelax_b.toml` and `signoff/georelax_b_dense.toml`). The stated low lies 0.132 VDD
 above the highest settled low (lpsr_nand2_1 at tt), and the stated high 0.107 VDD below the
 lowest settled high (lpsr_nor2_1 at ss). Every edge passes both levels 3 us after the input, at
 both corners, into 6 fF. `tests/test_swing.py` holds the configurations to the report with a
