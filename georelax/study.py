@@ -582,6 +582,7 @@ def write(report, check, cells="cells"):
                       "variant": drawn(stem, cell, cells)} for stem, cell in report["cells"].items()]
     out += [""] + recommendation_text(report, chosen, kits, corners, drawn_records)
     out += [""] + sleep_mode_section(report, drawn_records, kits, corners)
+    out += ["", "## Retention swing", "", SWING]
     return "\n".join(out).rstrip("\n") + "\n"
 
 
@@ -615,6 +616,18 @@ def floor_text(cell, kit, corners):
 def relation(value, before):
     drop = 1 - value / before
     return f"{drop:.0%} below" if drop >= TIE_FLOOR else "within 1% of"
+
+
+# the swing stated to signoff, and why it is not the settled level
+SWING = ("A retention edge passes the far slew threshold within the times above, but then approaches its "
+         "settled level on subthreshold current alone, at about 0.04 VDD per tenfold of time, and "
+         "reaches it only after milliseconds. A low output reached 0.30 VDD about 14 us after the input at tt, "
+         "and a high output 0.70 VDD about 16 us after it at ss, in the template A runs of commit f2273fb. A "
+         "step time of that length is out of proportion to every other arc, so each template states the level "
+         "reached at a stated time, with a margin to the worst gate and corner: template A a low of at most 0.37 "
+         "VDD and a high of at least 0.61 VDD 1 us after the input edge, and template B 0.35 and 0.65 VDD within "
+         "5 us (doc/characterisation.md, Retention swing). A block that reads an LPSR output in retention must "
+         "allow that time.")
 
 
 # why a recommendation of the sweep is not drawn; the figures are those of signoff's runs on template A

@@ -339,6 +339,10 @@ def test_the_page_says_whether_the_recommendation_is_drawn(tmp_path):
     assert "The sizes drawn now are 1.000 / 0.360 / 1.000 / 0.650." in page(tmp_path, data, 1000)
 
 
+def test_the_page_states_the_retention_swing(tmp_path):
+    assert "## Retention swing\n\n" + study.SWING in page(tmp_path, report(tmp_path), 550)
+
+
 def test_the_page_says_why_a_recommendation_is_not_drawn_only_where_it_is_not(tmp_path):
     data = report(tmp_path)
     assert study.WITHDRAWN not in page(tmp_path, data, 550)

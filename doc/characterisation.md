@@ -128,7 +128,7 @@ f2273fb):
 | lpsr_inv_1 | ss | 0.112 | 0.938 |
 
 The edges reach these levels only after milliseconds. Once past the far slew threshold, the
-output is driven by subthreshold current and gains about 0.015 VDD for each tenfold of time. In
+output is driven by subthreshold current and gains about 0.04 VDD for each tenfold of time. In
 20 us ngspice transients of each edge of the extracted cells at commit f2273fb into 6 fF, which CI
 does not repeat, a low output reached 0.30 VDD only 14 us after the input at tt, and a high output
 reached 0.70 VDD 16 us after it at ss. A step time of

@@ -396,3 +396,8 @@ The mode for a block is the retention mode with the least mean over the drawn ga
 At tt retention 1 draws 0.0853 pW a gate against 2.75 pW in deep sleep, so a block sleeps in retention 1 and keeps its state, and deep sleep saves nothing. Deep sleep at tt is carried mostly by GISL of the pull-down pfet. This current flows only while SLP holds the gate of the pull-down pfet at VDD. Retention 1 takes SLP low and is free of it, while retention 0 keeps SLP high. Retention 0 draws 6.84 pW a gate. The retention-1 fall passes its far threshold within 78.3 ns in every drawn gate, inside the step time of 1000 ns.
 
 At ss retention 1 draws 14.6 pW a gate against 15.0 pW in deep sleep, so a block sleeps in retention 1 and keeps its state, and deep sleep saves nothing. Deep sleep at ss is carried mostly by junction leakage of the pull-down pfet. The full supply reverse-biases this junction in every mode, so the three modes lie close together. Retention 0 draws 16.7 pW a gate. The retention-1 fall passes its far threshold within 85.3 ns in every drawn gate, inside the step time of 1000 ns.
+
+
+## Retention swing
+
+A retention edge passes the far slew threshold within the times above, but then approaches its settled level on subthreshold current alone, at about 0.04 VDD per tenfold of time, and reaches it only after milliseconds. A low output reached 0.30 VDD about 14 us after the input at tt, and a high output 0.70 VDD about 16 us after it at ss, in the template A runs of commit f2273fb. A step time of that length is out of proportion to every other arc, so each template states the level reached at a stated time, with a margin to the worst gate and corner: template A a low of at most 0.37 VDD and a high of at least 0.61 VDD 1 us after the input edge, and template B 0.35 and 0.65 VDD within 5 us (doc/characterisation.md, Retention swing). A block that reads an LPSR output in retention must allow that time.
