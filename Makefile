@@ -16,7 +16,7 @@ space := $(subst ,, )
 
 .PHONY: all library venv lef-commit bench-optimum characterise sweep test test-leakage yieldcheck yieldcheck-built signoff check clean distclean
 
-all: library block-a block-b block-dense-b characterise
+all: library block-a block-b block-dense-b block-design-a characterise
 
 include blocks/flow/flow.mk
 
@@ -103,7 +103,7 @@ lef-commit: library characterise
 # one pytest worker per core that this process may use (nproc follows taskset)
 TEST_WORKERS ?= $(shell nproc)
 
-test: library characterise block-dense-b
+test: library characterise block-dense-b block-design-a
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) tests
 
 # the leakage report's and the split's own tests, which the planted fault least_vector must fail
@@ -130,10 +130,11 @@ yieldcheck-built:
 	done; \
 	exit $$status
 
-signoff: library block-a block-b block-dense-b characterise
+signoff: library block-a block-b block-dense-b block-design-a characterise
 	signoff run signoff/georelax_a.toml
 	signoff run signoff/georelax_b.toml
 	signoff run signoff/georelax_b_dense.toml
+	signoff run signoff/georelax_a_design.toml
 
 check: test yieldcheck signoff
 

@@ -5,9 +5,10 @@ import tomllib
 
 import pytest
 
-import routed_def
 from conftest import ROOT
+from georelax import domaincheck
 from georelax.names import names
+from georelax.sleepjoin import FUNCTIONS, sleep_cells
 
 sys.path.insert(0, str(ROOT / "blocks" / "flow"))
 from generate import Library  # noqa: E402
@@ -151,7 +152,7 @@ def test_garbled_netlist_fails(tmp_path):
 # routed block
 @pytest.fixture(scope="module")
 def routed():
-    return routed_def.read(BLOCK / "6_final.def")
+    return domaincheck.read_def(BLOCK / "6_final.def")
 
 
 @pytest.fixture(scope="module")
@@ -177,7 +178,7 @@ def test_switched_region_holds_only_its_taps_buffers_and_fills(routed):
 
 
 def test_no_plain_cell_reads_a_sleep_cell_output(routed, directions):
-    found = routed_def.plain_reads_of_sleep_outputs(routed, directions, routed_def.sleep_cells(LIBRARY))
+    found = domaincheck.plain_reads(routed, directions, sleep_cells(set(routed.masters.values()), FUNCTIONS))
     assert not found, f"plain cells read sleep-cell outputs: {found[:5]}"
 
 
@@ -200,67 +201,3 @@ def test_synthesized_netlist_holds_no_constant():
     netlist_path = BLOCK / "dense_b.v"
     assert netlist_path.is_file(), f"{netlist_path} is missing; make block-dense-b writes it"
     assert not re.search(r"\d*'[bh][01]", netlist_path.read_text())
-
-
-# the DEF reader and the sleep-domain check
-DEF = """VERSION 5.8 ;
-UNITS DISTANCE MICRONS 1000 ;
-ROW ROW_0 georelax_b 0 0 N DO 10 BY 1 STEP 460 0 ;
-ROW ROW_1 georelax_b 0 4080 FS DO 10 BY 1 STEP 460 0 ;
-COMPONENTS 3 ;
-    - g1 georelax_b__lpsr_nand2_1 + PLACED ( 0 0 ) N ;
-    - g2 georelax_b__{reader} + PLACED ( 5520 0 ) N ;
-    - t1 georelax_b__tap_1 + SOURCE DIST + FIXED ( 0 4080 ) FS ;
-END COMPONENTS
-NETS 2 ;
-    - n1 ( g1 Y ) ( g2 A ) + USE SIGNAL ;
-    - n2 ( PIN a ) ( g1 A ) ( g1 B ) + USE SIGNAL
-      + ROUTED met1 ( 0 0 ) ( 100 0 ) ;
-END NETS
-END DESIGN
-"""
-DIRECTIONS = {f"{LIBRARY}__{name}": {"A": "INPUT", "B": "INPUT", "Y": "OUTPUT"}
-              for name in ("lpsr_nand2_1", "lpsr_inv_1", "inv_1", "tap_1")}
-
-
-def test_plain_inverter_on_an_lpsr_output_is_found(tmp_path):
-    path = tmp_path / "case.def"
-    path.write_text(DEF.format(reader="inv_1"))
-    design = routed_def.read(path)
-    assert design.count(f"{LIBRARY}__inv_1") == 1
-    assert design.rows == [(0, "ROW_0"), (4080, "ROW_1")]
-    found = routed_def.plain_reads_of_sleep_outputs(design, DIRECTIONS, routed_def.sleep_cells(LIBRARY))
-    assert found == [("n1", "g1", "g2")]
-
-
-def test_lpsr_inverter_on_an_lpsr_output_passes(tmp_path):
-    path = tmp_path / "case.def"
-    path.write_text(DEF.format(reader="lpsr_inv_1"))
-    design = routed_def.read(path)
-    assert routed_def.plain_reads_of_sleep_outputs(design, DIRECTIONS, routed_def.sleep_cells(LIBRARY)) == []
-
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("COMPONENTS 3", "COMPONENTS 4"), "announces 4"),
-    (lambda text: text.replace("- g2 georelax_b__inv_1 + PLACED", "- g2 georelax_b__inv_1 +"), "cannot read the component"),
-    (lambda text: text.replace("( g2 A )", "( g3 A )"), "no component"),
-    (lambda text: text.replace("( g2 A )", "g2 A"), "cannot read the pins"),
-    (lambda text: re.sub(r"NETS 2 ;.*END NETS\n", "", text, flags=re.S), "no NETS section"),
-], ids=["count", "placement", "instance", "pin", "nets"])
-def test_garbled_def_fails(tmp_path, edit, message):
-    path = tmp_path / "case.def"
-    path.write_text(edit(DEF.format(reader="inv_1")))
-    with pytest.raises(routed_def.DefError, match=message):
-        routed_def.read(path)
-
-
-def test_missing_def_fails(tmp_path):
-    with pytest.raises(routed_def.DefError, match="make block-dense-b"):
-        routed_def.read(tmp_path / "6_final.def")
-
-
-def test_master_without_directions_fails(tmp_path):
-    path = tmp_path / "case.def"
-    path.write_text(DEF.format(reader="inv_2"))
-    with pytest.raises(routed_def.DefError, match="no pin directions"):
-        routed_def.plain_reads_of_sleep_outputs(routed_def.read(path), DIRECTIONS, routed_def.sleep_cells(LIBRARY))
