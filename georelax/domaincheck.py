@@ -69,22 +69,28 @@ def read_def(path):
                          statement, re.S)
         if not match:
             raise CheckError(f"{path}: cannot read the component {statement[:60]!r}")
-        design.masters[match[1]] = match[2]
-        design.components[match[1]] = (match[2], int(match[3]), int(match[4]), match[5])
+        name = unescape(match[1])
+        design.masters[name] = match[2]
+        design.components[name] = (match[2], int(match[3]), int(match[4]), match[5])
 
     for statement in section(text, "NETS", path):
         match = re.match(r"-\s+(\S+)(.*)", statement, re.S)
         if not match:
             raise CheckError(f"{path}: cannot read the net {statement[:60]!r}")
         head = match[2].split("+")[0]
-        pins = re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head)
+        pins = [(unescape(instance), pin) for instance, pin in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head)]
         if re.sub(r"\(\s*\S+\s+\S+\s*\)", "", head).strip():
             raise CheckError(f"{path}: cannot read the pins of net {match[1]}")
         for instance, _ in pins:
             if instance != PORT and instance not in design.masters:
                 raise CheckError(f"{path}: net {match[1]} names {instance}, which is no component")
-        design.nets[match[1]] = pins
+        design.nets[unescape(match[1])] = pins
     return design
+
+
+def unescape(name):
+    """A DEF name as Verilog writes it, without the escapes of brackets and other marks."""
+    return name.replace("\\", "")
 
 
 # Verilog

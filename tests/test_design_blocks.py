@@ -361,3 +361,40 @@ def test_worst_path_times_as_ngspice_does(tmp_path, corner):
     print(f"{corner.name}: {len(points)} points, OpenSTA {timed:.3f} ns, ngspice {simulated:.3f} ns, {error:+.1%}")
     assert abs(error) <= PATH_TOLERANCE, \
         f"{corner.name}: OpenSTA {timed:.3f} ns, ngspice {simulated:.3f} ns, {error:+.1%} over {len(points)} points"
+
+
+def test_every_instance_is_on_both_supplies(routed, joined):
+    """A dont_touch instance is skipped by global connections, so the flow sets it after the grid."""
+    text = needed(BLOCK / "6_final.def").read_text()
+    special = re.search(r"^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text, re.M | re.S)
+    assert special, "the routed DEF has no SPECIALNETS"
+    supplies = {}
+    for statement in special[1].split(";"):
+        match = re.match(r"\s*-\s+(\S+)(.*)", statement, re.S)
+        if match:
+            supplies[match[1]] = {(domaincheck.unescape(instance), pin) for instance, pin in
+                                  re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", match[2].split("+")[0])}
+    directions = domaincheck.lef_directions(lefs())
+    assert set(joined.masters) <= set(routed.masters)
+    open_pins = [f"{instance}/{pin}" for instance, master in joined.masters.items()
+                 for pin, net in (("VPWR", "VPWR"), ("VGND", "VGND"))
+                 if pin in directions.get(master, {}) and (instance, pin) not in supplies.get(net, set())]
+    assert not open_pins, f"{len(open_pins)} supply pins are open: {open_pins[:5]}"
+
+
+def test_sleep_instances_are_dont_touch_in_the_routed_database(tmp_path, joined):
+    script = tmp_path / "dont_touch.tcl"
+    script.write_text(f"""read_db {needed(BLOCK / '6_final.odb')}
+set count 0
+foreach inst [[ord::get_db_block] getInsts] {{
+  if {{[$inst isDoNotTouch]}} {{
+    incr count
+  }}
+}}
+puts "DONT_TOUCH $count"
+""")
+    result = run(["openroad", "-no_init", "-exit", script], tmp_path)
+    found = re.findall(r"^DONT_TOUCH (\d+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout[-2000:] + result.stderr[-2000:]
+    sleepy = sleep_cells(set(joined.masters.values()), FUNCTIONS)
+    assert int(found[0]) == sum(1 for master in joined.masters.values() if master in sleepy)

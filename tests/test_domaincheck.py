@@ -307,3 +307,12 @@ def test_command_that_cannot_check_fails(tmp_path, case):
     result = command(*arguments)
     assert result.returncode == 1
     assert "domaincheck: error" in result.stderr
+
+
+def test_escaped_def_names_meet_the_verilog_names(tmp_path):
+    text = NETLIST.replace("READER", PASSING).replace("gate_2 (", "\\gate[2] (")
+    reference = domaincheck.read_verilog(write(tmp_path, "block.v", text))
+    block = routed(tmp_path, ISOLATION, lambda text: text.replace("- gate_1 ", "- gate\\[2\\] ")
+                   .replace("( gate_1 ", "( gate\\[2\\] "))
+    assert "gate[2]" in reference.masters and "gate[2]" in block.masters
+    assert [line for line in findings(tmp_path, block, reference) if "gate[2]" in line] == []

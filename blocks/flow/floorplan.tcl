@@ -29,18 +29,6 @@ link_design $top
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 
-# Sleep cells are dont_touch from here on, because the mapping view states them as plain gates
-# and a resizer would take the keeper or a kit gate for an equivalent.
-set untouched 0
-foreach inst [$block getInsts] {
-  set master [$inst getMaster]
-  if {[$master findMTerm SLP] ne "NULL" && [$master findMTerm SLPB] ne "NULL"} {
-    $inst setDoNotTouch 1
-    incr untouched
-  }
-}
-puts "dont_touch: $untouched sleep instances"
-
 # site size from the LEF
 set site_master NULL
 foreach lib [[ord::get_db] getLibs] {

@@ -221,6 +221,19 @@ if {$switched ne ""} {
 filler_placement $platform(fills)
 check_placement -verbose
 
+# Sleep cells are dont_touch from here on, because the mapping view states them as plain gates
+# and a resizer would take the keeper or a kit gate for an equivalent. It is set after the grid,
+# because global connections skip a dont_touch instance and would leave its supplies open.
+set untouched 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master findMTerm SLP] ne "NULL" && [$master findMTerm SLPB] ne "NULL"} {
+    $inst setDoNotTouch 1
+    incr untouched
+  }
+}
+puts "dont_touch: $untouched sleep instances"
+
 # routing
 set ::env(MIN_ROUTING_LAYER) met1
 set ::env(MIN_CLK_ROUTING_LAYER) met3
