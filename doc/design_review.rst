@@ -5,8 +5,8 @@ Each row holds a fault shown with a concrete failing case, its severity, the fix
 for none, and the test or run that covers it. Numbered rows keep the numbers of the findings in
 Design review of the architecture. Rows with a letter come from the project's own runs: R from
 reading the specification and signoff's help, D from changes made while the retargeter was
-built, B from template B, Y from the yield checker, O from the optimum and C from the
-characterisation. "Not built yet" means that the part does not exist and the row stands in
+built, B from template B, Y from the yield checker, O from the optimum, C from the
+characterisation and S from the synthesized design blocks. "Not built yet" means that the part does not exist and the row stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -260,13 +260,18 @@ characterisation. "Not built yet" means that the part does not exist and the row
        inverter on an LPSR output in retention 1 at tt draws about 3 nA.
      - high
      - ``lpsr_inv_1`` in both templates, so that a sleep domain can be built from LPSR cells
-       only. The dense B block's netlist is checked, and the check of the design blocks waits
-       for those blocks.
+       only. ``python -m georelax.domaincheck`` fails on a plain-cell input on a net that a sleep
+       cell drives, where only the isolation cells' data pins that a block lists and the block's
+       ports may read a sleep output. Every synthesized block runs it on its joined netlist and
+       again on its routed DEF. Design block A passes its domain outputs through the kit's
+       ``lpflow_inputiso0p_1`` before its result registers.
      - ``benches/sleep_domain.sp`` in both configurations: the LPSR inverter draws 0.040 pA in
        retention 1 at tt where the plain inverter draws 2988 pA (limit 30 pA for the LPSR load
-       in every sleep mode at tt and ss); ``test_no_plain_cell_reads_a_sleep_cell_output`` on
-       the routed DEF of ``blocks/dense_b``, whose sleep domain is mapped onto LPSR cells and
-       keepers only.
+       in every sleep mode at tt and ss); ``tests/test_domaincheck.py`` (a plain inverter, an
+       isolation enable and a reader behind an assign on an LPSR output are found, an isolation
+       data pin and a port pass); the check in ``make block-design-a`` and ``make
+       block-dense-b``; ``test_routed_block_keeps_the_sleep_domain`` on ``blocks/design_a`` and
+       ``test_no_plain_cell_reads_a_sleep_cell_output`` on ``blocks/dense_b``.
    * - 32
      - A KAPWR tap in an ordinary row joins KAPWR to VPWR through the nwell (about 4.7 kOhm
        beside an ordinary tap 14 um away).
@@ -291,10 +296,16 @@ characterisation. "Not built yet" means that the part does not exist and the row
      - Stated as plain gates, cells of different sleep styles look equivalent, and ABC or the
        resizer would put the smaller keeper where an LPSR NAND2 was mapped.
      - medium
-     - keeper_nand2_1, aobuf_1 and header_1 are ``dont_use`` in both views. A check of every sleep
-       instance's master and sleep nets after routing waits for the design blocks.
+     - keeper_nand2_1, aobuf_1 and header_1 are ``dont_use`` in both views. The block flow sets
+       every instance with SLP and SLPB ``dont_touch`` once the grid is built, and the domain
+       check compares the master of every sleep instance between the joined netlist and the
+       routed DEF, both ways, and holds SLP and SLPB on their ports.
      - ``test_sleep_cells_are_no_equivalents_for_resizing`` (OpenROAD's ``report_equiv_cells``);
-       ``test_adder_maps_its_nand2_and_nor2_onto_lpsr_gates`` finds no keeper.
+       ``test_adder_maps_its_nand2_and_nor2_onto_lpsr_gates`` finds no keeper;
+       ``test_keeper_in_place_of_the_mapped_gate_is_found``,
+       ``test_sleep_instance_added_or_removed_is_found``, ``test_sleep_pin_off_its_port_is_found``;
+       the routed check in ``make block-design-a`` (158 sleep instances) and
+       ``test_sleep_instances_are_dont_touch_in_the_routed_database``.
    * - 35
      - A per-device leakage sum counts series currents several times: at tt in active mode with
        A = B = 1 the pull-up pfets' GIDL reappears as channel current of the pull-down stack, and
@@ -471,3 +482,45 @@ characterisation. "Not built yet" means that the part does not exist and the row
        deep sleep is given up. ``doc/study.md`` says why the recommendation is not drawn.
      - signoff run of ``signoff/georelax_a.toml`` (arcs, 559 of 559 at f2273fb);
        ``test_the_page_says_why_a_recommendation_is_not_drawn_only_where_it_is_not``.
+   * - S1
+     - ABC cannot map onto the mapping view alone: ``abc -liberty
+       lib/georelax_a__tt_025C_1v80_mapping.lib`` on the ALU of ``blocks/design_a`` ends with
+       "ABC failed with status B", because its default mapper ``&nf`` aborts when the genlib
+       reader finds no buffer, and the view's only buffer, ``aobuf_1``, is ``dont_use``.
+     - medium
+     - The ABC script of a sleep-domain module keeps Yosys's default steps up to the choice
+       network and ends in the genlib mapper (``map -a``). No buffer is added to the view, since
+       a kit buffer in the domain would read sleep outputs.
+     - Synthesis of ``blocks/design_a`` in ``make block-design-a``, the gate-level simulation of
+       its mapped netlist (3998 cycles), and
+       ``test_testbench_catches_one_swapped_gate_in_the_mapped_netlist``.
+   * - S2
+     - The block flow set ``dont_touch`` on the sleep instances before the grid was built, and
+       OpenROAD's global connections skip a ``dont_touch`` instance (ODB-0383): the 158 LPSR
+       instances of ``blocks/design_a`` routed with zero violations and had VPWR and VGND open
+       in the database.
+     - high
+     - The flow sets ``dont_touch`` after the grid and the fills, just before routing.
+     - ``test_every_instance_is_on_both_supplies`` on the routed DEF of ``blocks/design_a``;
+       signoff routed LVS of design A (1,688 devices match at e1faefa).
+   * - S3
+     - Detailed routing of LPSR-only logic is slow for its size: the 8-bit ALU of
+       ``blocks/design_a`` (339 cells, 298 of them LPSR gates, core 183 sites by 32 rows) took
+       10 min at a placement density of 0.70 and 13 min at 0.80 on 2 cores, with one thread busy
+       most of the time, against about 5 min of CI for the block.
+     - medium
+     - The design block is capped at 4 bits (183 cells, detailed routing 3 min 43 s at e1faefa).
+       The cause is not traced. OpenROAD warns that SLP and SLPB are nets of 159 pins each.
+     - The CI time table of the README; ``doc/design_blocks.md``.
+   * - S4
+     - An input transition given to OpenSTA is read in the slew thresholds of the first library
+       of the corner. With the active view read first, ``set_input_transition 0.1`` is a 40 to 60%
+       slew, a ramp of 0.5 ns, and design A's clock pins see 0.305 ns in the kit's 20 to 80%.
+       With the kit's Liberty first the same line would be a ramp of 0.17 ns.
+     - low
+     - The timing script reads the active view first in every corner, and
+       ``doc/design_blocks.md`` states the ramp. Between cells of the two libraries OpenSTA
+       rescales each slew by the span of the thresholds (0.140 ns at a flip-flop's Q is 0.047 ns
+       at the LPSR input it drives).
+     - ``test_worst_path_times_as_ngspice_does`` at tt and ss, which drives the launching clock
+       pin with the slew that OpenSTA gives it (-3.2% and -0.4% at e1faefa).

@@ -67,13 +67,28 @@ cells and 108 taps (65.3% before taps, 69.3% with them), detailed routing left 3
 4, 4 and 0 violations, and the wire length was 12,515 um. signoff's routed check judges it in a
 run of its own (`signoff/georelax_b_dense.toml`).
 
+Block design_a (`blocks/design_a`, `doc/design_blocks.md`, picture in `doc/design_a.png`) is the
+design block of template A: a registered 4-bit ALU whose sleep domain Yosys maps onto the LPSR
+gates through the mapping view, between kit flip-flops and the kit's input-isolation cells. It is
+placed at 65% of its core on sky130hd, routed, and timed in active mode by OpenSTA at tt and ss
+against a clock of 10 ns, and its testbench runs on the RTL and on the mapped netlist. `python -m
+georelax.domaincheck` checks the netlist of every synthesized block after synthesis and again on
+the routed DEF: no plain-cell input on a sleep-cell output, SLP and SLPB of every sleep instance on
+their ports, and every sleep instance with the master it was mapped to. signoff's routed check
+judges design_a in a run of its own (`signoff/georelax_a_design.toml`).
+
+| block | template | cells | utilisation | wire length | worst active path, tt | worst active path, ss | run |
+|---|---|---|---|---|---|---|---|
+| `design_a` | A | 183 and 50 taps | 65.2% (66.7% with taps) | 5,311 um | 4.356 ns | 7.131 ns | e1faefa |
+| `dense_b` | B | 382 and 108 taps | 65.3% (69.3% with taps) | 12,515 um | not timed, B has no Liberty yet | not timed | 607cba7 |
+
 Everything that is not met yet, and every part of the specification that is not built yet, is a
 row of `signoff/pending`.
 
 ## Commands
 
 ```
-make          # the library, the every-cell blocks, the dense B block and the characterisation of template A
+make          # the library, the every-cell blocks, the dense B block, design block A and the characterisation of template A
 make check    # the tests, the yield check, then signoff run on everything just built
 ```
 
@@ -127,6 +142,7 @@ holds them equal to a fresh build.
 | `cells/` | symbolic sources, schematics and Verilog models, one of each per cell, and `functions.toml` |
 | `blocks/flow` | block generator, OpenROAD scripts, picture script and make rules, shared by both blocks |
 | `blocks/A`, `blocks/B` | each block's template, platform and neighbour cells (`config.mk`) |
+| `blocks/dense_b`, `blocks/design_a` | RTL, maps, testbench and `config.mk` of the synthesized blocks |
 | `platforms/sky130hd`, `platforms/georelax_b` | the kit's platform as block A takes it, and the template B platform (taps, PDN); site, tap, tap distance and fills are read from the template tables |
 | `rules/`, `templates/` | rule tables and template tables |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and timed Verilog views, generated |
@@ -150,6 +166,7 @@ holds them equal to a fresh build.
 | 2026-12-20 | a8d03a5 | 2 (`taskset -c 0,1`) | `.ci/run`, with held leakage states, the Liberty views and the mapping and path tests | 750 s |
 | 2026-12-20 | 25bfcc7 | 2 (`taskset -c 0,1`) | `.ci/run`, with the dense template B block | 1496 s |
 | 2026-12-20 | 20a39cb | 2 (`taskset -c 0,1`) | `.ci/run`, with the B header, buffers, inverters and tie cell, the LPSR inverter, the KAPWR tap, the leakage split and the comparison | 2173 s |
+| 2026-12-20 | e1faefa | 2 (`taskset -c 4,5`) | `make block-design-a` after `make library`, from synthesis to timing | 239 s |
 
 Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
 project's packages, so every run includes the installation of the environment. In the run of
