@@ -265,6 +265,12 @@ def check(design, directions, sleepy, isolation=(), reference=None):
     return lines
 
 
+def connected_masters(design):
+    """Masters of the instances on signal nets. Taps and fills have none, and no entry in
+    cells/functions.toml either."""
+    return {design.masters[instance] for pins in design.nets.values() for instance, _ in pins if instance != PORT}
+
+
 def isolation_pairs(entries):
     pairs = set()
     for entry in entries:
@@ -290,10 +296,10 @@ def main(argv=None):
         isolation = isolation_pairs(args.isolation)
         for master, pin in isolation:
             direction(directions, master, pin)
-        sleepy = sleep_cells(set(design.masters.values()), args.functions)
+        sleepy = sleep_cells(connected_masters(design), args.functions)
         reference = read_design(args.reference) if args.reference else None
         if reference is not None:
-            sleepy |= sleep_cells(set(reference.masters.values()), args.functions)
+            sleepy |= sleep_cells(connected_masters(reference), args.functions)
         lines = check(design, directions, sleepy, isolation, reference)
     except (CheckError, JoinError, OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"domaincheck: error: {error}", file=sys.stderr)

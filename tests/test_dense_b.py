@@ -178,7 +178,7 @@ def test_switched_region_holds_only_its_taps_buffers_and_fills(routed):
 
 
 def test_no_plain_cell_reads_a_sleep_cell_output(routed, directions):
-    found = domaincheck.plain_reads(routed, directions, sleep_cells(set(routed.masters.values()), FUNCTIONS))
+    found = domaincheck.plain_reads(routed, directions, sleep_cells(domaincheck.connected_masters(routed), FUNCTIONS))
     assert not found, f"plain cells read sleep-cell outputs: {found[:5]}"
 
 

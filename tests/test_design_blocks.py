@@ -398,3 +398,59 @@ puts "DONT_TOUCH $count"
     assert len(found) == 1, result.stdout[-2000:] + result.stderr[-2000:]
     sleepy = sleep_cells(set(joined.masters.values()), FUNCTIONS)
     assert int(found[0]) == sum(1 for master in joined.masters.values() if master in sleepy)
+
+
+# the timing run's own limits
+
+def block_settings():
+    text = (ROOT / "blocks" / "design_a" / "config.mk").read_text()
+    return dict(re.findall(r"^BLOCK_design_a_(\w+) := (.+)$", text, re.M))
+
+
+def timing(folder, period, edit=lambda text: text):
+    """Output of blocks/flow/timing.tcl on a copy of the routed block, with its SPEF edited."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "6_final.v").write_text(needed(BLOCK / "6_final.v").read_text())
+    (folder / "6_final.spef").write_text(edit(needed(BLOCK / "6_final.spef").read_text()))
+    settings = block_settings()
+    environment = dict(os.environ, BLOCK_DIR=str(folder), TOP="design_a", CORNERS=settings["CORNERS"],
+                       PERIOD=f"{period:.4f}", CLOCK=settings["CLOCK"], CASE=settings["CASE"],
+                       INPUT_SLEW=settings["INPUT_SLEW"], OUTPUT_LOAD=settings["OUTPUT_LOAD"])
+    for corner in CORNERS:
+        environment[f"LIBERTY_{corner.name}"] = " ".join(map(str, corner_libraries(corner)))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(ROOT / "blocks" / "flow" / "timing.tcl")],
+                            cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
+    return result.stdout + result.stderr
+
+
+def setup_slacks(output):
+    return {corner: float(slack) for corner, slack in re.findall(r"^TIMING (\S+) setup slack (\S+) ns", output, re.M)}
+
+
+def test_timing_passes_just_over_and_fails_just_under_the_worst_path(tmp_path):
+    period = float(block_settings()["PERIOD"])
+    stated = timing(tmp_path / "stated", period)
+    assert "TIMING_DONE" in stated, stated[-2000:]
+    worst = min(setup_slacks(stated).values())
+    assert worst > 0
+
+    # the setup slack moves with the period one for one
+    just_over = timing(tmp_path / "over", period - worst + 0.002)
+    assert "TIMING_DONE" in just_over, just_over[-2000:]
+    assert 0 < min(setup_slacks(just_over).values()) < 0.004
+    just_under = timing(tmp_path / "under", period - worst - 0.002)
+    assert "TIMING_DONE" not in just_under and "negative slack" in just_under
+
+
+def test_timing_without_parasitics_on_a_net_fails(tmp_path):
+    def drop_first_net(text):
+        start = text.index("*D_NET")
+        end = text.index("*END", start) + len("*END")
+        return text[:start] + text[end:]
+    output = timing(tmp_path, 10, drop_first_net)
+    assert "TIMING_DONE" not in output and "have no parasitics" in output
+
+
+def test_timing_without_a_spef_fails(tmp_path):
+    output = timing(tmp_path, 10, lambda text: "")
+    assert "TIMING_DONE" not in output

@@ -292,6 +292,23 @@ def test_command_fails_on_a_finding(tmp_path):
     assert "domaincheck: plain reader: net n from gate_1 into iso/A" in result.stdout
 
 
+def test_command_passes_a_def_with_taps_that_have_no_function(tmp_path):
+    text = DEF.replace("READER", ISOLATION).replace("COMPONENTS 3", "COMPONENTS 4").replace(
+        "END COMPONENTS", "    - kapwr_tap georelax_a__tapkapwr_1 + PLACED ( 9200 0 ) N ;\nEND COMPONENTS")
+    result = command(write(tmp_path, "6_final.def", text), "--lef", write(tmp_path, "cells.lef", LEF),
+                     "--isolation", f"{ISOLATION}:A")
+    assert result.returncode == 0, result.stderr
+    assert "1 sleep instances" in result.stdout
+
+
+def test_command_fails_on_a_connected_cell_without_a_function(tmp_path):
+    text = NETLIST.replace("READER", f"georelax_a__mystery_1 m (.A(n), .Y(z));")
+    lef = LEF.replace("END LIBRARY", f"MACRO georelax_a__mystery_1\n  PIN A\n    DIRECTION INPUT ;\n  END A\n"
+                                     f"  PIN Y\n    DIRECTION OUTPUT ;\n  END Y\nEND georelax_a__mystery_1\nEND LIBRARY")
+    result = command(write(tmp_path, "block.v", text), "--lef", write(tmp_path, "cells.lef", lef))
+    assert result.returncode == 1 and "georelax_a__mystery_1" in result.stderr
+
+
 @pytest.mark.parametrize("case", ["missing netlist", "missing lef", "isolation entry", "isolation pin", "no sleep cell"])
 def test_command_that_cannot_check_fails(tmp_path, case):
     netlist = write(tmp_path, "block.v", NETLIST.replace("READER", PASSING))

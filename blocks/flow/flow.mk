@@ -1,7 +1,8 @@
 # included from the top Makefile, which gives CELLS_A_NAMES, CELLS_B_NAMES and PYTHON
 BUILD ?= build
 FLOW := blocks/flow
-FLOW_SCRIPTS := $(wildcard $(FLOW)/*.tcl)
+# scripts of placement and routing; synthesis and timing have rules of their own
+FLOW_SCRIPTS := $(filter-out $(FLOW)/synth.tcl $(FLOW)/parasitics.tcl $(FLOW)/timing.tcl,$(wildcard $(FLOW)/*.tcl))
 BLOCKS := A B dense_b design_a
 
 include $(foreach block,$(BLOCKS),blocks/$(block)/config.mk)
@@ -112,9 +113,10 @@ BLOCK_$(1)_SETTINGS := $(BUILD)/block/$(1)/template.tcl
 
 .PHONY: $(2) $(2)-picture
 
-$(2): $$(BLOCK_$(1)_DIR)/6_final.gds $$(if $$(BLOCK_$(1)_RTL),$$(BLOCK_$(1)_DIR)/domain_synth.txt $$(BLOCK_$(1)_DIR)/domain_routed.txt) \
-	$$(if $$(BLOCK_$(1)_TESTBENCH),$$(BLOCK_$(1)_DIR)/gatesim.log) $$(if $$(BLOCK_$(1)_PERIOD),$$(BLOCK_$(1)_DIR)/timing.txt) \
-	$$(if $$(BLOCK_$(1)_EXTRACT),$$(BLOCK_$(1)_DIR)/extracted.stamp)
+# the netlist's own checks come before routing, so that make stops early on them
+$(2): $$(if $$(BLOCK_$(1)_RTL),$$(BLOCK_$(1)_DIR)/domain_synth.txt) $$(if $$(BLOCK_$(1)_TESTBENCH),$$(BLOCK_$(1)_DIR)/gatesim.log) \
+	$$(BLOCK_$(1)_DIR)/6_final.gds $$(if $$(BLOCK_$(1)_RTL),$$(BLOCK_$(1)_DIR)/domain_routed.txt) \
+	$$(if $$(BLOCK_$(1)_PERIOD),$$(BLOCK_$(1)_DIR)/timing.txt) $$(if $$(BLOCK_$(1)_EXTRACT),$$(BLOCK_$(1)_DIR)/extracted.stamp)
 
 # The cell views come from the library build, whose stamp is touched after every view is
 # written, so the rules below depend on the stamp: a rule for the view files themselves would

@@ -36,7 +36,13 @@ foreach {port level} [required CASE] {
 
 create_clock -name clock -period $period [get_ports [required CLOCK]]
 set_propagated_clock [all_clocks]
-set data_inputs [lsearch -all -inline -not [all_inputs] [get_ports [concat [required CLOCK] [dict keys [required CASE]]]]]
+set held [concat [required CLOCK] [dict keys [required CASE]]]
+set data_inputs {}
+foreach port [all_inputs] {
+  if {[get_full_name $port] ni $held} {
+    lappend data_inputs $port
+  }
+}
 set_input_delay 0 -clock clock $data_inputs
 set_output_delay 0 -clock clock [all_outputs]
 set_input_transition [required INPUT_SLEW] [all_inputs]
@@ -47,11 +53,12 @@ sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
 puts $annotation
-if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]} {
+if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]
+    || ![regexp {Found (\d+) partially unannotated drivers} $annotation -> partial]} {
   fail "cannot read the parasitic annotation report"
 }
-if {$unannotated > 0} {
-  fail "$unannotated drivers have no parasitics"
+if {$unannotated + $partial > 0} {
+  fail "$unannotated drivers have no parasitics and $partial have part of them"
 }
 sta::redirect_string_begin
 check_setup -verbose

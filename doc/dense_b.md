@@ -36,7 +36,9 @@ No bench simulates the block. It serves as a load for routing and LVS.
 (`dense_b_compare`), which Yosys maps onto LPSR cells and keepers, and a sleep-domain output drives
 only sleep-cell inputs and the output ports. A plain cell on an LPSR output in retention would draw nanoamperes
 (Cells, Sleep domain), so the outputs leave the block unbuffered and the level above isolates
-them. The test `test_no_plain_cell_reads_a_sleep_cell_output` holds the routed netlist to this.
+them. `make block-dense-b` runs `python -m georelax.domaincheck` (`doc/design_blocks.md`) on the
+joined netlist and again on the routed DEF, and the test `test_no_plain_cell_reads_a_sleep_cell_output`
+holds the routed netlist to the same rule.
 
 The comparator is the lowest slice of a chain, so its cascade inputs are constants (`lt_in` 0 and
 `eq_in` 1). Synthesis gives each constant bit a `tie_1` of its own, and no input is joined straight
