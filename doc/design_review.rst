@@ -517,6 +517,12 @@ characterisation and S from the synthesized design blocks. "Not built yet" means
        deep sleep is given up. ``doc/study.md`` says why the recommendation is not drawn.
      - signoff run of ``signoff/georelax_a.toml`` (arcs, 559 of 559 at f2273fb);
        ``test_the_page_says_why_a_recommendation_is_not_drawn_only_where_it_is_not``.
+   * - C5
+     - Every arc run stepped at a 4000th of its window, up to 165 ps, so slow retention delays at
+       0.5 fF were 6 to 23% long.
+     - high
+     - Each crossing is timed in a run ending at three times its own time.
+     - ``tests/test_retention_step.py``.
    * - S1
      - ABC cannot map onto the mapping view alone: ``abc -liberty
        lib/georelax_a__tt_025C_1v80_mapping.lib`` on the ALU of ``blocks/design_a`` ends with

@@ -26,6 +26,9 @@ RETENTION_LOADS = (0.0005, 0.002, 0.006)
 MODES = {"active": (0, 1), "retention1": (0, 0), "retention0": (1, 1), "deep": (1, 0)}
 ARC_MODES = {"lpsr": ("active", "retention1", "retention0"), "keeper": ("active",), None: ("active",)}
 
+# every transient of an arc runs with a largest step of its length over this count
+RUN_STEPS = 4000
+
 # a probe edge, before the grid, must pass the far slew threshold within this time
 PROBE_NS = {"active": 20.0, "retention1": 4000.0, "retention0": 4000.0}
 
@@ -423,42 +426,62 @@ class Session:
                 commands += self.set_levels(levels, after)
                 commands += [f"alterparam ramp={ramp:g}n", f"alterparam cl={loads[-1]:g}p",
                              "alterparam t1=1n", "reset",
-                             f"tran {probe / 4000:g}n {1 + ramp + probe:g}n",
+                             f"tran {probe / RUN_STEPS:g}n {1 + ramp + probe:g}n",
                              f"meas tran probe_far when v({description.output.lower()})={far * vdd:g} "
                              f"{out}=1 td=1n",
                              "let window = (probe_far - 1e-9) * 3 + 1e-9",
                              "set window = \"$&window\""]
                 commands += self.result(key(arc, direction, "probe"), "window")
                 for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-                    ramp = slew / (SLEW_HIGH - SLEW_LOW)
                     name = key(arc, direction, i, j)
-                    commands += [f"alterparam ramp={ramp:g}n", f"alterparam cl={load:g}p", "reset",
-                                 f"let stop = 1e-9 + {ramp:g}e-9 + $window",
-                                 "let step = stop / 4000",
-                                 "set stop = \"$&stop\"", "set step = \"$&step\"",
-                                 "tran $step $stop"]
-                    output = description.output.lower()
-                    start = 1.0
-                    commands += [
-                        f"meas tran o50 when v({output})={DELAY_POINT * vdd:g} {out}=1 td={start:g}n",
-                        f"meas tran o40 when v({output})={SLEW_LOW * vdd:g} {out}=1 td={start:g}n",
-                        f"meas tran o60 when v({output})={SLEW_HIGH * vdd:g} {out}=1 td={start:g}n",
-                        f"let delay = o50 - {start:g}e-9 - {ramp / 2:g}e-9",
-                        "let slew = abs(o60 - o40)",
-                        f"let final = v({output})[length(v({output})) - 1]",
-                    ]
-                    for supply in self.supply_names:
-                        if supply in (GROUND, PWELL):
-                            continue
-                        commands += [f"meas tran q_{supply.lower()} integ i(v_{supply.lower()}) from={start:g}n to=$stop"]
-                    energy = " + ".join(f"{vdd:g} * (-q_{s.lower()})" for s in self.supply_names
-                                        if s not in (GROUND, PWELL))
-                    commands += [f"let energy = {energy}",
-                                 f"meas tran q_in integ i(v_{pin.lower()}) from={start:g}n to=$stop",
-                                 "let charge = abs(q_in)", "let span = $stop - 1e-9"]
-                    for figure in ("delay", "slew", "energy", "charge", "span", "final"):
-                        commands += self.result(key(name, figure), figure)
-                    self.edges[name] = out
+                    commands += self.point_commands(name, pin, out, slew, load)
+        return commands
+
+    def point_commands(self, name, pin, out, slew, load):
+        """One grid point: energy, input charge and final level over the whole window, and each
+        threshold crossing in a run that ends at three times its time from the input's start."""
+        vdd = self.corner.vdd
+        output = self.description.output.lower()
+        ramp = slew / (SLEW_HIGH - SLEW_LOW)
+        corner = f"{1 + ramp:g}e-9"
+        near, far = (SLEW_LOW, SLEW_HIGH) if out == "rise" else (SLEW_HIGH, SLEW_LOW)
+
+        def crossing(vector, level):
+            return f"meas tran {vector} when v({output})={level * vdd:g} {out}=1 td=1n"
+
+        # window
+        commands = [f"alterparam ramp={ramp:g}n", f"alterparam cl={load:g}p", "reset",
+                    f"let stop = {corner} + $window"]
+        commands += run_length("stop", "step", corner)
+        commands += ["tran $step $stop",
+                     crossing("window_mid", DELAY_POINT), crossing("window_far", far),
+                     f"let final = v({output})[length(v({output})) - 1]"]
+        positive = [s for s in self.supply_names if s not in (GROUND, PWELL)]
+        for supply in positive:
+            commands += [f"meas tran q_{supply.lower()} integ i(v_{supply.lower()}) from=1n to=$stop"]
+        commands += ["let energy = " + " + ".join(f"{vdd:g} * (-q_{s.lower()})" for s in positive),
+                     f"meas tran q_in integ i(v_{pin.lower()}) from=1n to=$stop",
+                     "let charge = abs(q_in)", "let span = $stop - 1e-9"]
+        for figure in ("energy", "charge", "span", "final"):
+            commands += self.result(key(name, figure), figure)
+
+        # runs sized by the window's crossings and cut at the window; the far crossing shares the
+        # edge run where it lies in its first two thirds
+        commands += ["let edge = 1e-9 + 3 * (window_mid - 1e-9)",
+                     "let edge = edge * (edge le $stop) + $stop * (edge gt $stop)",
+                     "let far = 1e-9 + 3 * (window_far - 1e-9)",
+                     "let far = far * (far le $stop) + $stop * (far gt $stop)",
+                     "let shared = (window_far - 1e-9) le 2 * (window_mid - 1e-9)", 'set shared = "$&shared"']
+        commands += run_length("edge", "edge_step", corner) + run_length("far", "far_step", corner)
+
+        # edge run, and the far run where it is needed, from the same start as the window
+        commands += ["reset", "tran $edge_step $edge", crossing("o_near", near), crossing("o_mid", DELAY_POINT),
+                     f"let delay = o_mid - 1e-9 - {ramp / 2:g}e-9", 'set near = "$&o_near"']
+        commands += self.result(key(name, "delay"), "delay")
+        commands += ["if $shared", crossing("o_far", far), "else", "reset", "tran $far_step $far", crossing("o_far", far),
+                     "end", "let slew = abs(o_far - $near)"]
+        commands += self.result(key(name, "slew"), "slew")
+        self.edges[name] = out
         return commands
 
     def swing_commands(self):
@@ -521,6 +544,17 @@ class Session:
         results["misses"] = held_misses(results)
         (self.folder / "results.json").write_text(json.dumps(results, indent=1, sort_keys=True))
         return results
+
+
+def run_length(length, step, corner):
+    """Commands that set the variables length and step of a run from the vector length: a step of
+    a RUN_STEPS-th of it, and a stop a whole number of steps after the input's last corner.
+    Where ngspice takes its largest step from that corner on, its last step before the stop then
+    falls half a step short of it. A stop a rounding error beyond such a step leaves a step of
+    about 1e-22 s, which fails to converge and aborts the run as "timestep too small"."""
+    return [f"let {step} = {length} / {RUN_STEPS}", f'set {step} = "$&{step}"',
+            f"let {length} = {corner} + ceil(({length} - {corner}) / ${step}) * ${step}",
+            f'set {length} = "$&{length}"']
 
 
 def label(mode, levels):

@@ -312,3 +312,45 @@ def test_every_check_operating_point_runs_at_the_check_gmin(tmp_path):
     for index in states:
         last_reset = max(i for i in range(index) if lines[i] == "reset")
         assert f"option gmin={characterise.GMIN_CHECK:g}" in lines[last_reset:index]
+
+
+END_DECK = """kit inverter at ss: a run whose largest steps end a rounding error short of its stop
+.lib "{lib}" ss
+.temp 100
+.option gmin=1e-17
+.include "{netlist}"
+vpwr VPWR 0 1.6
+vpb VPB 0 1.6
+vgnd VGND 0 0
+vnb VNB 0 0
+v_a A 0 pwl(0 1.6 1n 1.6 3.5n 0)
+c_load Y 0 0.04p
+x1 A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_1
+.control
+set num_threads=1
+{commands}
+let last = time[length(time) - 1]
+echo RESULT last $&last
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("sized, aborts", [(False, True), (True, False)])
+def test_a_run_ends_a_whole_number_of_steps_after_the_input(tmp_path, sized, aborts):
+    # from 3.5 ns on ngspice takes 2.07408 ps steps, and 8.29631 ns lies 2312.5 of them later, so the
+    # plain run is left a step of about 1e-22 s before its stop and aborts
+    netlist = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
+    assert netlist.exists(), "run make characterise first"
+    commands = ["let edge = 8.29631e-09"]
+    commands += characterise.run_length("edge", "edge_step", "3.5e-9") if sized else \
+        ['set edge = "$&edge"', 'set edge_step = "2.07408e-12"']
+    commands += ["tran $edge_step $edge"]
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    deck = tmp_path / "end.sp"
+    deck.write_text(END_DECK.format(lib=lib, netlist=netlist, commands="\n".join(commands)))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    text = run.stdout + run.stderr
+    assert ("Timestep too small" in text) == aborts
+    if not aborts:
+        assert characterise.parse(run.stdout, ["last"])["last"] >= 8.29631e-09

@@ -1,13 +1,14 @@
 import os
 import re
 import subprocess
+import tomllib
 
 import pytest
 
 from conftest import ROOT
 from georelax import characterise
-from georelax.liberty import library_name
 from georelax.characterise import DELAY_POINT, SLEW_HIGH, SLEW_LOW
+from georelax.liberty import library_name
 from georelax.libertyread import parse, table
 
 CORNERS = {corner.name: corner for corner in
@@ -19,8 +20,8 @@ FLOOR_NS = 0.002
 # a hand deck is converged where halving its step moves the delay by less than this share
 CONVERGED = 0.005
 
-# the slow edges of retention arcs: cell, input, output edge, the arc's when, corner, slew, load;
-# the first two are the points of issue 43, and the rest miss the bound on the views of 2222900 too
+# slow edges of retention arcs whose 50% point lies on the knee of a subthreshold creep: cell,
+# input, output edge, the arc's when, corner, slew index and load
 POINTS = [
     ("lpsr_nand2_1", "B", "rise", "A & SLP & SLPB", "ss", 0.08, 0.0005),
     ("lpsr_nand2_1", "B", "fall", "A & !SLP & !SLPB", "tt", 0.01, 0.0005),
@@ -93,14 +94,8 @@ def liberty_delay(template, name, pin, edge, when, corner, slew, load):
     return rows[slews.index(slew)][loads.index(load)]
 
 
-# a listed miss (georelax:views:retention_step in signoff/pending): every point but those of the
-# NOR2 at 2 fF and of template A's NOR2 is 6 to 23% slow in Liberty
-MISS = pytest.mark.xfail(strict=True, reason="georelax:views:retention_step: the characteriser's step is too coarse")
-CASES = [pytest.param(template, *point, marks=() if point[0] == "lpsr_nor2_1" and (template == "a" or point[-1] > 0.001)
-                      else MISS) for template in ("a", "b") for point in POINTS]
-
-
-@pytest.mark.parametrize("template, name, pin, edge, when, corner, slew, load", CASES)
+@pytest.mark.parametrize("template", ["a", "b"])
+@pytest.mark.parametrize("name, pin, edge, when, corner, slew, load", POINTS)
 def test_retention_delay_equals_a_converged_hand_deck(tmp_path, template, name, pin, edge, when, corner,
                                                       slew, load):
     corner = CORNERS[corner]
@@ -110,3 +105,29 @@ def test_retention_delay_equals_a_converged_hand_deck(tmp_path, template, name, 
     assert abs(coarse - fine) <= CONVERGED * fine, f"the hand deck moves from {coarse} to {fine} ns"
     assert abs(table_ns - fine) <= max(TOLERANCE * fine, FLOOR_NS), \
         f"Liberty {table_ns:.4f} ns, hand deck {fine:.4f} ns ({table_ns / fine - 1:+.1%})"
+
+
+def test_a_retention_point_moves_little_when_every_step_is_halved(tmp_path, monkeypatch):
+    # the slow edge of the first point above, in template A, with the grids cut to that point
+    name, pin, edge, when, corner, slew, load = POINTS[0]
+    netlist = ROOT / "build" / "extracted" / f"georelax_a__{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing (run make characterise)")
+    for part in ("leakage_commands", "check_commands", "capacitance_commands", "swing_commands"):
+        monkeypatch.setattr(characterise.Session, part, lambda self: [])
+    every_arc = characterise.arcs
+    monkeypatch.setattr(characterise, "arcs", lambda description: [
+        arc for arc in every_arc(description) if arc[0] == "retention0" and arc[1] == pin])
+    table = tomllib.loads((ROOT / "cells" / "functions.toml").read_text())
+    description = characterise.describe(f"georelax_a__{name}", table)
+    grids = {"active": ((slew,), (load,)), "retention": ((slew,), (load,))}
+    point = f"arc.retention0.{pin}.A1SLP1SLPB1.fall.0.0"
+    found = {}
+    for steps in (characterise.RUN_STEPS, 2 * characterise.RUN_STEPS):
+        monkeypatch.setattr(characterise, "RUN_STEPS", steps)
+        session = characterise.Session(description, CORNERS[corner], netlist, tmp_path / str(steps), grids)
+        found[steps] = session.run()["values"]
+    drawn, halved = found.values()
+    for figure in ("delay", "slew", "energy"):
+        value, check = drawn[f"{point}.{figure}"], halved[f"{point}.{figure}"]
+        assert abs(value - check) <= 0.01 * abs(check), f"{figure}: {value} against {check} with half the step"

@@ -18,7 +18,7 @@ module georelax_a__lpsr_inv_1 (Y, A, SLP, SLPB
   specify
     if (~SLP && SLPB) (A => Y) = (0.22, 0.11);
     if (SLP && SLPB) (A => Y) = (2.22, 0.06);
-    if (~SLP && ~SLPB) (A => Y) = (0.14, 2.89);
+    if (~SLP && ~SLPB) (A => Y) = (0.14, 2.90);
   endspecify
 endmodule
 `endcelldefine

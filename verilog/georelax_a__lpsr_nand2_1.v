@@ -21,7 +21,7 @@ module georelax_a__lpsr_nand2_1 (Y, A, B, SLP, SLPB
     if (B && SLP && SLPB) (A => Y) = (3.86, 0.09);
     if (A && SLP && SLPB) (B => Y) = (2.35, 0.08);
     if (B && ~SLP && ~SLPB) (A => Y) = (0.16, 5.38);
-    if (A && ~SLP && ~SLPB) (B => Y) = (0.14, 2.62);
+    if (A && ~SLP && ~SLPB) (B => Y) = (0.14, 2.60);
   endspecify
 endmodule
 `endcelldefine

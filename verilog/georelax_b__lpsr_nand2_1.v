@@ -20,8 +20,8 @@ module georelax_b__lpsr_nand2_1 (Y, A, B, SLP, SLPB
     if (A && ~SLP && SLPB) (B => Y) = (0.23, 0.14);
     if (B && SLP && SLPB) (A => Y) = (4.01, 0.09);
     if (A && SLP && SLPB) (B => Y) = (2.42, 0.08);
-    if (B && ~SLP && ~SLPB) (A => Y) = (0.16, 5.66);
-    if (A && ~SLP && ~SLPB) (B => Y) = (0.14, 2.69);
+    if (B && ~SLP && ~SLPB) (A => Y) = (0.16, 5.67);
+    if (A && ~SLP && ~SLPB) (B => Y) = (0.14, 2.68);
   endspecify
 endmodule
 `endcelldefine

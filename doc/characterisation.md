@@ -27,9 +27,23 @@ cell and arc named. The input is a straight ramp, so its full length is five tim
 
 Before the grid of an arc is run, a probe edge at the slowest slew and largest load finds the
 time at which the output passes the far threshold. Each grid point then runs for three times that
-time, from the operating point of its start state. Internal energy is the supply energy over that
-window, less the leakage of the two states over the window and, on a rising output, less the
-load's C V^2.
+time, from the operating point of its start state. This window gives the energy, the input charge
+and the level at which the output ends. Internal energy is the supply energy over the window,
+less the leakage of the two states over the window and, on a rising output, less the load's
+C V^2.
+
+Every transient of an arc runs with a largest time step of a 4000th of its length. The window of a
+retention arc is up to 660 ns long, while a slow retention edge reaches half the supply within 0.3
+to 2 ns of the input and then creeps on subthreshold current, so the window's steps are too coarse
+for its 50% point. Each threshold crossing is therefore timed in a run that ends at three times the
+window's time of that crossing, counted from the start of the input ramp. An edge run sized by the
+50% point times the near threshold and the 50% point, and the far threshold too where the window
+puts it in the first two thirds of that run. Otherwise the far threshold has a run of its own.
+These runs are cut at the length of the window, and every run starts from the same operating point.
+Each run ends a whole number of steps after the input's last corner, because ngspice aborts a run
+whose steps stop a rounding error short of its end. Halving every step moves the delay, slew and
+energy of the slow retention-0 edge of the NAND2 (template A, ss, 0.08 ns, 0.5 fF) by less than 1%
+(`tests/test_retention_step.py`).
 
 ## Modes in Liberty
 

@@ -49,7 +49,7 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_a__lpsr_nor2_1 | retention0 leakage, worst | 8.103 pW | 20.63 pW | 2.99 | 1.98 |
 | georelax_a__lpsr_nor2_1 | deep leakage, average | 2.752 pW | 15.45 pW | 1.85 | 2.83 |
 | georelax_a__lpsr_nor2_1 | deep leakage, worst | 2.753 pW | 16.46 pW | 1.02 | 1.58 |
-| georelax_a__lpsr_nor2_1 | active delay, A | 232.2 ps | 324.6 ps | 1.36 | 1.41 |
+| georelax_a__lpsr_nor2_1 | active delay, A | 232.2 ps | 324.7 ps | 1.36 | 1.41 |
 | georelax_a__lpsr_nor2_1 | rise plus fall energy, A | 12.77 fJ | 10.84 fJ | 1.22 | 1.24 |
 | georelax_a__lpsr_nor2_1 | area | 13.76 um2 | 13.76 um2 | 3.67 | 3.67 |
 | georelax_a__lpsr_inv_1 | active leakage, average | 1.462 pW | 16.34 pW | 1.00 | 3.15 |
