@@ -523,6 +523,12 @@ characterisation and S from the synthesized design blocks. "Not built yet" means
      - high
      - Each crossing is timed in a run ending at three times its own time.
      - ``tests/test_retention_step.py``.
+   * - C6
+     - Swing and figures stated without corners, while slow silicon misses the swing at 25 C and
+       does not evaluate in retention at -40 C (not simulated here).
+     - medium
+     - Documents name tt and ss as the only corners.
+     - No test.
    * - S1
      - ABC cannot map onto the mapping view alone: ``abc -liberty
        lib/georelax_a__tt_025C_1v80_mapping.lib`` on the ALU of ``blocks/design_a`` ends with

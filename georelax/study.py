@@ -627,7 +627,7 @@ SWING = ("A retention edge passes the far slew threshold within the times above,
          "reached at a stated time, with a margin to the worst gate and corner: template A a low of at most 0.37 "
          "VDD and a high of at least 0.61 VDD 1 us after the input edge, and template B 0.35 and 0.65 VDD within "
          "5 us (doc/characterisation.md, Retention swing). A block that reads an LPSR output in retention must "
-         "allow that time.")
+         "allow that time at the tt and ss corners; on slow silicon below 100 C the level comes later.")
 
 
 # why a recommendation of the sweep is not drawn; the figures are those of signoff's runs on template A

@@ -31,9 +31,10 @@ The cells built so far, with the widths and areas that the build and signoff's l
 | `fill_1`, `_2`, `_4`, `_8` | kit fills | | 1, 2, 4 and 8 sites | | | drawn checks and yield check pass |
 
 `doc/cells.md` describes the cells, the sizing of the header switch and the figures of the two
-benches. Both templates are characterised at tt and ss on the netlists of `signoff extract`
-(`make characterise`, `doc/characterisation.md`), with Liberty in `lib/` and Verilog models with
-specify delays in `verilog/`. `signoff run signoff/georelax_a.toml` ends SIGNOFF PASS, and `signoff run
+benches. Both templates are characterised on the netlists of `signoff extract` (`make
+characterise`, `doc/characterisation.md`), with Liberty in `lib/` and Verilog models with specify
+delays in `verilog/`. The library is characterised and checked at tt (1.8 V, 25 C) and ss (1.6 V,
+100 C) only. On slow silicon at -40 C the LPSR gates fail to evaluate in retention. `signoff run signoff/georelax_a.toml` ends SIGNOFF PASS, and `signoff run
 signoff/georelax_b.toml` ends SIGNOFF OPEN, open only on the B keeper's high level in deep sleep at ss
 (`signoff/pending`).
 

@@ -156,8 +156,9 @@ signoff is the level reached 1 us after the input edge:
 
 The `levels` of the three LPSR gates in `signoff/georelax_a.toml` hold this swing with `step_ns =
 1000`, and six spec rows on the bench `lpsr_swing` hold each gate's level 1 us after the edge at tt
-and ss. A block that reads an LPSR output in retention must therefore allow 1 us for the level,
-and the level goes on improving while the block sleeps.
+and ss. A block that reads an LPSR output in retention must therefore allow 1 us for the level
+at the tt and ss corners; on slow silicon below 100 C the level comes later. The level goes on
+improving while the block sleeps.
 
 ## Delay against the kit
 
@@ -361,7 +362,7 @@ high output at least 0.65 VDD, within a step of 5000 ns (`levels` and `step_ns` 
 `signoff/georelax_b.toml` and `signoff/georelax_b_dense.toml`). The stated low lies 0.132 VDD
 above the highest settled low (lpsr_nand2_1 at tt), and the stated high 0.107 VDD below the
 lowest settled high (lpsr_nor2_1 at ss). Every edge passes both levels 3 us after the input, at
-both corners, into 6 fF. `tests/test_swing.py` holds the configurations to the report with a
+the tt and ss corners only, into 6 fF. `tests/test_swing.py` holds the configurations to the report with a
 margin of 0.1 VDD to the settled levels, and signoff's logic check passes on the three gates at
 tt and ss with this swing.
 

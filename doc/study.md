@@ -400,4 +400,4 @@ At ss retention 1 draws 14.6 pW a gate against 15.0 pW in deep sleep, so a block
 
 ## Retention swing
 
-A retention edge passes the far slew threshold within the times above, but then approaches its settled level on subthreshold current alone, at about 0.04 VDD per tenfold of time, and reaches it only after milliseconds. A low output reached 0.30 VDD about 14 us after the input at tt, and a high output 0.70 VDD about 16 us after it at ss, in the template A runs of commit f2273fb. A step time of that length is out of proportion to every other arc, so each template states the level reached at a stated time, with a margin to the worst gate and corner: template A a low of at most 0.37 VDD and a high of at least 0.61 VDD 1 us after the input edge, and template B 0.35 and 0.65 VDD within 5 us (doc/characterisation.md, Retention swing). A block that reads an LPSR output in retention must allow that time.
+A retention edge passes the far slew threshold within the times above, but then approaches its settled level on subthreshold current alone, at about 0.04 VDD per tenfold of time, and reaches it only after milliseconds. A low output reached 0.30 VDD about 14 us after the input at tt, and a high output 0.70 VDD about 16 us after it at ss, in the template A runs of commit f2273fb. A step time of that length is out of proportion to every other arc, so each template states the level reached at a stated time, with a margin to the worst gate and corner: template A a low of at most 0.37 VDD and a high of at least 0.61 VDD 1 us after the input edge, and template B 0.35 and 0.65 VDD within 5 us (doc/characterisation.md, Retention swing). A block that reads an LPSR output in retention must allow that time at the tt and ss corners; on slow silicon below 100 C the level comes later.
