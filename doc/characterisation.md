@@ -163,14 +163,14 @@ improving while the block sleeps.
 ## Delay against the kit
 
 Active-mode delay from A at an input slew of 0.03 ns and a load of 2 fF, from the sessions of
-commit 7ee0420:
+commit e7a4924:
 
 | cell | tt, A rises | tt, A falls | ss, A rises | ss, A falls |
 |---|---|---|---|---|
 | lpsr_nand2_1 | 72.0 ps | 122.3 ps | 110.4 ps | 166.9 ps |
 | keeper_nand2_1 | 87.5 ps | 151.2 ps | 136.0 ps | 208.6 ps |
 | sky130_fd_sc_hd__nand2_1 | 54.9 ps | 75.7 ps | 78.9 ps | 93.3 ps |
-| lpsr_nor2_1 | 67.6 ps | 179.3 ps | 95.6 ps | 259.8 ps |
+| lpsr_nor2_1 | 67.6 ps | 179.3 ps | 95.6 ps | 259.9 ps |
 | sky130_fd_sc_hd__nor2_1 | 50.0 ps | 119.7 ps | 68.7 ps | 163.6 ps |
 | aobuf_1 | 89.9 ps | 109.4 ps | 128.0 ps | 147.5 ps |
 
