@@ -438,8 +438,8 @@ class Session:
         return commands
 
     def point_commands(self, name, pin, out, slew, load):
-        """One grid point: energy, input charge and final level over the whole window, and each
-        threshold crossing in a run that ends at three times its time from the input's start."""
+        """One grid point: energy, input charge and final level over the whole window, and the
+        threshold crossings in shorter runs sized by the window's own."""
         vdd = self.corner.vdd
         output = self.description.output.lower()
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
@@ -471,15 +471,18 @@ class Session:
                      "let edge = edge * (edge le $stop) + $stop * (edge gt $stop)",
                      "let far = 1e-9 + 3 * (window_far - 1e-9)",
                      "let far = far * (far le $stop) + $stop * (far gt $stop)",
-                     "let shared = (window_far - 1e-9) le 2 * (window_mid - 1e-9)", 'set shared = "$&shared"']
+                     "let shared = (window_far - 1e-9) le 2 * (window_mid - 1e-9)",
+                     'set shared = "$&shared"']
         commands += run_length("edge", "edge_step", corner) + run_length("far", "far_step", corner)
 
         # edge run, and the far run where it is needed, from the same start as the window
-        commands += ["reset", "tran $edge_step $edge", crossing("o_near", near), crossing("o_mid", DELAY_POINT),
+        commands += ["reset", "tran $edge_step $edge",
+                     crossing("o_near", near), crossing("o_mid", DELAY_POINT),
                      f"let delay = o_mid - 1e-9 - {ramp / 2:g}e-9", 'set near = "$&o_near"']
         commands += self.result(key(name, "delay"), "delay")
-        commands += ["if $shared", crossing("o_far", far), "else", "reset", "tran $far_step $far", crossing("o_far", far),
-                     "end", "let slew = abs(o_far - $near)"]
+        commands += ["if $shared", crossing("o_far", far),
+                     "else", "reset", "tran $far_step $far", crossing("o_far", far), "end",
+                     "let slew = abs(o_far - $near)"]
         commands += self.result(key(name, "slew"), "slew")
         self.edges[name] = out
         return commands

@@ -127,7 +127,7 @@ def test_a_retention_point_moves_little_when_every_step_is_halved(tmp_path, monk
         monkeypatch.setattr(characterise, "RUN_STEPS", steps)
         session = characterise.Session(description, CORNERS[corner], netlist, tmp_path / str(steps), grids)
         found[steps] = session.run()["values"]
-    drawn, halved = found.values()
+    present, halved = found.values()
     for figure in ("delay", "slew", "energy"):
-        value, check = drawn[f"{point}.{figure}"], halved[f"{point}.{figure}"]
+        value, check = present[f"{point}.{figure}"], halved[f"{point}.{figure}"]
         assert abs(value - check) <= 0.01 * abs(check), f"{figure}: {value} against {check} with half the step"
