@@ -118,8 +118,8 @@ def test_a_retention_point_moves_little_when_every_step_is_halved(tmp_path, monk
     every_arc = characterise.arcs
     monkeypatch.setattr(characterise, "arcs", lambda description: [
         arc for arc in every_arc(description) if arc[0] == "retention0" and arc[1] == pin])
-    table = tomllib.loads((ROOT / "cells" / "functions.toml").read_text())
-    description = characterise.describe(f"georelax_a__{name}", table)
+    functions = tomllib.loads((ROOT / "cells" / "functions.toml").read_text())
+    description = characterise.describe(f"georelax_a__{name}", functions)
     grids = {"active": ((slew,), (load,)), "retention": ((slew,), (load,))}
     point = f"arc.retention0.{pin}.A1SLP1SLPB1.fall.0.0"
     found = {}
