@@ -305,16 +305,16 @@ In both views the inverters, buffers and tie cell carry no `dont_use`, so synthe
 resizer may use them. As in template A, the keeper, the always-on buffer and the header do.
 
 The figures of this section come from the sessions of commit e242977. The times below are those
-of the run of commit 94093de, with two workers (`make characterise CHAR_WORKERS=2`) on a machine
-shared with other work:
+of the run of commit 5cb819c, with two workers (`make characterise CHAR_WORKERS=2` under `taskset
+-c 4,5`) while a CI run used two other cores of the machine:
 
 | step | sessions | wall time |
 |---|---|---|
-| template A and the kit gates | 16 | 6 min 37 s |
-| template B | 24 | 8 min 4 s |
+| template A and the kit gates | 16 | 11 min 43 s |
+| template B | 24 | 11 min 50 s |
 
-Each time runs from the start of the extraction to the last report of the template, and the whole
-`make characterise` took 14 min 51 s. No grid was cut for template B.
+Each time runs from the start of the extraction to the last report of the template. No grid was
+cut for template B.
 
 Every session of that run solved its held states from both start points (the check of review
 row C2, which until commit a8988e9 started both solves from the end of the entry). No state of
