@@ -26,8 +26,12 @@ RETENTION_LOADS = (0.0005, 0.002, 0.006)
 MODES = {"active": (0, 1), "retention1": (0, 0), "retention0": (1, 1), "deep": (1, 0)}
 ARC_MODES = {"lpsr": ("active", "retention1", "retention0"), "keeper": ("active",), None: ("active",)}
 
-# every transient of an arc runs with a largest step of its length over this count
-RUN_STEPS = 4000
+# largest step of each transient of an arc, as a share of its length: the probe, and the window,
+# edge run and far run of a grid point
+PROBE_STEPS = 4000
+WINDOW_STEPS = 1000
+EDGE_STEPS = 2000
+FAR_STEPS = 4000
 
 # a probe edge, before the grid, must pass the far slew threshold within this time
 PROBE_NS = {"active": 20.0, "retention1": 4000.0, "retention0": 4000.0}
@@ -426,7 +430,7 @@ class Session:
                 commands += self.set_levels(levels, after)
                 commands += [f"alterparam ramp={ramp:g}n", f"alterparam cl={loads[-1]:g}p",
                              "alterparam t1=1n", "reset",
-                             f"tran {probe / RUN_STEPS:g}n {1 + ramp + probe:g}n",
+                             f"tran {probe / PROBE_STEPS:g}n {1 + ramp + probe:g}n",
                              f"meas tran probe_far when v({description.output.lower()})={far * vdd:g} "
                              f"{out}=1 td=1n",
                              "let window = (probe_far - 1e-9) * 3 + 1e-9",
@@ -438,13 +442,17 @@ class Session:
         return commands
 
     def point_commands(self, name, pin, out, slew, load):
-        """One grid point: energy, input charge and final level over the whole window, and the
-        threshold crossings in shorter runs sized by the window's own."""
+        """One grid point: the window gives the final level and the sizes of shorter runs with finer
+        steps, which time the crossings. Energy and input charge are integrated in the last of those
+        runs up to its end, and in the window after it."""
         vdd = self.corner.vdd
         output = self.description.output.lower()
         ramp = slew / (SLEW_HIGH - SLEW_LOW)
         corner = f"{1 + ramp:g}e-9"
         near, far = (SLEW_LOW, SLEW_HIGH) if out == "rise" else (SLEW_HIGH, SLEW_LOW)
+        positive = [s.lower() for s in self.supply_names if s not in (GROUND, PWELL)]
+        charges = {f"q_{s}": f"i(v_{s})" for s in positive}
+        charges["q_in"] = f"i(v_{pin.lower()})"
 
         def crossing(vector, level):
             return f"meas tran {vector} when v({output})={level * vdd:g} {out}=1 td=1n"
@@ -452,17 +460,10 @@ class Session:
         # window
         commands = [f"alterparam ramp={ramp:g}n", f"alterparam cl={load:g}p", "reset",
                     f"let stop = {corner} + $window"]
-        commands += run_length("stop", "step", corner)
-        commands += ["tran $step $stop",
-                     crossing("window_mid", DELAY_POINT), crossing("window_far", far),
-                     f"let final = v({output})[length(v({output})) - 1]"]
-        positive = [s for s in self.supply_names if s not in (GROUND, PWELL)]
-        for supply in positive:
-            commands += [f"meas tran q_{supply.lower()} integ i(v_{supply.lower()}) from=1n to=$stop"]
-        commands += ["let energy = " + " + ".join(f"{vdd:g} * (-q_{s.lower()})" for s in positive),
-                     f"meas tran q_in integ i(v_{pin.lower()}) from=1n to=$stop",
-                     "let charge = abs(q_in)", "let span = $stop - 1e-9"]
-        for figure in ("energy", "charge", "span", "final"):
+        commands += run_length("stop", "step", corner, WINDOW_STEPS)
+        commands += ["tran $step $stop", crossing("window_mid", DELAY_POINT), crossing("window_far", far),
+                     f"let final = v({output})[length(v({output})) - 1]", "let span = $stop - 1e-9"]
+        for figure in ("span", "final"):
             commands += self.result(key(name, figure), figure)
 
         # runs sized by the window's crossings and cut at the window; the far crossing shares the
@@ -473,17 +474,32 @@ class Session:
                      "let far = far * (far le $stop) + $stop * (far gt $stop)",
                      "let shared = (window_far - 1e-9) le 2 * (window_mid - 1e-9)",
                      'set shared = "$&shared"']
-        commands += run_length("edge", "edge_step", corner) + run_length("far", "far_step", corner)
+        commands += run_length("edge", "edge_step", corner, EDGE_STEPS)
+        commands += run_length("far", "far_step", corner, FAR_STEPS)
+
+        # the window's charges after the last of those runs
+        commands += ["let head = $shared * $edge + (1 - $shared) * $far",
+                     "let head = head * (head le $stop) + $stop * (head gt $stop)", 'set head = "$&head"',
+                     "let tail = $head lt $stop", 'set tail = "$&tail"']
+        for charge, current in charges.items():
+            commands += [f"let {charge}_tail = 0", "if $tail",
+                         f"meas tran {charge}_tail integ {current} from=$head to=$stop", "end",
+                         f'set {charge}_tail = "$&{charge}_tail"']
 
         # edge run, and the far run where it is needed, from the same start as the window
         commands += ["reset", "tran $edge_step $edge",
                      crossing("o_near", near), crossing("o_mid", DELAY_POINT),
                      f"let delay = o_mid - 1e-9 - {ramp / 2:g}e-9", 'set near = "$&o_near"']
         commands += self.result(key(name, "delay"), "delay")
-        commands += ["if $shared", crossing("o_far", far),
-                     "else", "reset", "tran $far_step $far", crossing("o_far", far), "end",
+        heads = [f"meas tran {charge} integ {current} from=1n to=$head" for charge, current in charges.items()]
+        commands += ["if $shared", crossing("o_far", far), *heads,
+                     "else", "reset", "tran $far_step $far", crossing("o_far", far), *heads, "end",
                      "let slew = abs(o_far - $near)"]
-        commands += self.result(key(name, "slew"), "slew")
+        commands += [f"let {charge} = {charge} + (${charge}_tail)" for charge in charges]
+        commands += ["let energy = " + " + ".join(f"{vdd:g} * (-q_{s})" for s in positive),
+                     "let charge = abs(q_in)"]
+        for figure in ("slew", "energy", "charge"):
+            commands += self.result(key(name, figure), figure)
         self.edges[name] = out
         return commands
 
@@ -549,13 +565,13 @@ class Session:
         return results
 
 
-def run_length(length, step, corner):
+def run_length(length, step, corner, steps):
     """Commands that set the variables length and step of a run from the vector length: a step of
-    a RUN_STEPS-th of it, and a stop a whole number of steps after the input's last corner.
+    a steps-th of it, and a stop a whole number of steps after the input's last corner.
     Where ngspice takes its largest step from that corner on, its last step before the stop then
     falls half a step short of it. A stop a rounding error beyond such a step leaves a step of
     about 1e-22 s, which fails to converge and aborts the run as "timestep too small"."""
-    return [f"let {step} = {length} / {RUN_STEPS}", f'set {step} = "$&{step}"',
+    return [f"let {step} = {length} / {steps}", f'set {step} = "$&{step}"',
             f"let {length} = {corner} + ceil(({length} - {corner}) / ${step}) * ${step}",
             f'set {length} = "$&{length}"']
 

@@ -343,7 +343,7 @@ def test_a_run_ends_a_whole_number_of_steps_after_the_input(tmp_path, sized, abo
     netlist = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_1.spice"
     assert netlist.exists(), "run make characterise first"
     commands = ["let edge = 8.29631e-09"]
-    commands += characterise.run_length("edge", "edge_step", "3.5e-9") if sized else \
+    commands += characterise.run_length("edge", "edge_step", "3.5e-9", 4000) if sized else \
         ['set edge = "$&edge"', 'set edge_step = "2.07408e-12"']
     commands += ["tran $edge_step $edge"]
     lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")

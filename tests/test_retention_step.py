@@ -123,10 +123,12 @@ def test_a_retention_point_moves_little_when_every_step_is_halved(tmp_path, monk
     grids = {"active": ((slew,), (load,)), "retention": ((slew,), (load,))}
     point = f"arc.retention0.{pin}.A1SLP1SLPB1.fall.0.0"
     found = {}
-    for steps in (characterise.RUN_STEPS, 2 * characterise.RUN_STEPS):
-        monkeypatch.setattr(characterise, "RUN_STEPS", steps)
-        session = characterise.Session(description, CORNERS[corner], netlist, tmp_path / str(steps), grids)
-        found[steps] = session.run()["values"]
+    for run in ("present", "halved"):
+        if run == "halved":
+            for count in ("WINDOW_STEPS", "EDGE_STEPS", "FAR_STEPS"):
+                monkeypatch.setattr(characterise, count, 2 * getattr(characterise, count))
+        session = characterise.Session(description, CORNERS[corner], netlist, tmp_path / run, grids)
+        found[run] = session.run()["values"]
     present, halved = found.values()
     for figure in ("delay", "slew", "energy"):
         value, check = present[f"{point}.{figure}"], halved[f"{point}.{figure}"]

@@ -17,7 +17,7 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | sky130_fd_sc_hd__nor2_1 | leakage, average | 1.485 pW | 5.45 pW |  |  |
 | sky130_fd_sc_hd__nor2_1 | leakage, worst | 2.708 pW | 10.43 pW |  |  |
 | sky130_fd_sc_hd__nor2_1 | active delay, A | 170.4 ps | 230.2 ps |  |  |
-| sky130_fd_sc_hd__nor2_1 | rise plus fall energy, A | 10.46 fJ | 8.722 fJ |  |  |
+| sky130_fd_sc_hd__nor2_1 | rise plus fall energy, A | 10.46 fJ | 8.721 fJ |  |  |
 | sky130_fd_sc_hd__nor2_1 | area | 3.754 um2 | 3.754 um2 |  |  |
 | georelax_a__lpsr_nand2_1 | active leakage, average | 1.454 pW | 16.24 pW | 1.00 | 3.25 |
 | georelax_a__lpsr_nand2_1 | active leakage, worst | 5.419 pW | 18.42 pW | 1.00 | 2.70 |
@@ -49,8 +49,8 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_a__lpsr_nor2_1 | retention0 leakage, worst | 8.103 pW | 20.63 pW | 2.99 | 1.98 |
 | georelax_a__lpsr_nor2_1 | deep leakage, average | 2.752 pW | 15.45 pW | 1.85 | 2.83 |
 | georelax_a__lpsr_nor2_1 | deep leakage, worst | 2.753 pW | 16.46 pW | 1.02 | 1.58 |
-| georelax_a__lpsr_nor2_1 | active delay, A | 232.2 ps | 324.7 ps | 1.36 | 1.41 |
-| georelax_a__lpsr_nor2_1 | rise plus fall energy, A | 12.77 fJ | 10.84 fJ | 1.22 | 1.24 |
+| georelax_a__lpsr_nor2_1 | active delay, A | 232.2 ps | 324.6 ps | 1.36 | 1.41 |
+| georelax_a__lpsr_nor2_1 | rise plus fall energy, A | 12.77 fJ | 10.83 fJ | 1.22 | 1.24 |
 | georelax_a__lpsr_nor2_1 | area | 13.76 um2 | 13.76 um2 | 3.67 | 3.67 |
 | georelax_a__lpsr_inv_1 | active leakage, average | 1.462 pW | 16.34 pW | 1.00 | 3.15 |
 | georelax_a__lpsr_inv_1 | active leakage, worst | 2.713 pW | 17.76 pW | 1.00 | 2.71 |
@@ -61,5 +61,5 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_a__lpsr_inv_1 | deep leakage, average | 2.75 pW | 14.53 pW | 1.89 | 2.80 |
 | georelax_a__lpsr_inv_1 | deep leakage, worst | 2.752 pW | 14.77 pW | 1.02 | 2.25 |
 | georelax_a__lpsr_inv_1 | active delay, A | 167.8 ps | 224.9 ps | 1.30 | 1.34 |
-| georelax_a__lpsr_inv_1 | rise plus fall energy, A | 5.992 fJ | 5.148 fJ | 1.07 | 1.09 |
+| georelax_a__lpsr_inv_1 | rise plus fall energy, A | 5.993 fJ | 5.148 fJ | 1.07 | 1.09 |
 | georelax_a__lpsr_inv_1 | area | 13.76 um2 | 13.76 um2 | 3.67 | 3.67 |

@@ -17,7 +17,7 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | sky130_fd_sc_hd__nor2_1 | leakage, average | 1.485 pW | 5.45 pW |  |  |
 | sky130_fd_sc_hd__nor2_1 | leakage, worst | 2.708 pW | 10.43 pW |  |  |
 | sky130_fd_sc_hd__nor2_1 | active delay, A | 170.4 ps | 230.2 ps |  |  |
-| sky130_fd_sc_hd__nor2_1 | rise plus fall energy, A | 10.46 fJ | 8.722 fJ |  |  |
+| sky130_fd_sc_hd__nor2_1 | rise plus fall energy, A | 10.46 fJ | 8.721 fJ |  |  |
 | sky130_fd_sc_hd__nor2_1 | area | 3.754 um2 | 3.754 um2 |  |  |
 | georelax_b__lpsr_nand2_1 | active leakage, average | 1.455 pW | 17.16 pW | 1.00 | 3.43 |
 | georelax_b__lpsr_nand2_1 | active leakage, worst | 5.42 pW | 19.64 pW | 1.00 | 2.87 |
@@ -28,7 +28,7 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_b__lpsr_nand2_1 | deep leakage, average | 2.751 pW | 15.92 pW | 1.90 | 3.18 |
 | georelax_b__lpsr_nand2_1 | deep leakage, worst | 2.756 pW | 17.32 pW | 0.51 | 2.53 |
 | georelax_b__lpsr_nand2_1 | active delay, A | 198.8 ps | 273.6 ps | 1.37 | 1.44 |
-| georelax_b__lpsr_nand2_1 | rise plus fall energy, A | 11.38 fJ | 9.609 fJ | 1.66 | 1.66 |
+| georelax_b__lpsr_nand2_1 | rise plus fall energy, A | 11.37 fJ | 9.61 fJ | 1.66 | 1.66 |
 | georelax_b__lpsr_nand2_1 | area | 22.52 um2 | 22.52 um2 | 6.00 | 6.00 |
 | georelax_b__keeper_nand2_1 | active leakage, average | 7.525 pW | 16.81 pW | 5.20 | 3.36 |
 | georelax_b__keeper_nand2_1 | active leakage, worst | 8.305 pW | 19.76 pW | 1.53 | 2.89 |
@@ -61,5 +61,5 @@ Held-state leakage per mode, active delay from A at an input slew of 0.08 ns int
 | georelax_b__lpsr_inv_1 | deep leakage, average | 2.751 pW | 15.44 pW | 1.89 | 2.98 |
 | georelax_b__lpsr_inv_1 | deep leakage, worst | 2.753 pW | 15.62 pW | 1.02 | 2.38 |
 | georelax_b__lpsr_inv_1 | active delay, A | 170.8 ps | 229.3 ps | 1.32 | 1.36 |
-| georelax_b__lpsr_inv_1 | rise plus fall energy, A | 6.907 fJ | 5.924 fJ | 1.24 | 1.25 |
+| georelax_b__lpsr_inv_1 | rise plus fall energy, A | 6.907 fJ | 5.922 fJ | 1.24 | 1.25 |
 | georelax_b__lpsr_inv_1 | area | 22.52 um2 | 22.52 um2 | 6.00 | 6.00 |
