@@ -25,25 +25,32 @@ cell and arc named. The input is a straight ramp, so its full length is five tim
 | active mode | 0.01, 0.03, 0.08, 0.2, 0.5 | 0.0005, 0.002, 0.006, 0.015, 0.04 |
 | retention modes | 0.01, 0.08, 0.5 | 0.0005, 0.002, 0.006 |
 
-Before the grid of an arc is run, a probe edge at the slowest slew and largest load finds the
-time at which the output passes the far threshold. Each grid point then runs for three times that
-time, from the operating point of its start state. This window gives the energy, the input charge
-and the level at which the output ends. Internal energy is the supply energy over the window,
-less the leakage of the two states over the window and, on a rising output, less the load's
-C V^2.
+Before the grid of an arc is run, a probe edge at the slowest slew and largest load finds the time
+at which the output passes the far threshold. Each grid point then runs for three times that time,
+from the operating point of its start state. Internal energy is the supply energy over that window,
+less the leakage of the two states over the window and, on a rising output, less the load's C V^2.
 
-Every transient of an arc runs with a largest time step of a 4000th of its length. The window of a
-retention arc is up to 660 ns long, while a slow retention edge reaches half the supply within 0.3
-to 2 ns of the input and then creeps on subthreshold current, so the window's steps are too coarse
-for its 50% point. Each threshold crossing is therefore timed in a run that ends at three times the
-window's time of that crossing, counted from the start of the input ramp. An edge run sized by the
-50% point times the near threshold and the 50% point, and the far threshold too where the window
-puts it in the first two thirds of that run. Otherwise the far threshold has a run of its own.
-These runs are cut at the length of the window, and every run starts from the same operating point.
-Each run ends a whole number of steps after the input's last corner, because ngspice aborts a run
-whose steps stop a rounding error short of its end. Halving every step moves the delay, slew and
-energy of the slow retention-0 edge of the NAND2 (template A, ss, 0.08 ns, 0.5 fF) by less than 1%
-(`tests/test_retention_step.py`).
+The window of a retention arc is up to 660 ns long, while a slow retention edge reaches half the
+supply within 0.3 to 2 ns of the input and then creeps on subthreshold current, so a step that
+suits the window puts the 50% point on the knee of the edge. The window is therefore run first,
+with a largest step of a 1000th of its length. It gives the level at which the output ends and the
+times of its 50% and far crossings, counted from the start of the input ramp. An edge run that ends
+at three times the 50% time, with a step of a 2000th of its length, times the near threshold and
+the 50% point, and the far threshold too where the window puts it in the first two thirds of that
+run. Otherwise a far run that ends at three times the far time, with a step of a 4000th of its
+length, times the far threshold. The supply and input charges are integrated in the last of these
+runs up to its end, and in the window after it. The edge and far runs are cut at the length of the
+window, and every run starts from the same operating point. Each run ends a whole number of steps
+after the input's last corner, because ngspice aborts a run whose steps stop a rounding error short
+of its end.
+
+Halving every step moves the delay, slew and energy of the slow retention-0 edge of the NAND2
+(template A, ss, 0.08 ns, 0.5 fF, with the grid cut to that point) by less than 1%
+(`tests/test_retention_step.py`). The internal energy of the slow retention edges is not converged
+at these steps. Dividing every step by four in a run of the sessions of the template A NAND2 at
+commit 83bce61 moved the energy of the retention-1 fall, a small figure of -0.4 to -1.5 fJ, by up
+to 28%, and that of the retention-0 rise by about 5%, while its delays moved by less than 1% and
+its slews by less than 0.6%.
 
 ## Modes in Liberty
 
@@ -106,7 +113,7 @@ is already on another net, or one below the top module, so the netlist must be f
 OpenSTA takes `set_input_transition` in the slew thresholds of the library it reads first, so the
 view is read before the kit's Liberty, whose slews run from 20 to 80%. With the full file and
 `set_case_analysis` on SLP and SLPB, OpenSTA still takes the slew of a retention arc onto the
-output, and lpsr_nand2_1 into the kit's inv_1 comes out at 14.8 ns (tt) and 40.3 ns (ss).
+output, and lpsr_nand2_1 into the kit's inv_1 comes out at 14.8 ns (tt) and 40.4 ns (ss).
 
 `tests/test_views.py` times that path (A to Y, B = 1, into inv_1, into 2 fF, 0.03 ns at the
 input) with the active views under `define_corners tt ss`, and compares it with ngspice on the
@@ -163,7 +170,7 @@ improving while the block sleeps.
 ## Delay against the kit
 
 Active-mode delay from A at an input slew of 0.03 ns and a load of 2 fF, from the sessions of
-commit e7a4924:
+commit 83bce61:
 
 | cell | tt, A rises | tt, A falls | ss, A rises | ss, A falls |
 |---|---|---|---|---|
