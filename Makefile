@@ -137,7 +137,7 @@ lef-commit: library characterise
 # one pytest worker per core that this process may use (nproc follows taskset)
 TEST_WORKERS ?= $(shell nproc)
 
-test: library characterise block-dense-b block-design-a
+test: library characterise block-a block-b block-dense-b block-design-a
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) tests
 
 # the tests of every report that names a worst vector (the leakage report, the split, the sweep and
@@ -146,8 +146,9 @@ test-leakage: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py tests/test_split.py tests/test_sweep.py \
 	  tests/test_study.py
 
-# the yield rules gate template B; template A is drawn to the kit minimums, so its counts are
-# printed as a report
+# the yield rules gate template B. Template A is drawn to the kit minimums: the kit table gates
+# it, which holds the implant enclosures (nsd.5a, psd.5a) that signoff's drc does not check, and
+# its counts against the yield rules are printed as a report
 yieldcheck: library
 	@$(MAKE) --no-print-directory yieldcheck-built
 
@@ -161,6 +162,8 @@ yieldcheck-built:
 	    --out $(BUILD)/reports/yield_$$cell.txt $(BUILD)/gds/$$cell.gds || status=1; \
 	done; \
 	for cell in $(CELLS_A_NAMES); do \
+	  $(PYTHON) -m georelax.yieldcheck --rules rules/sky130_min.toml \
+	    --out $(BUILD)/reports/kit_$$cell.txt $(BUILD)/gds/$$cell.gds || status=1; \
 	  $(PYTHON) -m georelax.yieldcheck --report-only --rules rules/sky130_yield.toml \
 	    --out $(BUILD)/reports/yield_$$cell.txt $(BUILD)/gds/$$cell.gds || status=1; \
 	done; \

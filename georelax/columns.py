@@ -68,6 +68,8 @@ class Rules:
         table.rule("licon.count.diff")
         table.rule("licon.count.poly")
         table.rule("licon.count.tap")
+        table.rule("nsd.5a")
+        table.rule("psd.5a")
         table.rule("ct.count")
 
 
@@ -87,22 +89,48 @@ def tap_setback(template):
     return max(0, nsdm.top + spacing - psdm.bottom)
 
 
-def contact_stack(template, rules, row, width, net, tap=False):
-    """y of the first cut, the cut count and the li1 span for a diffusion contact."""
+def implant_edge(template, row):
+    """Where a row of taps hands its row edge back to the band's own implant: at the mirror of
+    the band's far side, so that the flipped neighbour's band stays whole beyond the edge."""
+    if row == "n":
+        return -_band(template, "nsdm").bottom
+    return 2 * template.row_height - _band(template, "psdm").top
+
+
+def tap_span(template, row):
+    """A tap fills its row's diffusion window, less the setback on the gate band's side, and
+    keeps the enclosure of its swapped implant (nsd.5a or psd.5a) from the implant edge."""
+    setback = tap_setback(template)
+    if row == "n":
+        bottom = implant_edge(template, "n") + template.rules.nm("psd.5a")
+        return max(template.n_bottom, bottom), template.n_top - setback
+    top = implant_edge(template, "p") - template.rules.nm("nsd.5a")
+    return template.p_bottom + setback, min(template.p_top, top)
+
+
+def diff_span(template, row, width):
+    """A transistor's diffusion stands on the row's outer edge of the diffusion window."""
+    if row == "n":
+        return template.n_bottom, template.n_bottom + width
+    return template.p_top - width, template.p_top
+
+
+def contact_stack(template, rules, row, span, net, tap=False):
+    """y of the first cut, the cut count and the li1 span for a contact on the diffusion or tap
+    that covers span in y."""
     npc = _band(template, "npc")
     half_rail = template.rail_li1 // 2
     gate_li_bottom = template.gate_bottom - rules.li_enclosure
     gate_li_top = template.gate_top + rules.li_enclosure
     enclosure = max(rules.diff_y, rules.tap_y) if tap else rules.diff_y
+    bottom, top = span
     if row == "n":
-        bottom, top = template.n_bottom, template.n_bottom + width
         low = bottom + enclosure
         if net != GROUND:
             low = max(low, half_rail + rules.li_space + rules.li_enclosure)
         high = min(top - enclosure, npc.bottom - rules.licon_npc,
                    gate_li_bottom - rules.li_space - rules.li_enclosure)
     else:
-        bottom, top = template.p_top - width, template.p_top
         high = top - enclosure
         if net != POWER:
             high = min(high, template.row_height - half_rail - rules.li_space - rules.li_enclosure)
@@ -110,7 +138,7 @@ def contact_stack(template, rules, row, width, net, tap=False):
                   gate_li_top + rules.li_space + rules.li_enclosure)
     room = high - low
     if room < rules.licon:
-        raise CellError(f"a {width / 1000:.3f} um {row} diffusion leaves no room for a contact "
+        raise CellError(f"a {(top - bottom) / 1000:.3f} um {row} diffusion leaves no room for a contact "
                         f"in template {template.name}")
     pitch = rules.licon + rules.licon_space
     count = (room - rules.licon) // pitch + 1
@@ -156,15 +184,10 @@ def build(cell, template):
 
     # diffusion and its contacts
     for index, segment in enumerate(cell.segments):
-        width = segment.width
         if segment.tap:
-            # a tap fills its row's diffusion window, less the setback on the gate band's side
-            width = (template.n_top - template.n_bottom if segment.row == "n"
-                     else template.p_top - template.p_bottom) - tap_setback(template)
-        if segment.row == "n":
-            y0, y1 = template.n_bottom, template.n_bottom + width
+            y0, y1 = tap_span(template, segment.row)
         else:
-            y0, y1 = template.p_top - width, template.p_top
+            y0, y1 = diff_span(template, segment.row, segment.width)
         reach = half_licon + rules.diff_x
         diff = add(name=f"diff{index}", layer="diff", net=f"{segment.row}diff{index}", y0=y0, y1=y1,
                    anchor=f"c{segment.first}", left=-reach, right=reach, first=segment.first,
@@ -176,7 +199,7 @@ def build(cell, template):
                 extensions.append((diff, column))
             if token.kind not in ("diff", "tap") or not token.contacted:
                 continue
-            start, count, pitch, li_span = contact_stack(template, rules, segment.row, width,
+            start, count, pitch, li_span = contact_stack(template, rules, segment.row, (y0, y1),
                                                          token.net, segment.tap)
             add(name=f"licon.{segment.row}{column}", layer="licon", net=token.net, y0=start,
                 y1=start + count * rules.licon + (count - 1) * rules.licon_space,
@@ -187,9 +210,9 @@ def build(cell, template):
             if other.kind == "diff" and other.contacted and other.net == token.net \
                     and not segment.tap:
                 # same net in both rows of a column: one li1 run joins the two contacts
-                other_width = cell.segments[other.segment].width
-                other_span = contact_stack(template, rules, "n" if segment.row == "p" else "p",
-                                           other_width, other.net)[3]
+                other_row = "n" if segment.row == "p" else "p"
+                other_diff = diff_span(template, other_row, cell.segments[other.segment].width)
+                other_span = contact_stack(template, rules, other_row, other_diff, other.net)[3]
                 low, high = min(low, other_span[0]), max(high, other_span[1])
             add(name=f"li.{segment.row}{column}", layer="li1", net=token.net, y0=low, y1=high,
                 anchor=f"c{column}", left=-half_li, right=half_li, first=column, last=column,

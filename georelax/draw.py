@@ -92,20 +92,20 @@ def place(geometry, x, width, template, cell):
             position += template.rail_mcon_pitch
     tap_rows = {segment.row for segment in cell.segments if segment.tap}
     for band in template.bands:
-        for layer, bottom, top in _implants(band, tap_rows, template.row_height,
-                                            columns.tap_setback(template)):
+        for layer, bottom, top in _implants(band, tap_rows, template):
             rects.append(Rect(layer, "", -band.overhang, bottom, width + band.overhang, top, "band"))
     return rects
 
 
-def _implants(band, tap_rows, height, setback):
+def _implants(band, tap_rows, template):
     """A row of taps takes the other implant, all but a strip at the row edge, which keeps the
     band of the flipped row beyond the edge whole, and stands back from the gate band."""
+    setback = columns.tap_setback(template)
     if band.layer == "psdm" and "p" in tap_rows:
-        edge = 2 * height - band.top
+        edge = columns.implant_edge(template, "p")
         return [("nsdm", band.bottom + setback, edge), ("psdm", edge, band.top)]
     if band.layer == "nsdm" and "n" in tap_rows:
-        edge = -band.bottom
+        edge = columns.implant_edge(template, "n")
         return [("nsdm", band.bottom, edge), ("psdm", edge, band.top - setback)]
     return [(band.layer, band.bottom, band.top)]
 

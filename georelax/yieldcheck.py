@@ -156,6 +156,16 @@ class Checker:
             if not across.is_empty() and not along.is_empty():
                 self.report(name, label, box, f"under {distance * self.dbu:.3f} um on both pairs of sides")
 
+    def implants(self):
+        """Every diffusion or tap that lies under an implant lies wholly inside it, by nsd.5a or
+        psd.5a. No cell butts a tap against diffusion, so a piece that crosses the implant's edge
+        is reported."""
+        active = (self.regions["diff"] + self.regions["tap"]).merged()
+        for name, implant in (("nsd.5a", "nsdm"), ("psd.5a", "psdm")):
+            outer = self.regions[implant]
+            self.enclosure(name, outer, active.overlapping(outer), f"{implant}/diff")
+        return self.found
+
     def area_rule(self, name, layer):
         least = self.area(name)
         for polygon in self.regions[layer].each():
@@ -359,6 +369,7 @@ class Checker:
         self.enclosure("m2.4", regions["met2"], regions["via"], "met2/via")
         self.enclosure("m2.5", regions["met2"], regions["via"], "met2/via")
 
+        self.implants()
         self.source_drain("poly.7")
         self.end_cap("poly.8")
         self.area_rule("li.6", "li1")
@@ -381,6 +392,16 @@ def check(table_path, gds):
     return Checker(table, gds).run()
 
 
+def implants(table_path, gds):
+    """The implant rows alone, on a GDS of any size: a routed block, where the other rows would
+    judge the kit's own cells."""
+    try:
+        table = rules_module.load(table_path)
+    except rules_module.RuleError as error:
+        raise YieldCheckError(str(error))
+    return Checker(table, gds).implants()
+
+
 def summary(found):
     by_rule = {}
     for violation in found:
@@ -394,15 +415,18 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="report file")
     parser.add_argument("--report-only", action="store_true",
                         help="print the counts and exit 0 on violations (template A)")
+    parser.add_argument("--implants-only", action="store_true",
+                        help="check nsd.5a and psd.5a alone, as on a routed block")
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     try:
-        found = check(args.rules, args.gds)
+        found = (implants if args.implants_only else check)(args.rules, args.gds)
     except (YieldCheckError, draw.DrawError) as error:
         print(f"yieldcheck: error: {error}", file=sys.stderr)
         return 2
     name = Path(args.gds).stem
-    lines = [f"yield check of {name} against {args.rules}"]
+    rows = "nsd.5a and psd.5a of " if args.implants_only else ""
+    lines = [f"yield check of {name} against {rows}{args.rules}"]
     lines += [violation.line() for violation in found]
     counts = summary(found)
     lines += [f"{rule}: {number}" for rule, number in sorted(counts.items())]

@@ -8,6 +8,8 @@ from georelax import draw, names, yieldcheck
 from georelax.yieldcheck import YieldCheckError
 
 YIELD = ROOT / "rules" / "sky130_yield.toml"
+KIT = ROOT / "rules" / "sky130_min.toml"
+A_CELLS = names.names(ROOT / "templates" / "a.toml")
 B_CELLS = names.names(ROOT / "templates" / "b.toml")
 
 
@@ -315,6 +317,57 @@ def test_tap_with_one_contact_of_a_pair_removed(tmp_path):
     found = yieldcheck.check(YIELD, path)
     assert [v.rule for v in found] == ["licon.count.tap"]
     assert found[0].detail == "1 cut, another fits at (0.460, 1.015)"
+
+
+# implant enclosure of diffusion and taps
+
+@pytest.mark.parametrize("row, implant", [("nsd.5a", "nsdm"), ("psd.5a", "psdm")])
+@pytest.mark.parametrize("layer", ["tap", "diff"])
+@pytest.mark.parametrize("below, above, found", [(0.125, 0.125, False), (0.12, 0.125, True),
+                                                 (0.125, 0.12, True)])
+def test_implant_enclosure_just_past_the_limit(tmp_path, row, implant, layer, below, above, found):
+    shapes = [(layer, 1.0, 1.0, 1.5, 2.0), (implant, 0.875, 1.0 - below, 1.625, 2.0 + above)]
+    assert rules_found(tmp_path, shapes, table=KIT, rows=(row,)) == ([row] if found else [])
+
+
+def test_tap_across_the_implant_edge_is_reported(tmp_path):
+    # a tap half under nsdm and half under psdm, as a butted tap would be
+    shapes = [("tap", 1.0, 1.0, 1.5, 2.0), ("nsdm", 0.5, 0.5, 2.0, 1.5), ("psdm", 0.5, 1.5, 2.0, 2.5)]
+    found = [v for v in yieldcheck.check(KIT, gds(tmp_path, shapes)) if v.rule in ("nsd.5a", "psd.5a")]
+    assert sorted((v.rule, v.detail) for v in found) == [("nsd.5a", "not inside nsdm"),
+                                                         ("psd.5a", "not inside psdm")]
+
+
+@pytest.mark.parametrize("name", A_CELLS)
+def test_built_a_cells_are_clean_against_the_kit_table(name):
+    assert [v.line() for v in yieldcheck.check(KIT, built(name))] == []
+
+
+@pytest.mark.parametrize("row, implant, y0, y1", [("nsd.5a", "nsdm", 1.525, 2.41),
+                                                  ("psd.5a", "psdm", 0.31, 0.845)])
+def test_kapwr_tap_5_nm_nearer_the_row_edge_is_reported(tmp_path, row, implant, y0, y1):
+    # each tap of the A KAPWR tap stands 0.125 um inside the implant edge at the row edge
+    moved = "p" if row == "nsd.5a" else "n"
+    start = {"p": (1.025, 1.525), "n": (1.025, 0.315)}[moved]
+    path = edited_built(tmp_path, "georelax_a__tapkapwr_1", remove=[("tap", *start)],
+                        add=[("tap", 1.025, y0, 1.275, y1)])
+    found = yieldcheck.check(KIT, path)
+    assert [v.rule for v in found] == [row]
+    assert found[0].layers == f"{implant}/diff"
+
+
+@pytest.mark.parametrize("block", ["A", "B", "dense_b", "design_a"])
+def test_routed_blocks_keep_the_implant_enclosures(block):
+    path = ROOT / "build" / "block" / block / "6_final.gds"
+    assert path.exists(), "run make first"
+    assert [v.line() for v in yieldcheck.implants(KIT, path)] == []
+
+
+def test_implants_alone_fail_on_a_missing_gds_and_table(tmp_path):
+    with pytest.raises(YieldCheckError, match="no such GDS"):
+        yieldcheck.implants(KIT, tmp_path / "absent.gds")
+    with pytest.raises(YieldCheckError, match="no such rule table"):
+        yieldcheck.implants(tmp_path / "absent.toml", built("georelax_a__tapkapwr_1"))
 
 
 def via_pair(wall):

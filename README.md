@@ -40,8 +40,11 @@ signoff/georelax_b.toml` ends SIGNOFF OPEN, open only on the B keeper's high lev
 
 In template B every contact and mcon gets a second cut beside it wherever one fits, with li1,
 met1 pads and poly pads grown into free room and nothing moved. `python -m georelax.yieldcheck`
-(KLayout) checks a GDS against every row of the yield table, one violation a line, and `make
-yieldcheck` holds every template B cell at zero and prints the counts of template A as a report.
+(KLayout) checks a GDS against every row of a rule table, one violation a line. `make
+yieldcheck` holds every template B cell at zero against the yield table and every template A cell
+at zero against the kit table, and prints the counts of template A against the yield table as a
+report. The kit table's implant enclosures (nsd.5a, psd.5a) are not among the rules that
+signoff's drc checks, so this check and a test on the routed blocks stand in for it there.
 
 `python -m georelax.optimum` solves each cell's constraint graph again with OR-Tools CP-SAT
 (one worker, seed 1, at most 200,000 conflicts, and a solve without proof of optimality fails)
