@@ -384,22 +384,22 @@ class Checker:
         return self.found
 
 
-def check(table_path, gds):
+def _checker(table_path, gds):
     try:
         table = rules_module.load(table_path)
     except rules_module.RuleError as error:
         raise YieldCheckError(str(error))
-    return Checker(table, gds).run()
+    return Checker(table, gds)
+
+
+def check(table_path, gds):
+    return _checker(table_path, gds).run()
 
 
 def implants(table_path, gds):
     """The implant rows alone, on a GDS of any size: a routed block, where the other rows would
     judge the kit's own cells."""
-    try:
-        table = rules_module.load(table_path)
-    except rules_module.RuleError as error:
-        raise YieldCheckError(str(error))
-    return Checker(table, gds).implants()
+    return _checker(table_path, gds).implants()
 
 
 def summary(found):
@@ -415,18 +415,15 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="report file")
     parser.add_argument("--report-only", action="store_true",
                         help="print the counts and exit 0 on violations (template A)")
-    parser.add_argument("--implants-only", action="store_true",
-                        help="check nsd.5a and psd.5a alone, as on a routed block")
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     try:
-        found = (implants if args.implants_only else check)(args.rules, args.gds)
+        found = check(args.rules, args.gds)
     except (YieldCheckError, draw.DrawError) as error:
         print(f"yieldcheck: error: {error}", file=sys.stderr)
         return 2
     name = Path(args.gds).stem
-    rows = "nsd.5a and psd.5a of " if args.implants_only else ""
-    lines = [f"yield check of {name} against {rows}{args.rules}"]
+    lines = [f"yield check of {name} against {args.rules}"]
     lines += [violation.line() for violation in found]
     counts = summary(found)
     lines += [f"{rule}: {number}" for rule, number in sorted(counts.items())]
