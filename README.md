@@ -175,6 +175,7 @@ holds them equal to a fresh build.
 | 2026-12-20 | b2898af | 2 (`taskset -c 0,1`) | `.ci/run`, with every B cell in the dense block, template B characterised, the swing reports and pytest on two workers | 2422 s |
 | 2026-12-20 | e1faefa | 2 (`taskset -c 4,5`) | `make block-design-a` after `make library`, from synthesis to timing | 239 s |
 | 2026-12-20 | ca19fa2 | 2 (`taskset -c 0,1`) | `.ci/run`, with design block A and its signoff run | 2921 s |
+| 2026-12-24 | a50bd19 | 2 (`taskset -c 0,1`) | `.ci/run`, with the kit-table check of template A and the implant check of the routed blocks | 1680 s |
 
 Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
 project's packages, so every run includes the installation of the environment. In the run of
@@ -182,4 +183,5 @@ a8d03a5 the tests took 166 s of the 750 s, and in the run of 20a39cb 792 s of th
 packed pin-access and path tests run one after another). The other stages were not timed one by
 one. The run of 20a39cb shared the machine with other work for its first minutes. In the run of
 b2898af the tests took 582 s on two pytest workers, and in the run of ca19fa2 694 s (894 passed,
-1 strict xfail). In both runs the machine's other cores carried other work throughout.
+1 strict xfail). In both runs the machine's other cores carried other work throughout. The run of
+a50bd19 had the machine to itself; its tests took 415 s (940 passed, 1 strict xfail).
