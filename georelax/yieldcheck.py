@@ -134,8 +134,9 @@ class Checker:
             self.pairs(name, f"{layer}/{other}", self.regions[layer].separation_check(self.regions[other], distance))
 
     def separation(self, name, first, second, label, touching=True):
-        """Pairs at zero distance are left out where touching is false, because field poly
-        meets the diffusion of its own gate there."""
+        """Pairs at zero distance are left out where touching is false: field poly meets the
+        diffusion of its own gate there, and the rows of an implant's spacing from the opposite
+        implant's diffusion hold only where the two do not butt."""
         mode = (db.Region.IncludeZeroDistanceWhenTouching if touching
                 else db.Region.NeverIncludeZeroDistance)
         self.pairs(name, label, first.separation_check(second, self.value(name, "space"),
@@ -158,12 +159,15 @@ class Checker:
 
     def implants(self):
         """Every diffusion or tap that lies under an implant lies wholly inside it, by nsd.5a or
-        psd.5a. No cell butts a tap against diffusion, so a piece that crosses the implant's edge
-        is reported."""
+        psd.5a, and keeps nsd.7 or psd.7 from the opposite implant. No cell butts a tap against
+        diffusion, so a piece that crosses the implant's edge is reported, by the enclosure row."""
         active = (self.regions["diff"] + self.regions["tap"]).merged()
         for name, implant in (("nsd.5a", "nsdm"), ("psd.5a", "psdm")):
             outer = self.regions[implant]
             self.enclosure(name, outer, active.overlapping(outer), f"{implant}/diff")
+        for name, implant, opposite in (("nsd.7", "nsdm", "psdm"), ("psd.7", "psdm", "nsdm")):
+            self.separation(name, self.regions[implant], active & self.regions[opposite],
+                            f"{implant}/diff", touching=False)
         return self.found
 
     def area_rule(self, name, layer):

@@ -331,11 +331,31 @@ def test_implant_enclosure_just_past_the_limit(tmp_path, row, implant, layer, be
 
 
 def test_tap_across_the_implant_edge_is_reported(tmp_path):
-    # a tap half under nsdm and half under psdm, as a butted tap would be
+    # a tap half under nsdm and half under psdm, as a butted tap would be; its halves butt the
+    # opposite implant, where the spacing rows do not hold, so only the enclosure rows report it
     shapes = [("tap", 1.0, 1.0, 1.5, 2.0), ("nsdm", 0.5, 0.5, 2.0, 1.5), ("psdm", 0.5, 1.5, 2.0, 2.5)]
-    found = [v for v in yieldcheck.check(KIT, gds(tmp_path, shapes)) if v.rule in ("nsd.5a", "psd.5a")]
+    found = [v for v in yieldcheck.check(KIT, gds(tmp_path, shapes)) if v.rule in IMPLANT_ROWS]
     assert sorted((v.rule, v.detail) for v in found) == [("nsd.5a", "not inside nsdm"),
                                                          ("psd.5a", "not inside psdm")]
+
+
+# spacing of an implant from diffusion and taps under the opposite implant
+
+IMPLANT_ROWS = ("nsd.5a", "psd.5a", "nsd.7", "psd.7")
+
+
+@pytest.mark.parametrize("row, implant, own", [("nsd.7", "nsdm", "psdm"), ("psd.7", "psdm", "nsdm")])
+@pytest.mark.parametrize("layer", ["tap", "diff"])
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("spacing, found", [(0.13, False), (0.125, True)])
+def test_implant_spacing_just_past_the_limit(tmp_path, row, implant, own, layer, side, spacing, found):
+    # the opposite implant butts the own implant at the spacing from the shape, on one side
+    if side == "below":
+        shapes = [(own, 0.8, 1.0 - spacing, 1.7, 2.2), (implant, 0.8, 0.5, 1.7, 1.0 - spacing)]
+    else:
+        shapes = [(own, 0.8, 0.8, 1.7, 2.0 + spacing), (implant, 0.8, 2.0 + spacing, 1.7, 2.5)]
+    shapes.append((layer, 1.0, 1.0, 1.5, 2.0))
+    assert rules_found(tmp_path, shapes, table=KIT, rows=IMPLANT_ROWS) == ([row] if found else [])
 
 
 @pytest.mark.parametrize("name", A_CELLS)
@@ -356,7 +376,7 @@ def test_kapwr_tap_5_nm_nearer_the_row_edge_is_reported(tmp_path, row, implant, 
 
 
 @pytest.mark.parametrize("block", ["A", "B", "dense_b", "design_a"])
-def test_routed_blocks_keep_the_implant_enclosures(block):
+def test_routed_blocks_keep_the_implant_rows(block):
     path = ROOT / "build" / "block" / block / "6_final.gds"
     assert path.exists(), "run make first"
     assert [v.line() for v in yieldcheck.implants(KIT, path)] == []
