@@ -147,7 +147,7 @@ test-leakage: $(VENV)/ready
 	  tests/test_study.py
 
 # the yield rules gate template B. Template A is drawn to the kit minimums: the kit table gates
-# it, which holds the implant enclosures (nsd.5a, psd.5a) that signoff's drc does not check, and
+# it, which holds the implant rows (nsd.5a, psd.5a, nsd.7, psd.7) that signoff's drc does not check, and
 # its counts against the yield rules are printed as a report
 yieldcheck: library
 	@$(MAKE) --no-print-directory yieldcheck-built

@@ -400,17 +400,19 @@ characterisation and S from the synthesized design blocks. "Not built yet" means
      - A tap filled its row's diffusion window up to the row edge, where the swapped implant ends
        at the flipped neighbour's band: the taps of ``georelax_a__tapkapwr_1`` stood 0.045 um
        inside nsdm and psdm, against 0.125 um (nsd.5a, psd.5a), in the cell, the abutment rows
-       and routed block A. signoff's drc does not check these rows, so its runs passed.
+       and routed block A. Stopped 0.125 um short, they stood 0.125 um from the opposite
+       implant, against 0.13 um (nsd.7, psd.7). signoff's drc checks none of these rows, so its
+       runs passed.
      - high
-     - A tap stops nsd.5a or psd.5a short of the implant edge at the row edge (A: 0.315 to 0.845
-       and 1.525 to 2.405 um; the kit's ``tapvpwrvgnd_1`` ends its taps at 0.32 and 2.40 um).
-       Both rule tables hold
-       the two rows, the yield checker checks them, and ``make yieldcheck`` holds every template
-       A cell to the kit table.
-     - ``test_taps_keep_the_implant_enclosure_at_the_row_edge``,
+     - A tap keeps the larger of nsd.5a or psd.5a and the opposite implant's nsd.7 or psd.7
+       (0.13 um) from the implant edge at the row edge (A: 0.32 to 0.845 and 1.525 to 2.40 um,
+       as the kit's ``tapvpwrvgnd_1``). Both rule tables hold the four rows, the yield checker
+       checks them, and ``make yieldcheck`` holds every template A cell to the kit table.
+     - ``test_taps_keep_the_implant_rows_at_the_row_edge``,
        ``test_implant_enclosure_just_past_the_limit``,
-       ``test_kapwr_tap_5_nm_nearer_the_row_edge_is_reported``,
-       ``test_routed_blocks_keep_the_implant_enclosures``; ``make yieldcheck``.
+       ``test_implant_spacing_just_past_the_limit``,
+       ``test_kapwr_tap_nearer_the_row_edge_is_reported``,
+       ``test_routed_blocks_keep_the_implant_rows``; ``make yieldcheck``.
    * - B1
      - Template B drew li1 over each contact column as wide as the cut (0.17 um). The gate li1 of
        A in ``georelax_b__lpsr_nand2_1`` then had 0.0595 um2, under the yield li.6 (0.0625

@@ -70,6 +70,8 @@ class Rules:
         table.rule("licon.count.tap")
         table.rule("nsd.5a")
         table.rule("psd.5a")
+        table.rule("nsd.7")
+        table.rule("psd.7")
         table.rule("ct.count")
 
 
@@ -98,13 +100,16 @@ def implant_edge(template, row):
 
 
 def tap_span(template, row):
-    """A tap fills its row's diffusion window, less the setback on the gate band's side, and
-    keeps the enclosure of its swapped implant (nsd.5a or psd.5a) from the implant edge."""
+    """A tap fills its row's diffusion window, less the setback on the gate band's side. At the
+    implant edge its swapped implant ends and the opposite implant of the flipped neighbour's
+    band begins, so the tap keeps the larger of its implant's enclosure (psd.5a or nsd.5a) and
+    the opposite implant's spacing (nsd.7 or psd.7) from that edge."""
     setback = tap_setback(template)
+    rules = template.rules
     if row == "n":
-        bottom = implant_edge(template, "n") + template.rules.nm("psd.5a")
+        bottom = implant_edge(template, "n") + max(rules.nm("psd.5a"), rules.nm("nsd.7"))
         return max(template.n_bottom, bottom), template.n_top - setback
-    top = implant_edge(template, "p") - template.rules.nm("nsd.5a")
+    top = implant_edge(template, "p") - max(rules.nm("nsd.5a"), rules.nm("psd.7"))
     return template.p_bottom + setback, min(template.p_top, top)
 
 

@@ -40,19 +40,21 @@ def test_template_a_taps_keep_the_implant_spacing_from_a_neighbour(template_a):
 
 
 @pytest.mark.parametrize("name", ["a", "b"])
-def test_taps_keep_the_implant_enclosure_at_the_row_edge(name, template_a, template_b):
-    # the swapped implant ends at the row edge where the flipped neighbour's band begins, and
-    # each tap stays nsd.5a or psd.5a (0.125 um) inside it
+def test_taps_keep_the_implant_rows_at_the_row_edge(name, template_a, template_b):
+    # the swapped implant ends at the row edge where the flipped neighbour's band, the opposite
+    # implant, begins; each tap stays nsd.5a or psd.5a (0.125 um) inside the one and nsd.7 or
+    # psd.7 (0.13 um) from the other
     template = template_a if name == "a" else template_b
+    rules = template.rules
     _, rects, *_ = build.layout(TAPKAPWR, template)
     [top, bottom] = sorted(drawn(rects, "tap"), key=lambda r: -r.y0)
     nsdm_top = max(r.y1 for r in drawn(rects, "nsdm"))
     psdm_bottom = min(r.y0 for r in drawn(rects, "psdm"))
     assert nsdm_top == 2 * template.row_height - band(template, "psdm").top
     assert psdm_bottom == -band(template, "nsdm").bottom
-    enclosure = (nsdm_top - top.y1, bottom.y0 - psdm_bottom)
-    assert min(enclosure) >= template.rules.nm("nsd.5a") == template.rules.nm("psd.5a") == 125
-    assert enclosure == ((125, 125) if name == "a" else (140, 140))
+    assert rules.nm("nsd.5a") == rules.nm("psd.5a") == 125
+    assert rules.nm("nsd.7") == rules.nm("psd.7") == 130
+    assert (nsdm_top - top.y1, bottom.y0 - psdm_bottom) == ((130, 130) if name == "a" else (140, 140))
 
 
 def test_template_b_taps_need_no_setback(template_b):

@@ -363,16 +363,19 @@ def test_built_a_cells_are_clean_against_the_kit_table(name):
     assert [v.line() for v in yieldcheck.check(KIT, built(name))] == []
 
 
-@pytest.mark.parametrize("row, implant, y0, y1, moved_y0", [("nsd.5a", "nsdm", 1.525, 2.41, 1.525),
-                                                            ("psd.5a", "psdm", 0.31, 0.845, 0.315)])
-def test_kapwr_tap_5_nm_nearer_the_row_edge_is_reported(tmp_path, row, implant, y0, y1, moved_y0):
-    # each tap of the A KAPWR tap stands 0.125 um inside the implant edge at the row edge; the
-    # tap whose lower left corner is at (1.025, moved_y0) is drawn again 5 nm nearer that edge
+# each tap of the A KAPWR tap stands 0.13 um inside the implant edge at the row edge, where the
+# opposite implant begins: the tap whose lower left corner is at (1.025, moved_y0) is drawn again
+# 5 nm nearer that edge, as it was drawn before nsd.7 and psd.7, and 10 nm nearer
+@pytest.mark.parametrize("y0, y1, moved_y0, rows", [
+    (0.315, 0.845, 0.32, ["nsd.7"]),
+    (0.31, 0.845, 0.32, ["nsd.7", "psd.5a"]),
+    (1.525, 2.405, 1.525, ["psd.7"]),
+    (1.525, 2.41, 1.525, ["nsd.5a", "psd.7"]),
+])
+def test_kapwr_tap_nearer_the_row_edge_is_reported(tmp_path, y0, y1, moved_y0, rows):
     path = edited_built(tmp_path, "georelax_a__tapkapwr_1", remove=[("tap", 1.025, moved_y0)],
                         add=[("tap", 1.025, y0, 1.275, y1)])
-    found = yieldcheck.check(KIT, path)
-    assert [v.rule for v in found] == [row]
-    assert found[0].layers == f"{implant}/diff"
+    assert sorted(v.rule for v in yieldcheck.check(KIT, path)) == rows
 
 
 @pytest.mark.parametrize("block", ["A", "B", "dense_b", "design_a"])

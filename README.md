@@ -43,8 +43,8 @@ met1 pads and poly pads grown into free room and nothing moved. `python -m geore
 (KLayout) checks a GDS against every row of a rule table, one violation a line. `make
 yieldcheck` holds every template B cell at zero against the yield table and every template A cell
 at zero against the kit table, and prints the counts of template A against the yield table as a
-report. The kit table's implant enclosures (nsd.5a, psd.5a) are not among the rules that
-signoff's drc checks, so this check and a test on the routed blocks stand in for it there.
+report. The kit table's implant rows (nsd.5a, psd.5a, nsd.7, psd.7) are not among the rules
+that signoff's drc checks, so this check and a test on the routed blocks stand in for it there.
 
 `python -m georelax.optimum` solves each cell's constraint graph again with OR-Tools CP-SAT
 (one worker, seed 1, at most 200,000 conflicts, and a solve without proof of optimality fails)

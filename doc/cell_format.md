@@ -38,7 +38,9 @@ The two rows share one column grid, and each token takes one column.
 
 A cell with taps holds no transistor, and each tap stands alone in its row. The drawing gives
 a row of taps the other implant, except for a strip at the row edge that keeps the flipped
-neighbour's band whole. The tap stops 0.125 um (nsd.5a, psd.5a) short of that strip. A gate must have diffusion on both sides. Two diffusion tokens side by side need a gate or a `|`
+neighbour's band whole. The tap stops short of that strip by the larger of its implant's
+enclosure (nsd.5a, psd.5a) and the strip's spacing (nsd.7, psd.7), 0.13 um in both rule tables.
+A gate must have diffusion on both sides. Two diffusion tokens side by side need a gate or a `|`
 between them. All gates in one diffusion have the same width. A column that holds a gate in one
 row holds the same gate or `.` in the other, and gates of the same net in one column share one
 poly stripe and one gate contact. A template that has no room for two gate contacts in a column

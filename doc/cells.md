@@ -219,12 +219,14 @@ through. The cell takes five sites (2.30 um), so that its strap lies 1.15 um fro
 cell. The taps of template A keep their swapped implant and their diffusion 0.04 um back from the
 gate band, so that the implant keeps 0.38 um (nsd.2, psd.2) from the same implant in the other
 row of a neighbour, as the kit's `tapvpwrvgnd_1` does. Template B needs no setback. At the row
-edge the swapped implant ends where the flipped neighbour's band begins, at 0.19 um from the edge
-in template A. The taps stop 0.125 um (nsd.5a, psd.5a) inside it, at 0.315 and 2.405 um, where the
-diffusion window of template A would take them to 0.235 and 2.485 um. In template B the window
-already leaves them 0.14 um inside it. signoff's drc does not check nsd.5a and psd.5a, so `make
-yieldcheck` holds every template A cell to the kit table, which has both rows, and a test holds the
-routed blocks to them.
+edge the swapped implant ends where the flipped neighbour's band, of the opposite implant, begins
+(0.19 um from the edge in template A). Each tap keeps the larger of its implant's enclosure
+(0.125 um, nsd.5a and psd.5a) and the opposite implant's spacing (0.13 um, nsd.7 and psd.7) from
+that edge. In template A the taps stop at 0.32 and 2.40 um, as in the kit's
+`tapvpwrvgnd_1`, where the diffusion window would take them to 0.235 and 2.485 um. In template B
+the window already leaves them 0.14 um inside it. signoff's drc checks none of the four rows, so
+`make yieldcheck` holds every template A cell to the kit table, which has all four, and a test
+holds the routed blocks to them.
 
 ### Where it may stand
 
