@@ -176,6 +176,7 @@ holds them equal to a fresh build.
 | 2026-12-20 | e1faefa | 2 (`taskset -c 4,5`) | `make block-design-a` after `make library`, from synthesis to timing | 239 s |
 | 2026-12-20 | ca19fa2 | 2 (`taskset -c 0,1`) | `.ci/run`, with design block A and its signoff run | 2921 s |
 | 2026-12-24 | a50bd19 | 2 (`taskset -c 0,1`) | `.ci/run`, with the kit-table check of template A and the implant check of the routed blocks | 1680 s |
+| 2026-12-24 | 1ce40a2 | 2 (`taskset -c 0,1`) | `.ci/run`, with nsd.7 and psd.7 in the yield check | 1541 s |
 
 Each run was made from a clean clone with an empty HOME and a `python3` that had none of the
 project's packages, so every run includes the installation of the environment. In the run of
