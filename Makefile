@@ -146,9 +146,9 @@ test-leakage: $(VENV)/ready
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py tests/test_split.py tests/test_sweep.py \
 	  tests/test_study.py
 
-# the yield rules gate template B. Template A is drawn to the kit minimums: the kit table gates
-# it, which holds the implant rows (nsd.5a, psd.5a, nsd.7, psd.7) that signoff's drc does not check, and
-# its counts against the yield rules are printed as a report
+# the yield rules gate template B. Template A is drawn to the kit minimums, so the kit table
+# gates it, with the implant rows (nsd.5a, psd.5a, nsd.7, psd.7) that signoff's drc does not
+# check, and its counts against the yield rules are printed as a report
 yieldcheck: library
 	@$(MAKE) --no-print-directory yieldcheck-built
 

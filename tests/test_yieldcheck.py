@@ -321,6 +321,9 @@ def test_tap_with_one_contact_of_a_pair_removed(tmp_path):
 
 # implant enclosure of diffusion and taps
 
+IMPLANT_ROWS = ("nsd.5a", "psd.5a", "nsd.7", "psd.7")
+
+
 @pytest.mark.parametrize("row, implant", [("nsd.5a", "nsdm"), ("psd.5a", "psdm")])
 @pytest.mark.parametrize("layer", ["tap", "diff"])
 @pytest.mark.parametrize("below, above, found", [(0.125, 0.125, False), (0.12, 0.125, True),
@@ -340,9 +343,6 @@ def test_tap_across_the_implant_edge_is_reported(tmp_path):
 
 
 # spacing of an implant from diffusion and taps under the opposite implant
-
-IMPLANT_ROWS = ("nsd.5a", "psd.5a", "nsd.7", "psd.7")
-
 
 @pytest.mark.parametrize("row, implant, own", [("nsd.7", "nsdm", "psdm"), ("psd.7", "psdm", "nsdm")])
 @pytest.mark.parametrize("layer", ["tap", "diff"])
